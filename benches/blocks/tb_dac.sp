@@ -1,0 +1,147 @@
+tb_dac -- kv_dac block bench: transfer, step, DNL, HALF unit, headroom
+* IB: 1 uA into the diode from VDDH (the bias block's PMOS source).
+* DL and DLREF are held at 0.60 V by sources whose currents are the DAC's
+* output. The code lines come from VDDH-level sources through 1 kOhm with
+* 100 ps edges, each bit with its complement switching at the same
+* instant, and count up through all 32 codes, 20 ns a code (HF low, HFB
+* high); at 640 ns HF goes high for 300 ns while the code counts on.
+* Each code's current is read at the end of its 20 ns. The HALF unit is
+* read from the total I(DL) + I(DLREF), which the code does not change,
+* 300 ns after HF rises: the 1.7 V fall of its drain kicks the mirror
+* gate by about 0.3 mV (0.2 % of all sinks), which the 1 uA diode takes
+* over 100 ns to recover. The whole
+* transient then runs again with DL and DLREF at 0.55 V, the bottom of
+* their range, where a sink that left saturation would show.
+* Figures (DL at 0.60 V): step_ua, the mean step of I(DL) - I(DLREF);
+* dnl_lsb, the worst step against that mean; span_ua, code 31 minus
+* code 0; half_ua, the HALF unit's current into DLREF; itot_ua, the total
+* of all 32 units; monotonic, 1 when every step is positive. At 0.55 V:
+* step_055_ua, dnl_055_lsb, and sat_loss_pct, the span lost going from
+* 0.60 V down to 0.55 V.
+
+.param vddl=1.2
+.param vdl=0.6
+.param tc=20n
+
+VDDH vddh 0 {vdd}
+IIB vddh ib 1u
+
+VDL dl 0 {vdl}
+VDLR dlref 0 {vdl}
+
+* code bits: bit k toggles every 2^k codes; 100 ps edges
+VT0 t0s 0 pulse(0 {vdd} {tc} 100p 100p {tc-100p} {2*tc})
+VT1 t1s 0 pulse(0 {vdd} {2*tc} 100p 100p {2*tc-100p} {4*tc})
+VT2 t2s 0 pulse(0 {vdd} {4*tc} 100p 100p {4*tc-100p} {8*tc})
+VT3 t3s 0 pulse(0 {vdd} {8*tc} 100p 100p {8*tc-100p} {16*tc})
+VT4 t4s 0 pulse(0 {vdd} {16*tc} 100p 100p {16*tc-100p} {32*tc})
+VT0B t0bs 0 pulse({vdd} 0 {tc} 100p 100p {tc-100p} {2*tc})
+VT1B t1bs 0 pulse({vdd} 0 {2*tc} 100p 100p {2*tc-100p} {4*tc})
+VT2B t2bs 0 pulse({vdd} 0 {4*tc} 100p 100p {4*tc-100p} {8*tc})
+VT3B t3bs 0 pulse({vdd} 0 {8*tc} 100p 100p {8*tc-100p} {16*tc})
+VT4B t4bs 0 pulse({vdd} 0 {16*tc} 100p 100p {16*tc-100p} {32*tc})
+VHF hfs 0 pwl(0 0 {32*tc} 0 {32*tc+100p} {vdd})
+VHFB hfbs 0 pwl(0 {vdd} {32*tc} {vdd} {32*tc+100p} 0)
+RT0 t0s t0 1k
+RT1 t1s t1 1k
+RT2 t2s t2 1k
+RT3 t3s t3 1k
+RT4 t4s t4 1k
+RT0B t0bs t0b 1k
+RT1B t1bs t1b 1k
+RT2B t2bs t2b 1k
+RT3B t3bs t3b 1k
+RT4B t4bs t4b 1k
+RHF hfs hf 1k
+RHFB hfbs hfb 1k
+
+XDUT vddh 0 ib dl dlref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb kv_dac
+
+.tran 0.5n 940n
+
+.control
+* ---- DL and DLREF at 0.60 V
+run
+linearize i(VDL) i(VDLR)
+* sink currents drawn from DL and DLREF (the sources deliver them)
+let idl = -i(VDL)
+let idr = -i(VDLR)
+* sample k at k*20 ns + 18 ns: index 40 k + 36 on the 0.5 ns grid
+let d = vector(32)
+let k = 0
+while k < 32
+  let n = 40*k + 36
+  let d[k] = idl[n] - idr[n]
+  let k = k + 1
+end
+let span = d[31] - d[0]
+let stp = span/31
+let dnl = 0
+let mono = 1
+let k = 0
+while k < 31
+  let s = d[k+1] - d[k]
+  if abs(s/stp - 1) > dnl
+    let dnl = abs(s/stp - 1)
+  end
+  if s <= 0
+    let mono = 0
+  end
+  let k = k + 1
+end
+* total with HF low (code 31, 638 ns) and HF high (938 ns)
+let half = (idl[1876] + idr[1876]) - (idl[1276] + idr[1276])
+let itot = idl[1876] + idr[1876]
+let step_ua = stp*1e6
+let span_ua = span*1e6
+let half_ua = half*1e6
+let itot_ua = itot*1e6
+let dnl_lsb = dnl
+let monotonic = mono
+echo "step_ua = $&step_ua"
+echo "dnl_lsb = $&dnl_lsb"
+echo "span_ua = $&span_ua"
+echo "half_ua = $&half_ua"
+echo "itot_ua = $&itot_ua"
+echo "monotonic = $&monotonic"
+let code0_ua = d[0]*1e6
+let code31_ua = d[31]*1e6
+echo "code0_ua = $&code0_ua"
+echo "code31_ua = $&code31_ua"
+* keep the 0.60 V span past the next run (vectors stay with their plot)
+set span60 = $&span
+
+* ---- DL and DLREF at 0.55 V, the bottom of their range
+alterparam vdl=0.55
+reset
+run
+linearize i(VDL) i(VDLR)
+let idl = -i(VDL)
+let idr = -i(VDLR)
+let d = vector(32)
+let k = 0
+while k < 32
+  let n = 40*k + 36
+  let d[k] = idl[n] - idr[n]
+  let k = k + 1
+end
+let span = d[31] - d[0]
+let stp = span/31
+let dnl = 0
+let k = 0
+while k < 31
+  let s = d[k+1] - d[k]
+  if abs(s/stp - 1) > dnl
+    let dnl = abs(s/stp - 1)
+  end
+  let k = k + 1
+end
+let step_055_ua = stp*1e6
+let dnl_055_lsb = dnl
+let sat_loss_pct = ($span60 - span)/$span60*100
+echo "step_055_ua = $&step_055_ua"
+echo "dnl_055_lsb = $&dnl_055_lsb"
+echo "sat_loss_pct = $&sat_loss_pct"
+.endc
+
+.end

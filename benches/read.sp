@@ -1,0 +1,193 @@
+read: the whole channel calibrates, then reads E P E P in a burst, two standby cycles, then E P
+* Whole-channel bench (architecture section 6). From the DC operating point
+* with both supplies up and RST_N low: reset is released at 30 ns, the
+* calibration runs from the clock edge at 50 ns, then the critical column
+* (column 0) is read on rows 0-3 in one burst (erased, programmed, erased,
+* programmed), then two standby cycles (every bit line clamped), then rows 0
+* and 1 again: the first read after standby opens the 31 other switches.
+* CLK is 25 MHz at 45 % duty (the shortest high half the specification
+* allows, so the timer's SAEN and the SAR's sampling meet CLK's fall soonest).
+*
+* Figures
+*   errors               wrong reads of the six (DOUT read 38 ns after each strobe)
+*   access_erased_ns     CLK rise (50 %) to DOUT (50 %), worst erased read
+*   access_programmed_ns the same, worst programmed read
+*   vbl_erased_min_v     lowest / highest voltage at the selected erased cell
+*   vbl_erased_max_v     from its row select at 90 % to SAEN (50 %)
+*   cal_cycles           cycles from the edge that starts calibration until
+*                        READY rises with TRIM settled (99 if TRIM moves later)
+*   ibias_ua             VDDH current at t = 0 (a bias stuck at zero shows)
+* Access is judged on reads 2-6, which all move DOUT; read 1 follows the
+* calibration, whose last DOUT may already be high, and counts for errors.
+* Columns 1-31 are never addressed: they are one kv_col of cols = 31 on one
+* select, with 31 bit lines of 512 fF lumped.
+
+.include ../cells/kavrel.spice
+.include cells/eeprom_cell.spice
+.include cells/eeprom_column.spice
+
+.param vddl=1.2
+.param ierased_ua=10
+.param tper=40n
+.csparam p_vdd={vdd}
+.csparam p_vddl={vddl}
+
+* ---- supplies
+vdh vddh 0 {vdd}
+vdl vddl 0 {vddl}
+vwr wren 0 0
+
+* ---- digital inputs: sources with 100 ps edges through 100 ohm
+vclk clks 0 pulse(0 {vddl} 10n 100p 100p {0.45*tper-100p} {tper})
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 30n 0 30.1n {vddl})
+rrst rsts rst_n 100
+vrd rds 0 pwl(0 0 315n 0 315.1n {vddl} 475n {vddl} 475.1n 0 555n 0 555.1n {vddl} 635n {vddl} 635.1n 0)
+rrd rds rd 100
+vlo lo 0 0
+
+* ---- the channel: core, column 0, and columns 1-31 lumped
+xcore vddh vddl 0 clk rst_n rd lo lo lo lo lo lo lo lo lo lo lo
++ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref
++ seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
++ seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12
++ seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
++ kavrel_core
+xc0 seld0 bl0 dl dlref wren vddl vddh 0 kv_col
+xcx seld1 blx dl dlref wren vddl vddh 0 kv_col cols=31
+cblx blx 0 {31*512f}
+
+* ---- outputs' loads: DOUT into a kit flip-flop and 20 fF; the others 10 fF
+xff ffq ffqn clk dout vddl vddl 0 sg13g2_dfrbp_1
+cdout dout 0 20f
+crdy ready 0 10f
+ctr4 trim4 0 10f
+ctr3 trim3 0 10f
+ctr2 trim2 0 10f
+ctr1 trim1 0 10f
+ctr0 trim0 0 10f
+
+* ---- the array: the addressed row's driver (a kv_wldrv copy on WLEN) and
+* row lines; the critical column, the calibration and reference columns
+xwla wlen wla vddl vddh 0 kv_wldrv
+xrla wla wlaf 0 row_line
+xrlc wlcal wlcf 0 row_line
+xrlr wlref wlrf 0 row_line
+* row decode (static address, set in the idle half before each read)
+vr0 r0 0 pwl(0 0 315n 0 315.1n 1 355n 1 355.1n 0 555n 0 555.1n 1 595n 1 595.1n 0)
+vr1 r1 0 pwl(0 0 355n 0 355.1n 1 395n 1 395.1n 0 595n 0 595.1n 1 635n 1 635.1n 0)
+vr2 r2 0 pwl(0 0 395n 0 395.1n 1 435n 1 435.1n 0)
+vr3 r3 0 pwl(0 0 435n 0 435.1n 1 475n 1 475.1n 0)
+vone one 0 1
+xg0 wlaf r0 g0 0 eeprom_row
+xg1 wlaf r1 g1 0 eeprom_row
+xg2 wlaf r2 g2 0 eeprom_row
+xg3 wlaf r3 g3 0 eeprom_row
+xgc wlcf one gcal 0 eeprom_row
+xgr wlrf one gref 0 eeprom_row
+* critical column: rows 0-3 erased, programmed, erased, programmed
+xbl0 bl0 g0 g1 g2 g3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ eeprom_column ion0={ierased_ua*1u} ion1=1u ion2={ierased_ua*1u} ion3=1u
+* calibration column: a reference cell (5 uA) on its calibration row
+xblc blcal gcal 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ eeprom_column ion0=5u
+* reference column: the reference cell on the reference row
+xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ eeprom_column ion0=5u
+
+.control
+tran 0.5n 650n 0 0.5n
+let half = p_vddl / 2
+* reads: strobes at these times (the 10.05 ns offset is the clock's 50 % point)
+let tr = vector(6)
+let tr[0] = 330n
+let tr[1] = 370n
+let tr[2] = 410n
+let tr[3] = 450n
+let tr[4] = 570n
+let tr[5] = 610n
+* expected DOUT: 1 erased, 0 programmed
+let want = vector(6)
+let want[0] = 1
+let want[1] = 0
+let want[2] = 1
+let want[3] = 0
+let want[4] = 1
+let want[5] = 0
+let errs = 0
+let acc_e = 0
+let acc_p = 0
+let vmin = 10
+let vmax = 0
+let k = 0
+while k < 6
+  let tk = tr[k] + 10n - 1n
+  let tend = tr[k] + 48n
+  meas tran dk find v(dout) at=$&tend
+  let got = dk > half
+  if got ne want[k]
+    let errs = errs + 1
+  end
+  if k > 0
+    meas tran tck when v(clk)=$&half rise=1 td=$&tk
+    meas tran tdk when v(dout)=$&half cross=1 td=$&tk
+    let acc = (tdk - tck) * 1e9
+    if want[k] eq 1
+      if acc > acc_e
+        let acc_e = acc
+      end
+    else
+      if acc > acc_p
+        let acc_p = acc
+      end
+    end
+  end
+  if want[k] eq 1
+    let wl90 = 0.9 * p_vdd
+    meas tran ws when v(wlaf)=$&wl90 rise=1 td=$&tk
+    meas tran we when v(xcore.saen)=$&half rise=1 td=$&tk
+    meas tran vlo find v(xbl0.s8) at=$&ws
+    meas tran vmn min v(xbl0.s8) from=$&ws to=$&we
+    meas tran vmx max v(xbl0.s8) from=$&ws to=$&we
+    if vmn < vmin
+      let vmin = vmn
+    end
+    if vmx > vmax
+      let vmax = vmx
+    end
+  end
+  let k = k + 1
+end
+* calibration: started by the clock edge at 50 ns; READY, and TRIM at READY
+* and at the end of the run
+meas tran trdy when v(ready)=$&half rise=1
+let t5 = trdy + 5n
+let code_rdy = 0
+let code_end = 0
+meas tran b4 find v(trim4) at=$&t5
+meas tran e4 find v(trim4) at=640n
+meas tran b3 find v(trim3) at=$&t5
+meas tran e3 find v(trim3) at=640n
+meas tran b2 find v(trim2) at=$&t5
+meas tran e2 find v(trim2) at=640n
+meas tran b1 find v(trim1) at=$&t5
+meas tran e1 find v(trim1) at=640n
+meas tran b0 find v(trim0) at=$&t5
+meas tran e0 find v(trim0) at=640n
+let code_rdy = 16*(b4 > half) + 8*(b3 > half) + 4*(b2 > half) + 2*(b1 > half) + (b0 > half)
+let code_end = 16*(e4 > half) + 8*(e3 > half) + 4*(e2 > half) + 2*(e1 > half) + (e0 > half)
+let cycles = ceil((trdy - 50.05n) / 40n)
+if code_rdy ne code_end
+  let cycles = 99
+end
+let ib = -i(vdh)[0] * 1e6
+echo "errors = $&errs"
+echo "access_erased_ns = $&acc_e"
+echo "access_programmed_ns = $&acc_p"
+echo "vbl_erased_min_v = $&vmin"
+echo "vbl_erased_max_v = $&vmax"
+echo "cal_cycles = $&cycles"
+echo "trim_code = $&code_end"
+echo "ibias_ua = $&ib"
+.endc
+.end

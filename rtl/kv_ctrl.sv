@@ -1,0 +1,138 @@
+// kv_ctrl: control logic of the Kavrel read channel.
+//
+// One clock, CLK (25 MHz). Its rising edge is the read strobe; the logic
+// samples RD, A and TRIM_LD there. DOUT is sampled, and TRIM and HALF change,
+// on the falling edge, so that the trim DAC settles in the idle half.
+//
+// Modes
+//   reset (RST_N low, asynchronous): TRIM = 10000, HALF on, every column
+//     switch closed (all bit lines clamped), reference row on, no strobe.
+//   calibration: from the rising edge that samples RST_N high, a burst on the
+//     calibration column: cycle 1 settles, cycles 2-6 are the five SAR
+//     trials (MSB first, HALF on), cycle 7 settles the final code; READY
+//     rises at the end of cycle 7.
+//   run: a cycle with RD high at its rising edge is a read of column A (a
+//     burst keeps only the addressed switch closed); a cycle with RD low is
+//     standby (every switch closed).
+// TRIM_LD (test port) loads TRIM_IN on each falling edge while it is high
+// and, sampled high at a rising edge, ends calibration at once.
+//
+// Strobes: STB = CLK gated by a latch that is open while CLK is low (an
+// integrated clock gate), so STB is high for the CLK-high half of a read.
+// WLEN (array row) and WLCEN (calibration row) are STB split by mode.
+
+`timescale 1ns / 1ps
+
+module kv_ctrl (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        RD,
+    input  logic [4:0]  A,
+    input  logic        TRIM_LD,
+    input  logic [4:0]  TRIM_IN,
+    input  logic        DOUT,       // 1: the cell side draws more than the reference side
+    output logic [31:0] SEL,        // column switches, one-hot in a read burst
+    output logic        SELCAL,     // calibration column switch
+    output logic        SELREF,     // reference column switch
+    output logic        WLREN,      // reference row enable
+    output logic        WLCEN,      // calibration row strobe
+    output logic        WLEN,       // array row strobe
+    output logic        STB,        // sense strobe (to the timer)
+    output logic        HALF,       // half-step unit on the reference side during trials
+    output logic [4:0]  TRIM,       // trim DAC code
+    output logic        READY       // calibration done
+);
+
+  typedef enum logic [1:0] {
+    M_RESET = 2'd0,
+    M_CAL   = 2'd1,
+    M_RUN   = 2'd2
+  } mode_t;
+
+  mode_t      mode;
+  logic [2:0] cyc;        // calibration cycle, 1..7
+  logic       cal_done;   // this rising edge ends calibration
+  logic       read_next;  // the coming rising edge starts a strobed cycle
+  logic       read_cal;   // the coming rising edge starts a trial or settle read
+  logic       gate_run;   // clock-gate latch: array read
+  logic       gate_cal;   // clock-gate latch: calibration read
+
+  // The edge that ends cycle 7, or a load request, ends calibration.
+  assign cal_done  = (mode == M_CAL) && (cyc == 3'd7 || TRIM_LD);
+  // Calibration reads: cycles 1-6 (the settle cycle and five trials).
+  assign read_cal  = (mode == M_RESET && !TRIM_LD) || (mode == M_CAL && cyc < 3'd6 && !TRIM_LD);
+  assign read_next = read_cal || ((mode == M_RUN || cal_done || (mode == M_RESET && TRIM_LD)) && RD);
+
+  // Rising edge: mode, cycle count, column switches.
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      mode     <= M_RESET;
+      cyc      <= 3'd0;
+      READY    <= 1'b0;
+      SEL      <= '1;
+      SELCAL   <= 1'b1;
+    end else begin
+      if (read_cal) begin
+        // calibration burst: only the calibration column on DL
+        mode   <= M_CAL;
+        cyc    <= cyc + 3'd1;
+        SEL    <= '0;
+        SELCAL <= 1'b1;
+      end else begin
+        if (mode == M_CAL && !cal_done) begin
+          cyc <= cyc + 3'd1;  // cycle 7: settle, still a calibration burst
+        end else begin
+          mode  <= M_RUN;
+          READY <= 1'b1;
+          if (RD) begin
+            SEL    <= 32'd1 << A;  // read burst: the addressed column alone
+            SELCAL <= 1'b0;
+          end else begin
+            SEL    <= '1;          // standby: every bit line clamped
+            SELCAL <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+  // Falling edge: SAR decision and trim update.
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      TRIM <= 5'b10000;
+      HALF <= 1'b1;
+    end else if (TRIM_LD) begin
+      TRIM <= TRIM_IN;
+      HALF <= 1'b0;
+    end else if (mode == M_CAL && cyc >= 3'd2 && cyc <= 3'd6) begin
+      // trial of bit (6 - cyc): keep it only if the cell side stayed below
+      // the reference side (DOUT low); then try the next lower bit.
+      case (cyc)
+        3'd2: TRIM <= {~DOUT & TRIM[4], 1'b1, TRIM[2:0]};
+        3'd3: TRIM <= {TRIM[4], ~DOUT & TRIM[3], 1'b1, TRIM[1:0]};
+        3'd4: TRIM <= {TRIM[4:3], ~DOUT & TRIM[2], 1'b1, TRIM[0]};
+        3'd5: TRIM <= {TRIM[4:2], ~DOUT & TRIM[1], 1'b1};
+        default: begin
+          TRIM <= {TRIM[4:1], ~DOUT & TRIM[0]};
+          HALF <= 1'b0;  // the final code stands without the half unit
+        end
+      endcase
+    end
+  end
+
+  // Integrated clock gates: each enable passes while CLK is low and holds
+  // through the CLK-high half, so the strobes have no glitch.
+  always_latch begin
+    if (!CLK) begin
+      gate_run = read_next && !read_cal && RST_N;
+      gate_cal = read_cal && RST_N;
+    end
+  end
+
+  assign WLEN   = CLK & gate_run;
+  assign WLCEN  = CLK & gate_cal;
+  assign STB    = WLEN | WLCEN;
+  assign SELREF = 1'b1;  // the reference column stays on DLREF
+  assign WLREN  = 1'b1;  // the reference row stays on (also in reset)
+
+endmodule

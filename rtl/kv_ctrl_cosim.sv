@@ -1,0 +1,36 @@
+// kv_ctrl_cosim: kv_ctrl in the form that ngspice's d_cosim (Icarus)
+// instance in cells/kavrel.spice expects: the instance has one input vector
+// and one output vector, which d_cosim maps onto this module's ports in
+// order, first name = MSB. No port is wider than 32 bits: ngspice's Icarus
+// shim hangs on a wider one (doc/notes/d_cosim_wide_port.md), so the 45
+// outputs are two ports.
+
+`timescale 1ns / 1ps
+
+module kv_ctrl_cosim (
+    input  logic [14:0] din,   // CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] DOUT
+    output logic [31:0] dsel,  // SEL[31:0]
+    output logic [12:0] dctl   // SELCAL SELREF WLREN WLCEN WLEN STB HALF TRIM[4:0] READY
+);
+
+  kv_ctrl u_ctrl (
+      .CLK    (din[14]),
+      .RST_N  (din[13]),
+      .RD     (din[12]),
+      .A      (din[11:7]),
+      .TRIM_LD(din[6]),
+      .TRIM_IN(din[5:1]),
+      .DOUT   (din[0]),
+      .SEL    (dsel),
+      .SELCAL (dctl[12]),
+      .SELREF (dctl[11]),
+      .WLREN  (dctl[10]),
+      .WLCEN  (dctl[9]),
+      .WLEN   (dctl[8]),
+      .STB    (dctl[7]),
+      .HALF   (dctl[6]),
+      .TRIM   (dctl[5:1]),
+      .READY  (dctl[0])
+  );
+
+endmodule

@@ -1,0 +1,44 @@
+# kv_timer: design failures
+
+## Slow comparators
+- **What failed.** The first comparators took about 1.5 ns from the ramp crossing VREF06 to the output
+  reaching VDDL/2. With both of them in series, t_sa was 14.4 ns at tt.
+- **Cause.** The first comparators had a 2.8 uA tail, a 1u/0.5u pair and a kit inv_1 as the output stage.
+  Their output node (about 5 fF, mostly the inv_1 input) was slew-limited.
+- **Fix.**
+  - Pair 0.6u/0.2u, mirror load 0.5u/0.3u, tail 0.4u/1u on VREF06 (about 4.5 uA at tt).
+  - The output stage is now a 0.3u/0.5u inverter of about 1 fF.
+  - Delay is 0.5-0.6 ns at tt, 0.6-0.8 ns at ss_cold.
+- **Tried and reverted.** A larger output inverter (0.5u/1u), and a one-stage NOR2 for SAEN fed straight
+  from the comparator output. Both loaded the comparator and were slower at ss_cold.
+
+## First read after idle slower than the reads that follow
+- **What failed.** Cycle 1 of tb_timer, which starts from the operating point, timed 0.06 ns (tt) to
+  0.11 ns (ss_cold) later than cycles 2-4. The brief asks for 0.1 ns.
+- **Cause.** While a comparator's tail was switched off, its common-source and mirror nodes floated. Their
+  values relaxed toward the DC solution over microseconds, so each read started from a different state.
+- **Fix.** PMOS precharge (XMa8/XMa9, XMb8/XMb9) holds both nodes at VDDL while the comparator is off. No
+  current flows, since the pair's gate-source voltage is then negative. The cycle-to-cycle spread is now
+  0.012 ns or less at every corner.
+
+## t_sa above 13 ns at ss_cold (open)
+- **What failed.** t_sa = 13.54 ns at ss_cold against a 13 ns limit. ff_hot gives 9.69 ns, and the other
+  three corners 11.3-11.6 ns.
+- **Cause.**
+  - t_sa scales with R4*C, as specified (rppd in kv_bias, MIM here).
+  - The corners pair the resistor and capacitor wcs with ss and bcs with ff. R*C therefore runs from 0.82
+    (ff_hot) to 1.20 (ss_cold), a ratio of 1.46.
+  - The window 9.5-13 ns allows 1.37. Logic at 1.08 V and -40 C adds in the same direction.
+  - No centring of a pure R*C timer meets both ends. The caps are set so ff_hot keeps 0.19 ns above 9.5 ns,
+    because an early SAEN risks a wrong read while a late one only costs access time.
+- **Crossings** (run outside the sign-off tool with the same deck, the passive corners swapped):
+  - ss transistors with resistor and capacitor bcs: t_sa = 10.19 ns.
+  - ff transistors with resistor and capacitor wcs: t_sa = 13.10 ns.
+- **Options** (not applied):
+  - A wider window.
+  - Trim C2 at power-up.
+  - Move part of the ramp capacitance to gate oxide, which varies +-4% against MIM's +-10%, at the price of
+    a bias-dependent capacitance.
+
+## Bench trap
+`eq` is an operator in ngspice expressions, so `v(eq)` does not parse. The bench names the EQ net `eqo`.
