@@ -19,6 +19,8 @@ read: the whole channel calibrates, then reads E P E P in a burst, two standby c
 *   ibias_ua             VDDH current at t = 0 (a bias stuck at zero shows)
 * Access is judged on reads 2-6, which all move DOUT; read 1 follows the
 * calibration, whose last DOUT may already be high, and counts for errors.
+* The deck writes the waveforms to read.dat; benches/figures.py (its post
+* script, which holds the same plan of strobes) computes the figures.
 * Columns 1-31 are never addressed: they are one kv_col of cols = 31 on one
 * select, with 31 bit lines of 512 fF lumped.
 
@@ -29,12 +31,12 @@ read: the whole channel calibrates, then reads E P E P in a burst, two standby c
 .param vddl=1.2
 .param ierased_ua=10
 .param tper=40n
-.csparam p_vdd={vdd}
-.csparam p_vddl={vddl}
 
-* ---- supplies
+* ---- supplies: the channel's, and the bench's own for its array and loads
 vdh vddh 0 {vdd}
 vdl vddl 0 {vddl}
+vdha vddha 0 {vdd}
+vdla vddla 0 {vddl}
 vwr wren 0 0
 
 * ---- digital inputs: sources with 100 ps edges through 100 ohm
@@ -49,16 +51,16 @@ vlo lo 0 0
 * ---- the channel: core, column 0, and columns 1-31 lumped
 xcore vddh vddl 0 clk rst_n rd lo lo lo lo lo lo lo lo lo lo lo
 + dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref
-+ seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
-+ seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12
-+ seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
++ seldn31 seldn30 seldn29 seldn28 seldn27 seldn26 seldn25 seldn24 seldn23 seldn22
++ seldn21 seldn20 seldn19 seldn18 seldn17 seldn16 seldn15 seldn14 seldn13 seldn12
++ seldn11 seldn10 seldn9 seldn8 seldn7 seldn6 seldn5 seldn4 seldn3 seldn2 seldn1 seldn0
 + kavrel_core
-xc0 seld0 bl0 dl dlref wren vddl vddh 0 kv_col
-xcx seld1 blx dl dlref wren vddl vddh 0 kv_col cols=31
+xc0 seldn0 bl0 dl wren vddl vddh 0 kv_col
+xcx seldn1 blx dl wren vddl vddh 0 kv_col cols=31
 cblx blx 0 {31*512f}
 
 * ---- outputs' loads: DOUT into a kit flip-flop and 20 fF; the others 10 fF
-xff ffq ffqn clk dout vddl vddl 0 sg13g2_dfrbp_1
+xff ffq ffqn clk dout vddla vddla 0 sg13g2_dfrbp_1
 cdout dout 0 20f
 crdy ready 0 10f
 ctr4 trim4 0 10f
@@ -69,7 +71,7 @@ ctr0 trim0 0 10f
 
 * ---- the array: the addressed row's driver (a kv_wldrv copy on WLEN) and
 * row lines; the critical column, the calibration and reference columns
-xwla wlen wla vddl vddh 0 kv_wldrv
+xwla wlen wla vddla vddha 0 kv_wldrv
 xrla wla wlaf 0 row_line
 xrlc wlcal wlcf 0 row_line
 xrlr wlref wlrf 0 row_line
@@ -97,97 +99,8 @@ xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 
 .control
 tran 0.5n 650n 0 0.5n
-let half = p_vddl / 2
-* reads: strobes at these times (the 10.05 ns offset is the clock's 50 % point)
-let tr = vector(6)
-let tr[0] = 330n
-let tr[1] = 370n
-let tr[2] = 410n
-let tr[3] = 450n
-let tr[4] = 570n
-let tr[5] = 610n
-* expected DOUT: 1 erased, 0 programmed
-let want = vector(6)
-let want[0] = 1
-let want[1] = 0
-let want[2] = 1
-let want[3] = 0
-let want[4] = 1
-let want[5] = 0
-let errs = 0
-let acc_e = 0
-let acc_p = 0
-let vmin = 10
-let vmax = 0
-let k = 0
-while k < 6
-  let tk = tr[k] + 10n - 1n
-  let tend = tr[k] + 48n
-  meas tran dk find v(dout) at=$&tend
-  let got = dk > half
-  if got ne want[k]
-    let errs = errs + 1
-  end
-  if k > 0
-    meas tran tck when v(clk)=$&half rise=1 td=$&tk
-    meas tran tdk when v(dout)=$&half cross=1 td=$&tk
-    let acc = (tdk - tck) * 1e9
-    if want[k] eq 1
-      if acc > acc_e
-        let acc_e = acc
-      end
-    else
-      if acc > acc_p
-        let acc_p = acc
-      end
-    end
-  end
-  if want[k] eq 1
-    let wl90 = 0.9 * p_vdd
-    meas tran ws when v(wlaf)=$&wl90 rise=1 td=$&tk
-    meas tran we when v(xcore.saen)=$&half rise=1 td=$&tk
-    meas tran vlo find v(xbl0.s8) at=$&ws
-    meas tran vmn min v(xbl0.s8) from=$&ws to=$&we
-    meas tran vmx max v(xbl0.s8) from=$&ws to=$&we
-    if vmn < vmin
-      let vmin = vmn
-    end
-    if vmx > vmax
-      let vmax = vmx
-    end
-  end
-  let k = k + 1
-end
-* calibration: started by the clock edge at 50 ns; READY, and TRIM at READY
-* and at the end of the run
-meas tran trdy when v(ready)=$&half rise=1
-let t5 = trdy + 5n
-let code_rdy = 0
-let code_end = 0
-meas tran b4 find v(trim4) at=$&t5
-meas tran e4 find v(trim4) at=640n
-meas tran b3 find v(trim3) at=$&t5
-meas tran e3 find v(trim3) at=640n
-meas tran b2 find v(trim2) at=$&t5
-meas tran e2 find v(trim2) at=640n
-meas tran b1 find v(trim1) at=$&t5
-meas tran e1 find v(trim1) at=640n
-meas tran b0 find v(trim0) at=$&t5
-meas tran e0 find v(trim0) at=640n
-let code_rdy = 16*(b4 > half) + 8*(b3 > half) + 4*(b2 > half) + 2*(b1 > half) + (b0 > half)
-let code_end = 16*(e4 > half) + 8*(e3 > half) + 4*(e2 > half) + 2*(e1 > half) + (e0 > half)
-let cycles = ceil((trdy - 50.05n) / 40n)
-if code_rdy ne code_end
-  let cycles = 99
-end
-let ib = -i(vdh)[0] * 1e6
-echo "errors = $&errs"
-echo "access_erased_ns = $&acc_e"
-echo "access_programmed_ns = $&acc_p"
-echo "vbl_erased_min_v = $&vmin"
-echo "vbl_erased_max_v = $&vmax"
-echo "cal_cycles = $&cycles"
-echo "trim_code = $&code_end"
-echo "ibias_ua = $&ib"
+set wr_vecnames
+set wr_singlescale
+wrdata read.dat v(clk) v(dout) v(wlaf) v(xcore.saen) v(xbl0.s8) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)
 .endc
 .end

@@ -6,8 +6,8 @@
 *   kavrel_core   everything but the 32 array column slices: the logic, bias,
 *                 clamp, reference branch, DAC, sense amplifier, timer, the
 *                 calibration and reference columns, the row drivers
-*   kv_col        one column slice: select buffer, level shifter, column
-*                 switch on DL, and its dummy switch on DLREF
+*   kv_col        one column slice: select inverter, level shifter, column
+*                 switch on DL
 * A bench that never addresses columns 1-31 may instantiate kavrel_core with
 * column 0 and one kv_col of cols = 31 for the rest, since those 31 share one
 * select waveform; kavrel itself has all 32.
@@ -16,7 +16,9 @@
 * in one d_cosim instance (Icarus) with one input and one output vector.
 * Every digital input enters through a kit buffer (sg13g2_buf_2) and an
 * adc_bridge; every logic output leaves through a dac_bridge into a kit
-* buffer. Bridges switch at VDDL/2 with 100 ps delays and edges; the
+* buffer, or a kit inverter for the active-low ones: the logic's outputs
+* are all 0 in reset, so the operating point, taken before the logic first
+* runs, is the reset state. Bridges switch at VDDL/2 with 100 ps delays and edges; the
 * d_cosim output delay of 200 ps stands for the logic's clock-to-output.
 *
 * Signal flow of a read (architecture section 3): CLK rises; the logic's STB
@@ -27,31 +29,25 @@
 * EQ (via kv_ls) and fires SAEN; kv_sa decides and holds DOUT.
 
 * ---------------------------------------------------------------- kv_col
-* One column: the logic's select (a dac_bridge output, SELD) through a kit
-* buffer and kv_ls; the read switch from BL to DL; a second kv_colsw on
-* DLREF, driven alike, so that DLREF gets the same switch edges as DL. The
-* dummy's bit-line side is a short stub (wire estimate), never driven.
+* One column: the logic's active-low select (a dac_bridge output, SELDN)
+* through a kit inverter and kv_ls to the read switch from BL to DL.
 * cols = 1 in the IP; a bench lumps columns that share one select waveform
 * into one slice with cols = their number (ngspice's m on each part).
-.subckt kv_col SELD BL DL DLREF WREN VDDL VDDH VSS cols=1
-xbuf SELL SELD VDDL VSS sg13g2_buf_2 m={cols}
+.subckt kv_col SELDN BL DL WREN VDDL VDDH VSS cols=1
+xinv SELL SELDN VDDL VSS sg13g2_inv_2 m={cols}
 xls SELL SELH SELHB VDDL VDDH VSS kv_ls m={cols}
-xsw BL DL SELH SELHB WREN VSS VSS kv_colsw m={cols}
-xdum DBL DLREF SELH SELHB VSS VSS VSS kv_colsw m={cols}
-* wire estimates: the select pair to the two switches (about 20 um), the
-* dummy's stub
+xsw BL DL SELH WREN VSS VSS kv_colsw m={cols}
+* wire estimate: the select line to the switch (about 20 um)
 cwsh SELH VSS {cols*2f}
-cwsb SELHB VSS {cols*2f}
-cwdb DBL VSS {cols*5f}
 .ends kv_col
 
 * ----------------------------------------------------------- kavrel_core
 .subckt kavrel_core VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
 + TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF
-+ SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
-+ SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
-+ SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
++ SELDN31 SELDN30 SELDN29 SELDN28 SELDN27 SELDN26 SELDN25 SELDN24 SELDN23 SELDN22
++ SELDN21 SELDN20 SELDN19 SELDN18 SELDN17 SELDN16 SELDN15 SELDN14 SELDN13 SELDN12
++ SELDN11 SELDN10 SELDN9 SELDN8 SELDN7 SELDN6 SELDN5 SELDN4 SELDN3 SELDN2 SELDN1 SELDN0
 
 * ---- digital inputs: kit buffer, then a bridge into the logic
 xbclk CLKB CLK VDDL VSS sg13g2_buf_2
@@ -77,26 +73,28 @@ actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 + [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcal dselref dwlren dwlcen dwlen dstb dhalf dtr4 dtr3 dtr2 dtr1 dtr0 dready] kv_ctrl_sim
++ dselcaln dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready] kv_ctrl_sim
 .model kv_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kv_ctrl.vvp"] delay=200p
 
-* ---- logic outputs: bridges, then kit buffers
+* ---- logic outputs: bridges, then kit buffers; an active-low output (the
+* selects and enables, HALF_N, and TRIM_S4, the inverted MSB of the code)
+* takes a kit inverter instead
 adac [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcal dselref dwlren dwlcen dwlen dstb dhalf dtr4 dtr3 dtr2 dtr1 dtr0 dready]
-+ [SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
-+ SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
-+ SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
-+ SELDCAL SELDREF WLRD WLCD WLED STBD HALFD TRD4 TRD3 TRD2 TRD1 TRD0 READYD] kv_dac_br
++ dselcaln dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready]
++ [SELDN31 SELDN30 SELDN29 SELDN28 SELDN27 SELDN26 SELDN25 SELDN24 SELDN23 SELDN22
++ SELDN21 SELDN20 SELDN19 SELDN18 SELDN17 SELDN16 SELDN15 SELDN14 SELDN13 SELDN12
++ SELDN11 SELDN10 SELDN9 SELDN8 SELDN7 SELDN6 SELDN5 SELDN4 SELDN3 SELDN2 SELDN1 SELDN0
++ SELDNCAL SELDNREF WLRDN WLCD WLED STBD HALFDN TRSD4 TRD3 TRD2 TRD1 TRD0 READYD] kv_dac_br
 .model kv_dac_br dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
-xbsr SELREFL SELDREF VDDL VSS sg13g2_buf_2
-xbwr WLRENL WLRD VDDL VSS sg13g2_buf_2
+xbsr SELREFL SELDNREF VDDL VSS sg13g2_inv_2
+xbwr WLRENL WLRDN VDDL VSS sg13g2_inv_2
 xbwc WLCENL WLCD VDDL VSS sg13g2_buf_2
 xbwl WLEN WLED VDDL VSS sg13g2_buf_2
 xbst STB STBD VDDL VSS sg13g2_buf_2
-xbhf HALFL HALFD VDDL VSS sg13g2_buf_2
-xbr4 TRIM4 TRD4 VDDL VSS sg13g2_buf_2
+xbhf HALFL HALFDN VDDL VSS sg13g2_inv_2
+xbr4 TRIM4 TRSD4 VDDL VSS sg13g2_inv_2
 xbr3 TRIM3 TRD3 VDDL VSS sg13g2_buf_2
 xbr2 TRIM2 TRD2 VDDL VSS sg13g2_buf_2
 xbr1 TRIM1 TRD1 VDDL VSS sg13g2_buf_2
@@ -107,9 +105,9 @@ xbrdy READY READYD VDDL VSS sg13g2_buf_2
 xbias VDDH VSS VREF06 IBCL IBDAC IBSA IBTIM kv_bias
 
 * ---- calibration column (a column slice on SELCAL) and reference column
-xcal SELDCAL BLCAL DL DLREF WREN VDDL VDDH VSS kv_col
+xcal SELDNCAL BLCAL DL WREN VDDL VDDH VSS kv_col
 xlsr SELREFL SELREFH SELREFHB VDDL VDDH VSS kv_ls
-xswr BLREF DLREF SELREFH SELREFHB WREN VSS VSS kv_colsw
+xswr BLREF DLREF SELREFH WREN VSS VSS kv_colsw
 
 * ---- reference and calibration rows (the same driver as the array's row)
 xwlr WLRENL WLREF VDDL VDDH VSS kv_wldrv
@@ -133,8 +131,8 @@ xtim VDDL VSS IBTIM VREF06 STB EQ SAEN kv_timer
 xleq EQ EQH EQHB VDDL VDDH VSS kv_ls
 xsa VDDH VDDL VSS IBSA SAIN SAREF SAEN DOUT kv_sa
 
-* ---- wire estimates of the top: DL and DLREF run along the 33 column
-* switches (about 120 um of Metal2 each); VREF06 and the bias currents run
+* ---- wire estimates of the top: DL runs along the 33 column switches,
+* DLREF beside it (about 120 um of Metal2 each); VREF06 and the bias currents run
 * to their blocks (about 100 um)
 cwdl DL VSS 20f
 cwdr DLREF VSS 20f
@@ -155,40 +153,40 @@ cwtm IBTIM VSS 10f
 xcore VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
 + TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF
-+ SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
-+ SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
-+ SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
++ SELDN31 SELDN30 SELDN29 SELDN28 SELDN27 SELDN26 SELDN25 SELDN24 SELDN23 SELDN22
++ SELDN21 SELDN20 SELDN19 SELDN18 SELDN17 SELDN16 SELDN15 SELDN14 SELDN13 SELDN12
++ SELDN11 SELDN10 SELDN9 SELDN8 SELDN7 SELDN6 SELDN5 SELDN4 SELDN3 SELDN2 SELDN1 SELDN0
 + kavrel_core
-xc31 SELD31 BL31 DL DLREF WREN VDDL VDDH VSS kv_col
-xc30 SELD30 BL30 DL DLREF WREN VDDL VDDH VSS kv_col
-xc29 SELD29 BL29 DL DLREF WREN VDDL VDDH VSS kv_col
-xc28 SELD28 BL28 DL DLREF WREN VDDL VDDH VSS kv_col
-xc27 SELD27 BL27 DL DLREF WREN VDDL VDDH VSS kv_col
-xc26 SELD26 BL26 DL DLREF WREN VDDL VDDH VSS kv_col
-xc25 SELD25 BL25 DL DLREF WREN VDDL VDDH VSS kv_col
-xc24 SELD24 BL24 DL DLREF WREN VDDL VDDH VSS kv_col
-xc23 SELD23 BL23 DL DLREF WREN VDDL VDDH VSS kv_col
-xc22 SELD22 BL22 DL DLREF WREN VDDL VDDH VSS kv_col
-xc21 SELD21 BL21 DL DLREF WREN VDDL VDDH VSS kv_col
-xc20 SELD20 BL20 DL DLREF WREN VDDL VDDH VSS kv_col
-xc19 SELD19 BL19 DL DLREF WREN VDDL VDDH VSS kv_col
-xc18 SELD18 BL18 DL DLREF WREN VDDL VDDH VSS kv_col
-xc17 SELD17 BL17 DL DLREF WREN VDDL VDDH VSS kv_col
-xc16 SELD16 BL16 DL DLREF WREN VDDL VDDH VSS kv_col
-xc15 SELD15 BL15 DL DLREF WREN VDDL VDDH VSS kv_col
-xc14 SELD14 BL14 DL DLREF WREN VDDL VDDH VSS kv_col
-xc13 SELD13 BL13 DL DLREF WREN VDDL VDDH VSS kv_col
-xc12 SELD12 BL12 DL DLREF WREN VDDL VDDH VSS kv_col
-xc11 SELD11 BL11 DL DLREF WREN VDDL VDDH VSS kv_col
-xc10 SELD10 BL10 DL DLREF WREN VDDL VDDH VSS kv_col
-xc9 SELD9 BL9 DL DLREF WREN VDDL VDDH VSS kv_col
-xc8 SELD8 BL8 DL DLREF WREN VDDL VDDH VSS kv_col
-xc7 SELD7 BL7 DL DLREF WREN VDDL VDDH VSS kv_col
-xc6 SELD6 BL6 DL DLREF WREN VDDL VDDH VSS kv_col
-xc5 SELD5 BL5 DL DLREF WREN VDDL VDDH VSS kv_col
-xc4 SELD4 BL4 DL DLREF WREN VDDL VDDH VSS kv_col
-xc3 SELD3 BL3 DL DLREF WREN VDDL VDDH VSS kv_col
-xc2 SELD2 BL2 DL DLREF WREN VDDL VDDH VSS kv_col
-xc1 SELD1 BL1 DL DLREF WREN VDDL VDDH VSS kv_col
-xc0 SELD0 BL0 DL DLREF WREN VDDL VDDH VSS kv_col
+xc31 SELDN31 BL31 DL WREN VDDL VDDH VSS kv_col
+xc30 SELDN30 BL30 DL WREN VDDL VDDH VSS kv_col
+xc29 SELDN29 BL29 DL WREN VDDL VDDH VSS kv_col
+xc28 SELDN28 BL28 DL WREN VDDL VDDH VSS kv_col
+xc27 SELDN27 BL27 DL WREN VDDL VDDH VSS kv_col
+xc26 SELDN26 BL26 DL WREN VDDL VDDH VSS kv_col
+xc25 SELDN25 BL25 DL WREN VDDL VDDH VSS kv_col
+xc24 SELDN24 BL24 DL WREN VDDL VDDH VSS kv_col
+xc23 SELDN23 BL23 DL WREN VDDL VDDH VSS kv_col
+xc22 SELDN22 BL22 DL WREN VDDL VDDH VSS kv_col
+xc21 SELDN21 BL21 DL WREN VDDL VDDH VSS kv_col
+xc20 SELDN20 BL20 DL WREN VDDL VDDH VSS kv_col
+xc19 SELDN19 BL19 DL WREN VDDL VDDH VSS kv_col
+xc18 SELDN18 BL18 DL WREN VDDL VDDH VSS kv_col
+xc17 SELDN17 BL17 DL WREN VDDL VDDH VSS kv_col
+xc16 SELDN16 BL16 DL WREN VDDL VDDH VSS kv_col
+xc15 SELDN15 BL15 DL WREN VDDL VDDH VSS kv_col
+xc14 SELDN14 BL14 DL WREN VDDL VDDH VSS kv_col
+xc13 SELDN13 BL13 DL WREN VDDL VDDH VSS kv_col
+xc12 SELDN12 BL12 DL WREN VDDL VDDH VSS kv_col
+xc11 SELDN11 BL11 DL WREN VDDL VDDH VSS kv_col
+xc10 SELDN10 BL10 DL WREN VDDL VDDH VSS kv_col
+xc9 SELDN9 BL9 DL WREN VDDL VDDH VSS kv_col
+xc8 SELDN8 BL8 DL WREN VDDL VDDH VSS kv_col
+xc7 SELDN7 BL7 DL WREN VDDL VDDH VSS kv_col
+xc6 SELDN6 BL6 DL WREN VDDL VDDH VSS kv_col
+xc5 SELDN5 BL5 DL WREN VDDL VDDH VSS kv_col
+xc4 SELDN4 BL4 DL WREN VDDL VDDH VSS kv_col
+xc3 SELDN3 BL3 DL WREN VDDL VDDH VSS kv_col
+xc2 SELDN2 BL2 DL WREN VDDL VDDH VSS kv_col
+xc1 SELDN1 BL1 DL WREN VDDL VDDH VSS kv_col
+xc0 SELDN0 BL0 DL WREN VDDL VDDH VSS kv_col
 .ends kavrel

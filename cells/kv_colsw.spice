@@ -1,10 +1,8 @@
-* kv_colsw -- column switch with charge-cancelling dummy and write switch
-* (Kavrel read channel)
+* kv_colsw -- column switch and write switch (Kavrel read channel)
 *
 * BL   : the column's bit line (512 fF), held near 0.6 V by the clamp
-* DL   : the local data line to the sense amplifier (about 150 fF)
+* DL   : the local data line to the sense amplifier
 * SEL  : column select, VDDH levels (kv_ls OUT)
-* SELB : its complement, VDDH levels (kv_ls OUTB); gates the dummy
 * WREN : write enable, VDDH levels; held low in this channel
 * WBL  : the write path's bit-line driver node
 *
@@ -12,25 +10,20 @@
 * gate at VDDH and BL near 0.6 V (10-20 uA): the worst case is fs_hot
 * (VDDH 3.0 V, slow NMOS at 85 C, about 0.9 kOhm); at ss_cold, where the
 * 1 kOhm limit is specified, it is about 0.6 kOhm.
-* Opening, the switch's channel charge splits between BL and DL; a
-* half-width dummy on DL, both its ends on DL and its gate on SELB, turns
-* on as the switch turns off and takes up the DL half of that charge.
-* The dummy's two overlap capacitances equal the switch's one on DL, so
-* the gate feedthrough cancels as well. With real kv_ls edges (SEL falls
-* before SELB rises) the dummy over-cancels a little: +0.5 to +2.3 fC
-* against -5.5 to -7.8 fC without it (doc/notes/kv_colsw.md).
+* No charge-cancelling dummy: when the first read after standby opens 31
+* switches at once, their channel charge goes mostly to their own bit lines
+* (512 fF each against a few tens of fF of DL a switch), so a half-size
+* dummy on DL took back far more than they left there and lifted DL by
+* 0.2-0.3 V, cutting Mcc off until the read was lost. Without it DL dips
+* instead, and Mcc, a follower, restores a dip within the equalising time
+* (doc/notes/first_read_after_standby.md).
 
-.subckt kv_colsw BL DL SEL SELB WREN WBL VSS
+.subckt kv_colsw BL DL SEL WREN WBL VSS
 
 * read switch BL-DL: 2.5 um for Ron 0.9 kOhm at fs_hot (2 um gives
 * 1.1 kOhm there); minimum hv length for the least channel charge
 XMS BL SEL DL VSS sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 + ad=0.85p as=0.85p pd=5.68u ps=5.68u
-
-* charge-cancelling dummy: half the switch width, same length, drain and
-* source both on DL, gate SELB (the opposite phase)
-XMD DL SELB DL VSS sg13_hv_nmos w=1.25u l=0.45u ng=1 m=1
-+ ad=0.425p as=0.425p pd=3.18u ps=3.18u
 
 * write switch BL-WBL: same width as the read switch (a matching
 * on-resistance for the write path); off in this channel (WREN low), so

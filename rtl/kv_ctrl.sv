@@ -20,6 +20,14 @@
 // Strobes: STB = CLK gated by a latch that is open while CLK is low (an
 // integrated clock gate), so STB is high for the CLK-high half of a read.
 // WLEN (array row) and WLCEN (calibration row) are STB split by mode.
+//
+// Every output is 0 in reset (and before the first evaluation), so the
+// channel's all-zero state is its reset state: the selects and enables
+// leave active low (SEL_N, SELCAL_N, SELREF_N, WLREN_N, HALF_N), and the
+// trim code leaves as its two's-complement offset from mid-scale,
+// TRIM_S = TRIM - 16 (the reset code 10000 is TRIM_S = 00000). The top
+// (cells/kavrel.spice) restores the polarity in the kit cells after the
+// logic.
 
 `timescale 1ns / 1ps
 
@@ -31,15 +39,15 @@ module kv_ctrl (
     input  logic        TRIM_LD,
     input  logic [4:0]  TRIM_IN,
     input  logic        DOUT,       // 1: the cell side draws more than the reference side
-    output logic [31:0] SEL,        // column switches, one-hot in a read burst
-    output logic        SELCAL,     // calibration column switch
-    output logic        SELREF,     // reference column switch
-    output logic        WLREN,      // reference row enable
+    output logic [31:0] SEL_N,      // column switches, active low; one-hot in a read burst
+    output logic        SELCAL_N,   // calibration column switch, active low
+    output logic        SELREF_N,   // reference column switch, active low
+    output logic        WLREN_N,    // reference row enable, active low
     output logic        WLCEN,      // calibration row strobe
     output logic        WLEN,       // array row strobe
     output logic        STB,        // sense strobe (to the timer)
-    output logic        HALF,       // half-step unit on the reference side during trials
-    output logic [4:0]  TRIM,       // trim DAC code
+    output logic        HALF_N,     // half-step unit on the reference side during trials, active low
+    output logic [4:0]  TRIM_S,     // trim code TRIM - 16, two's complement
     output logic        READY       // calibration done
 );
 
@@ -50,6 +58,10 @@ module kv_ctrl (
   } mode_t;
 
   mode_t      mode;
+  logic [31:0] SEL;        // column switches, one-hot in a read burst
+  logic        SELCAL;     // calibration column switch
+  logic [4:0]  TRIM;       // trim DAC code
+  logic        HALF;       // half-step unit on during the trials
   logic [2:0] cyc;        // calibration cycle, 1..7
   logic       cal_done;   // this rising edge ends calibration
   logic       read_next;  // the coming rising edge starts a strobed cycle
@@ -132,7 +144,11 @@ module kv_ctrl (
   assign WLEN   = CLK & gate_run;
   assign WLCEN  = CLK & gate_cal;
   assign STB    = WLEN | WLCEN;
-  assign SELREF = 1'b1;  // the reference column stays on DLREF
-  assign WLREN  = 1'b1;  // the reference row stays on (also in reset)
+  assign SELREF_N = 1'b0;  // the reference column stays on DLREF
+  assign WLREN_N  = 1'b0;  // the reference row stays on (also in reset)
+  assign SEL_N    = ~SEL;
+  assign SELCAL_N = ~SELCAL;
+  assign HALF_N   = ~HALF;
+  assign TRIM_S   = TRIM ^ 5'b10000;
 
 endmodule

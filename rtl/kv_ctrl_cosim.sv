@@ -9,28 +9,28 @@
 
 module kv_ctrl_cosim (
     input  logic [14:0] din,   // CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] DOUT
-    output logic [31:0] dsel,  // SEL[31:0]
-    output logic [12:0] dctl   // SELCAL SELREF WLREN WLCEN WLEN STB HALF TRIM[4:0] READY
+    output logic [31:0] dsel,  // SEL_N[31:0]
+    output logic [12:0] dctl   // SELCAL_N SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S[4:0] READY
 );
 
   kv_ctrl u_ctrl (
-      .CLK    (din[14]),
-      .RST_N  (din[13]),
-      .RD     (din[12]),
-      .A      (din[11:7]),
-      .TRIM_LD(din[6]),
-      .TRIM_IN(din[5:1]),
-      .DOUT   (din[0]),
-      .SEL    (dsel),
-      .SELCAL (dctl[12]),
-      .SELREF (dctl[11]),
-      .WLREN  (dctl[10]),
-      .WLCEN  (dctl[9]),
-      .WLEN   (dctl[8]),
-      .STB    (dctl[7]),
-      .HALF   (dctl[6]),
-      .TRIM   (dctl[5:1]),
-      .READY  (dctl[0])
+      .CLK     (din[14]),
+      .RST_N   (din[13]),
+      .RD      (din[12]),
+      .A       (din[11:7]),
+      .TRIM_LD (din[6]),
+      .TRIM_IN (din[5:1]),
+      .DOUT    (din[0]),
+      .SEL_N   (dsel),
+      .SELCAL_N(dctl[12]),
+      .SELREF_N(dctl[11]),
+      .WLREN_N (dctl[10]),
+      .WLCEN   (dctl[9]),
+      .WLEN    (dctl[8]),
+      .STB     (dctl[7]),
+      .HALF_N  (dctl[6]),
+      .TRIM_S  (dctl[5:1]),
+      .READY   (dctl[0])
   );
 
 endmodule

@@ -19,10 +19,10 @@ xref vddh 0 sain saref eq eqb kv_ref
 xdac vddh 0 ibdac dl dlref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
 
 * selected column and its bit line: row 0 erased, row 1 programmed
-xsw bl dl vddh 0 0 0 0 kv_colsw
+xsw bl dl vddh 0 0 0 kv_colsw
 xcol bl g0 g1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column ion0={ierased} ion1=1u
 * reference column: its reference cell on row 0, always selected
-xswr blref dlref vddh 0 0 0 0 kv_colsw
+xswr blref dlref vddh 0 0 0 kv_colsw
 xcolr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column ion0=5u ionx=5u
 * row select lines: bench pulses with 1.5 ns edges, decoded rows
 vwl wl 0 pulse(0 {vdd} 1.5n 1.5n 1.5n 17n 40n)

@@ -1,0 +1,48 @@
+# Kavrel read channel.
+#   make         the main job: build the logic, then the read bench at the
+#                typical corner (prints its figures)
+#   make check   the project's tests, then the sign-off of every configuration
+#                in signoff/, then the list of open items (signoff/pending)
+
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL     := rtl/kv_ctrl.sv rtl/kv_ctrl_cosim.sv
+
+.PHONY: all read rtl test column check signoff pending clean
+
+all: read
+
+# the logic for ngspice's d_cosim (Icarus)
+rtl: build/rtl/kv_ctrl.vvp
+build/rtl/kv_ctrl.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ rtl/kv_ctrl_cosim.sv rtl/kv_ctrl.sv
+
+read: rtl
+	$(SIGNOFF) sim signoff/kavrel.toml read --corner tt
+
+# the bench model of a bit-line column is generated
+column:
+	$(PYTHON) benches/cells/gen_column.py
+
+# the project's own tests (measurement code, generated files)
+test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# every configuration, whole; the open items are printed even when one fails
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

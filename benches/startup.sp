@@ -1,0 +1,56 @@
+startup: the channel's bias, VREF06 and VCLAMP from zero supplies
+* Both supplies ramp together from 0 V to their corner values in ramp_us
+* (1 us and 100 us at every corner), with RST_N and CLK low; every node
+* starts at 0 V (the operating point with the supplies at zero). The
+* channel is the whole of kavrel_core, column 0, the other 31 columns
+* lumped, and the array's bit lines, which charge from 0 V through the clamp.
+* Figure: settle_us, the time after the ramp's end until the VDDH current
+* (the bias block and every current mirrored from it), VREF06 and VCLAMP
+* all stay within 1 % of their final values (the values 40 us after the
+* ramp); 0 if they are already there when the ramp ends. Also printed:
+* each one's own time, and the final values. The deck writes the waveforms
+* to startup.dat; benches/figures.py, its post script, computes the figures.
+
+.include ../cells/kavrel.spice
+.include cells/eeprom_cell.spice
+.include cells/eeprom_column.spice
+
+.param vddl=1.2
+.param ramp_us=1
+.param tend_us={ramp_us + 40}
+.csparam p_tend={tend_us*1u}
+
+vdh vddh 0 pwl(0 0 {ramp_us*1u} {vdd})
+vdl vddl 0 pwl(0 0 {ramp_us*1u} {vddl})
+vlo lo 0 0
+
+xcore vddh vddl 0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal lo dl dlref
++ seldn31 seldn30 seldn29 seldn28 seldn27 seldn26 seldn25 seldn24 seldn23 seldn22
++ seldn21 seldn20 seldn19 seldn18 seldn17 seldn16 seldn15 seldn14 seldn13 seldn12
++ seldn11 seldn10 seldn9 seldn8 seldn7 seldn6 seldn5 seldn4 seldn3 seldn2 seldn1 seldn0
++ kavrel_core
+xc0 seldn0 bl0 dl lo vddl vddh 0 kv_col
+xcx seldn1 blx dl lo vddl vddh 0 kv_col cols=31
+cblx blx 0 {31*512f}
+cdout dout 0 20f
+
+* the array: reference and calibration rows, three columns of bench cells
+xrlc wlcal wlcf 0 row_line
+xrlr wlref wlrf 0 row_line
+vone one 0 1
+xgc wlcf one gcal 0 eeprom_row
+xgr wlrf one gref 0 eeprom_row
+xbl0 bl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column
+xblc blcal gcal 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ eeprom_column ion0=5u
+xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ eeprom_column ion0=5u
+
+.control
+tran 10n $&p_tend 0 20n
+set wr_vecnames
+set wr_singlescale
+wrdata startup.dat i(vdh) v(xcore.vref06) v(xcore.vclamp)
+.endc
+.end

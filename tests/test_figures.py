@@ -1,0 +1,282 @@
+"""Tests of benches/figures.py: known answers on made-up waveforms, worst
+picked in both orders, and missing or garbled input that must fail."""
+
+import io
+import math
+import os
+import pathlib
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import figures  # noqa: E402
+from figures import FigureError  # noqa: E402
+
+
+def pwl(points, times):
+    """Values of a piecewise-linear waveform [(t, v), ...] at times."""
+    out = []
+    for t in times:
+        if t <= points[0][0]:
+            out.append(points[0][1])
+            continue
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= t <= t1:
+                out.append(v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+                break
+        else:
+            out.append(points[-1][1])
+    return out
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n"
+    path = pathlib.Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+class Waveforms(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.TemporaryDirectory()
+        self.folder = pathlib.Path(self.dir.name)
+
+    def tearDown(self):
+        self.dir.cleanup()
+
+    def test_load_and_known_values(self):
+        t = [i * 1.0 for i in range(11)]
+        path = write(self.folder, "a.dat", {"time": t, "v(y)": [2 * x for x in t]})
+        data = figures.load(path)
+        self.assertEqual(data["v(y)"][3], 6.0)
+        self.assertAlmostEqual(figures.at(data["time"], data["v(y)"], 2.5), 5.0)
+        self.assertAlmostEqual(figures.crossing(data["time"], data["v(y)"], 7.0, 0.0, rising=True), 3.5)
+        self.assertEqual(figures.span(data["time"], data["v(y)"], 1.5, 4.25), (3.0, 8.5))
+        self.assertAlmostEqual(figures.average(data["time"], data["v(y)"], 0.0, 10.0), 10.0)
+
+    def test_crossing_direction_and_absence(self):
+        t = [0, 1, 2, 3, 4]
+        y = [0, 1, 0, 1, 0]
+        self.assertAlmostEqual(figures.crossing(t, y, 0.5, 0.0, rising=False), 1.5)
+        self.assertAlmostEqual(figures.crossing(t, y, 0.5, 1.0, rising=True), 2.5)
+        self.assertAlmostEqual(figures.crossing(t, y, 0.5, 2.6), 3.5)
+        with self.assertRaises(FigureError):
+            figures.crossing(t, y, 2.0, 0.0)
+
+    def test_missing_and_garbled_files_fail(self):
+        with self.assertRaises(FigureError):
+            figures.load(self.folder / "absent.dat")
+        bad = self.folder / "bad.dat"
+        bad.write_text("time v(y)\n0 1\n1 x2\n")
+        with self.assertRaises(FigureError):
+            figures.load(bad)
+        bad.write_text("time v(y)\n0 1\n1 2 3\n")
+        with self.assertRaises(FigureError):
+            figures.load(bad)
+        bad.write_text("time v(y)\n0 1\n2 2\n1 3\n")
+        with self.assertRaises(FigureError):
+            figures.load(bad)
+        bad.write_text("time v(y)\n0 1\n1 nan\n")
+        with self.assertRaises(FigureError):
+            figures.load(bad)
+        with self.assertRaises(FigureError):
+            figures.vector({"time": [0, 1]}, "v(dout)")
+        with self.assertRaises(FigureError):
+            figures.at([0, 1], [0, 1], 2)
+
+    def test_settle_time_from_below_and_above(self):
+        tau = 1e-6
+        t = [i * 1e-8 for i in range(2001)]
+        rising = [1 - math.exp(-x / tau) for x in t]
+        falling = [1 + math.exp(-x / tau) for x in t]
+        want = tau * math.log(100)  # 4.6 us: 1 % band
+        for y in (rising, falling):
+            self.assertAlmostEqual(figures.settle_time(t, y, 0.01, 0.0), want, delta=2e-8)
+            # counted from a later instant, and 0 once inside the band
+            self.assertAlmostEqual(figures.settle_time(t, y, 0.01, 1e-6), want - 1e-6, delta=2e-8)
+            self.assertEqual(figures.settle_time(t, y, 0.01, 6e-6), 0.0)
+
+
+def loop_gain(a0, poles, freqs):
+    """Real and imaginary parts of a0 / prod(1 + j f / p)."""
+    re, im = [], []
+    for f in freqs:
+        value = complex(a0)
+        for p in poles:
+            value /= complex(1, f / p)
+        re.append(value.real)
+        im.append(value.imag)
+    return re, im
+
+
+class Stability(unittest.TestCase):
+    freqs = [10 ** (k / 40) for k in range(0, 401)]  # 1 Hz to 10 GHz
+
+    def data(self, a0, poles):
+        re, im = loop_gain(a0, poles, self.freqs)
+        return {"frequency": self.freqs, "lgr": re, "lgi": im}
+
+    def test_one_pole(self):
+        # 1000 / (1 + j f / 1 kHz): unity gain near 1 MHz, margin near 90 degrees
+        pm, fu, g0 = figures.phase_margin(*(self.data(1000, [1e3])[k] for k in ("frequency", "lgr", "lgi")))
+        self.assertAlmostEqual(pm, 90.06, delta=0.2)
+        self.assertAlmostEqual(fu, 1e6, delta=2e4)
+        self.assertAlmostEqual(g0, 60.0, delta=0.01)
+
+    def test_two_poles_known_margin(self):
+        # second pole at the unity-gain frequency of the first: 45 degrees less
+        pm, fu, _ = figures.phase_margin(*(self.data(1000, [1e3, 0.786e6])[k] for k in ("frequency", "lgr", "lgi")))
+        self.assertAlmostEqual(pm, 180 - 90 - math.degrees(math.atan(fu / 0.786e6)), delta=0.3)
+        self.assertLess(pm, 60)
+
+    def test_worst_of_two_states_in_both_orders(self):
+        good, poor = self.data(1000, [1e3]), self.data(1000, [1e3, 1e6])
+        one = figures.stability_figures([good, poor])
+        two = figures.stability_figures([poor, good])
+        self.assertEqual(one, two)
+        self.assertLess(one["pm_deg"], 60)
+
+    def test_a_loop_without_gain_fails(self):
+        with self.assertRaises(FigureError):
+            figures.phase_margin(*(self.data(0.5, [1e3])[k] for k in ("frequency", "lgr", "lgi")))
+        with self.assertRaises(FigureError):
+            figures.phase_margin([1, 2], [10, 9], [0, 0])
+
+
+class ReadBench(unittest.TestCase):
+    """A made-up read run: the clock, DOUT, row, SAEN, bit line, READY, TRIM
+    and the supply, with known answers."""
+
+    def run_of(self, access, vbl_dip=0.58, glitch=None, ready_at=330e-9, trim_late=None):
+        step = 0.1e-9
+        times = [i * step for i in range(int(650e-9 / step) + 1)]
+        vddl, vdd = 1.2, 3.3
+        clk_pts = [(0, 0)]
+        for k in range(17):
+            edge = 10e-9 + k * 40e-9
+            clk_pts += [(edge, 0), (edge + 0.1e-9, vddl), (edge + 18e-9, vddl), (edge + 18.1e-9, 0)]
+        dout_pts, wl_pts, saen_pts, vbl_pts = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0.66)]
+        level = 0
+        for number, (strobe, want) in enumerate(figures.READ_PLAN):
+            edge = strobe + 0.05e-9
+            if want != level:
+                cross = edge + access[number]
+                dout_pts += [(cross - 0.05e-9, level * vddl), (cross + 0.05e-9, want * vddl)]
+                level = want
+            wl_pts += [(edge + 1e-9, 0), (edge + 3e-9, vdd), (edge + 18e-9, vdd), (edge + 19e-9, 0)]
+            saen_pts += [(edge + 11e-9, 0), (edge + 11.1e-9, vddl), (edge + 18e-9, vddl), (edge + 18.1e-9, 0)]
+            if want:
+                vbl_pts += [(edge + 2e-9, 0.66), (edge + 6e-9, vbl_dip), (edge + 20e-9, 0.62), (edge + 25e-9, 0.66)]
+        if glitch is not None:
+            strobe = figures.READ_PLAN[glitch][0]
+            level_now = figures.READ_PLAN[glitch][1]
+            dout_pts = [p for p in dout_pts if not (strobe < p[0] < strobe + 40e-9)]
+            dout_pts += [(strobe + 37e-9, level_now * vddl), (strobe + 37.5e-9, (1 - level_now) * vddl),
+                         (strobe + 39.5e-9, (1 - level_now) * vddl), (strobe + 39.9e-9, level_now * vddl)]
+            dout_pts.sort()
+        ready_pts = [(0, 0), (ready_at, 0), (ready_at + 0.1e-9, vddl)]
+        trim = {bit: [(0, vddl if bit == 4 else 0)] for bit in range(5)}
+        trim[1] += [(230e-9, 0), (230.1e-9, vddl)]  # code 18 settled at 230 ns
+        if trim_late is not None:
+            trim[0] += [(trim_late, 0), (trim_late + 0.1e-9, vddl)]
+        cols = {"time": times, "v(clk)": pwl(clk_pts, times), "v(dout)": pwl(dout_pts, times),
+                "v(wlaf)": pwl(wl_pts, times), "v(xcore.saen)": pwl(saen_pts, times), "v(xbl0.s8)": pwl(vbl_pts, times),
+                "v(ready)": pwl(ready_pts, times), "i(vdh)": [-60e-6] * len(times)}
+        for bit in range(5):
+            cols[f"v(trim{bit})"] = pwl(trim[bit], times)
+        return cols
+
+    def figures_of(self, cols):
+        return figures.read_figures(cols, 3.3, 1.2)
+
+    def test_known_answers(self):
+        access = [9e-9, 12e-9, 14e-9, 13e-9, 16e-9, 11e-9]
+        got = self.figures_of(self.run_of(access))
+        self.assertEqual(got["errors"], 0)
+        # worst erased of reads 3 and 5 (the first read is not judged), worst programmed of 2, 4, 6
+        self.assertAlmostEqual(got["access_erased_ns"], 16.0, delta=0.01)
+        self.assertAlmostEqual(got["access_programmed_ns"], 13.0, delta=0.01)
+        self.assertEqual(got["cal_cycles"], 7)
+        self.assertEqual(got["trim_code"], 18)
+        self.assertAlmostEqual(got["ibias_ua"], 60.0)
+        # the window runs from the row at 90 % (about 2.8 ns) to SAEN (11 ns)
+        self.assertAlmostEqual(got["vbl_erased_min_v"], 0.58, delta=1e-3)
+        self.assertAlmostEqual(got["vbl_erased_max_v"], 0.66 - 0.08 * 0.85 / 4, delta=2e-3)
+
+    def test_worst_in_both_orders(self):
+        early = self.figures_of(self.run_of([9e-9, 12e-9, 17e-9, 13e-9, 10e-9, 11e-9]))
+        late = self.figures_of(self.run_of([9e-9, 12e-9, 10e-9, 13e-9, 17e-9, 11e-9]))
+        self.assertAlmostEqual(early["access_erased_ns"], 17.0, delta=0.01)
+        self.assertAlmostEqual(late["access_erased_ns"], 17.0, delta=0.01)
+        low = self.figures_of(self.run_of([9e-9] * 6, vbl_dip=0.50))
+        self.assertAlmostEqual(low["vbl_erased_min_v"], 0.50, delta=1e-3)
+
+    def test_wrong_read_counts(self):
+        got = self.figures_of(self.run_of([9e-9] * 6, glitch=3))
+        self.assertEqual(got["errors"], 1)
+
+    def test_read_that_never_flips_takes_the_cycle(self):
+        # DOUT reaches the fifth read's level only after its cycle: an error and 40 ns
+        with redirect_stdout(io.StringIO()) as said:
+            got = self.figures_of(self.run_of([9e-9, 12e-9, 14e-9, 13e-9, 45e-9, 11e-9]))
+        self.assertEqual(got["errors"], 1)
+        self.assertAlmostEqual(got["access_erased_ns"], 40.0)
+        self.assertIn("never gave DOUT = 1", said.getvalue())
+
+    def test_calibration_counts_late_ready_and_trim(self):
+        self.assertEqual(self.figures_of(self.run_of([9e-9] * 6, ready_at=372e-9))["cal_cycles"], 8)
+        self.assertEqual(self.figures_of(self.run_of([9e-9] * 6, trim_late=395e-9))["cal_cycles"], 9)
+
+    def test_missing_edge_fails(self):
+        cols = self.run_of([9e-9] * 6)
+        cols["v(xcore.saen)"] = [0.0] * len(cols["time"])
+        with self.assertRaises(FigureError):
+            self.figures_of(cols)
+        cols = self.run_of([9e-9] * 6)
+        del cols["v(xbl0.s8)"]
+        with self.assertRaises(FigureError):
+            self.figures_of(cols)
+
+
+class PatternAndMain(unittest.TestCase):
+    def test_pattern_plan_and_current(self):
+        plan = figures.PATTERN_PLAN
+        self.assertEqual(len(plan), 32)
+        self.assertEqual([want for _, want in plan[:4]], [1, 0, 1, 0])
+        self.assertEqual([want for _, want in plan[14:18]], [1, 0, 0, 1])
+        times = [i * 1e-9 for i in range(1700)]
+        dout = []
+        for t in times:
+            level = 0
+            for strobe, want in plan:
+                if t >= strobe + 15e-9:
+                    level = want
+            dout.append(level * 1.2)
+        cols = {"time": times, "v(dout)": dout, "i(vdh)": [-100e-6] * 1700, "i(vdl)": [-20e-6] * 1700}
+        got = figures.pattern_figures(cols, 3.3, 1.2)
+        self.assertEqual(got["errors"], 0)
+        self.assertAlmostEqual(got["iavg_ua"], 120.0)
+        cols["v(dout)"] = [1.2 - v for v in dout]
+        self.assertEqual(figures.pattern_figures(cols, 3.3, 1.2)["errors"], 32)
+
+    def test_main_fails_without_its_inputs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            err = io.StringIO()
+            with redirect_stderr(err), redirect_stdout(io.StringIO()):
+                self.assertEqual(figures.main(["figures.py", "read", folder]), 1)
+                self.assertEqual(figures.main(["figures.py", "nobench", folder]), 1)
+            self.assertIn("missing", err.getvalue())
+            saved = os.environ.pop("SIGNOFF_RAMP_US", None)
+            write(folder, "startup.dat", {"time": [0, 1], "i(vdh)": [1, 1], "v(xcore.vref06)": [1, 1], "v(xcore.vclamp)": [1, 1]})
+            with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
+                self.assertEqual(figures.main(["figures.py", "startup", folder]), 1)
+            if saved is not None:
+                os.environ["SIGNOFF_RAMP_US"] = saved
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,28 @@
+"""The committed generated files equal what their generators write now."""
+
+import pathlib
+import sys
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "cells"))
+import gen_column  # noqa: E402
+
+
+class Generated(unittest.TestCase):
+    def test_column_is_current(self):
+        committed = (ROOT / "benches" / "cells" / "eeprom_column.spice").read_text()
+        self.assertEqual(committed, gen_column.column(), "run make column")
+
+    def test_column_shape(self):
+        text = gen_column.column()
+        cells = [line for line in text.split("\n") if line.startswith("xc")]
+        self.assertEqual(len(cells), 512)
+        self.assertEqual(sum(" G0 " in line for line in cells), 1)
+        # row 0, the critical cell, sits on the last segment, farthest from the switch
+        self.assertIn("xc0 S8 F8 G0 ", text)
+        self.assertEqual(text.count("eeprom_seg"), 8)
+
+
+if __name__ == "__main__":
+    unittest.main()

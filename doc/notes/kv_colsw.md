@@ -20,3 +20,7 @@ DL, so the dummy over-cancels: +0.5 to +2.3 fC net (sf_cold worst, about
 15 mV on 150 fF) against -6.6 fC with no dummy. A dummy of about 40 % of
 the switch width would centre this for kv_ls edges; the half size is kept
 as specified.
+
+**Later.** The whole channel's first read after standby, which opens 31
+switches at once, showed that the half-size dummy does far worse there
+than alone: the dummy is gone (doc/notes/first_read_after_standby.md).
