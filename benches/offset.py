@@ -11,7 +11,8 @@ simulation is one ngspice run of benches/offset.sp; all hold the same sample.
 2. Trimmed trip point: with TRIM_LD at C, bisection of the array cell's
    current over 5 +- 4 uA, 8 steps (resolution 0.03 uA). DOUT = 1 means
    the cell side drew more than the reference side, so the trip is below.
-3. Untrimmed trip point: the same at code 16, 7 steps; code 16 adds the
+3. Untrimmed trip point: the same at code 16, 6 steps (0.125 uA, for a
+   printed figure); code 16 adds the
    DAC's half step, +0.125 uA, to the cell side, which is taken back out.
 offset_trimmed_ua = |T(C) - 5|, offset_untrimmed_ua = |T(16) + 0.125 - 5|.
 A trip point outside 5 +- 4 uA prints the bound's offset, 4, which fails
@@ -30,7 +31,7 @@ IREF_UA = 5.0
 SPAN_UA = 4.0
 HALF_STEP_UA = 0.125
 TRIMMED_STEPS = 8
-UNTRIMMED_STEPS = 7
+UNTRIMMED_STEPS = 6
 
 
 class BenchError(Exception):

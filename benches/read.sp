@@ -39,14 +39,21 @@ vdha vddha 0 {vdd}
 vdla vddla 0 {vddl}
 vwr wren 0 0
 
-* ---- digital inputs: sources with 100 ps edges through 100 ohm
+* ---- digital inputs: sources with 100 ps edges through 100 ohm into kit
+* buffers (the bench's), which drive the channel's pins; the inputs held
+* low throughout (A, TRIM_LD, TRIM_IN) share one
 vclk clks 0 pulse(0 {vddl} 10n 100p 100p {0.45*tper-100p} {tper})
-rclk clks clk 100
+rclk clks clka 100
+xbclk clk clka vddla 0 sg13g2_buf_2
 vrst rsts 0 pwl(0 0 30n 0 30.1n {vddl})
-rrst rsts rst_n 100
+rrst rsts rsta 100
+xbrst rst_n rsta vddla 0 sg13g2_buf_2
 vrd rds 0 pwl(0 0 315n 0 315.1n {vddl} 475n {vddl} 475.1n 0 555n 0 555.1n {vddl} 635n {vddl} 635.1n 0)
-rrd rds rd 100
-vlo lo 0 0
+rrd rds rda 100
+xbrd rd rda vddla 0 sg13g2_buf_2
+vlo los 0 0
+rlo los loa 100
+xblo lo loa vddla 0 sg13g2_buf_2
 
 * ---- the channel: core, column 0, and columns 1-31 lumped
 xcore vddh vddl 0 clk rst_n rd lo lo lo lo lo lo lo lo lo lo lo

@@ -22,16 +22,20 @@ startup: the channel's bias, VREF06 and VCLAMP from zero supplies
 
 vdh vddh 0 pwl(0 0 {ramp_us*1u} {vdd})
 vdl vddl 0 pwl(0 0 {ramp_us*1u} {vddl})
-vlo lo 0 0
+* every input held low, through one kit buffer (the bench's, on VDDL)
+vlo los 0 0
+rlo los loa 100
+xblo lo loa vddl 0 sg13g2_buf_2
+vwr wren 0 0
 
 xcore vddh vddl 0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal lo dl dlref
++ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref
 + seldn31 seldn30 seldn29 seldn28 seldn27 seldn26 seldn25 seldn24 seldn23 seldn22
 + seldn21 seldn20 seldn19 seldn18 seldn17 seldn16 seldn15 seldn14 seldn13 seldn12
 + seldn11 seldn10 seldn9 seldn8 seldn7 seldn6 seldn5 seldn4 seldn3 seldn2 seldn1 seldn0
 + kavrel_core
-xc0 seldn0 bl0 dl lo vddl vddh 0 kv_col
-xcx seldn1 blx dl lo vddl vddh 0 kv_col cols=31
+xc0 seldn0 bl0 dl wren vddl vddh 0 kv_col
+xcx seldn1 blx dl wren vddl vddh 0 kv_col cols=31
 cblx blx 0 {31*512f}
 cdout dout 0 20f
 

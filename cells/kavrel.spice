@@ -14,9 +14,9 @@
 *
 * The logic (rtl/kv_ctrl.sv, built by make into build/rtl/kv_ctrl.vvp) runs
 * in one d_cosim instance (Icarus) with one input and one output vector.
-* Every digital input enters through a kit buffer (sg13g2_buf_2) and an
-* adc_bridge; every logic output leaves through a dac_bridge into a kit
-* buffer, or a kit inverter for the active-low ones: the logic's outputs
+* Every digital input enters the logic through an adc_bridge (the benches
+* drive each pin through a kit buffer, sg13g2_buf_2); every logic output
+* leaves through a dac_bridge into a kit buffer, or a kit inverter for the active-low ones: the logic's outputs
 * are all 0 in reset, so the operating point, taken before the logic first
 * runs, is the reset state. Bridges switch at VDDL/2 with 100 ps delays and edges; the
 * d_cosim output delay of 200 ps stands for the logic's clock-to-output.
@@ -49,24 +49,26 @@ cwsh SELH VSS {cols*2f}
 + SELDN21 SELDN20 SELDN19 SELDN18 SELDN17 SELDN16 SELDN15 SELDN14 SELDN13 SELDN12
 + SELDN11 SELDN10 SELDN9 SELDN8 SELDN7 SELDN6 SELDN5 SELDN4 SELDN3 SELDN2 SELDN1 SELDN0
 
-* ---- digital inputs: kit buffer, then a bridge into the logic
-xbclk CLKB CLK VDDL VSS sg13g2_buf_2
-xbrst RSTB RST_N VDDL VSS sg13g2_buf_2
-xbrd RDB RD VDDL VSS sg13g2_buf_2
-xba4 AB4 A4 VDDL VSS sg13g2_buf_2
-xba3 AB3 A3 VDDL VSS sg13g2_buf_2
-xba2 AB2 A2 VDDL VSS sg13g2_buf_2
-xba1 AB1 A1 VDDL VSS sg13g2_buf_2
-xba0 AB0 A0 VDDL VSS sg13g2_buf_2
-xbld LDB TRIM_LD VDDL VSS sg13g2_buf_2
-xbt4 TIB4 TRIM_IN4 VDDL VSS sg13g2_buf_2
-xbt3 TIB3 TRIM_IN3 VDDL VSS sg13g2_buf_2
-xbt2 TIB2 TRIM_IN2 VDDL VSS sg13g2_buf_2
-xbt1 TIB1 TRIM_IN1 VDDL VSS sg13g2_buf_2
-xbt0 TIB0 TRIM_IN0 VDDL VSS sg13g2_buf_2
-aadc [CLKB RSTB RDB AB4 AB3 AB2 AB1 AB0 LDB TIB4 TIB3 TIB2 TIB1 TIB0 DOUT]
+* ---- digital inputs: a bridge into the logic (the pins are the logic's
+* inputs; whatever drives them, a kit buffer in the benches, is outside)
+aadc [CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT]
 + [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout] kv_adc
 .model kv_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
+* the logic's input pins: about 3 fF of standard-cell input and wire each
+ccki CLK VSS 3f
+crsi RST_N VSS 3f
+crdi RD VSS 3f
+ca4i A4 VSS 3f
+ca3i A3 VSS 3f
+ca2i A2 VSS 3f
+ca1i A1 VSS 3f
+ca0i A0 VSS 3f
+cldi TRIM_LD VSS 3f
+ct4i TRIM_IN4 VSS 3f
+ct3i TRIM_IN3 VSS 3f
+ct2i TRIM_IN2 VSS 3f
+ct1i TRIM_IN1 VSS 3f
+ct0i TRIM_IN0 VSS 3f
 
 * ---- the logic: one d_cosim instance, one input and one output vector
 actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]

@@ -16,13 +16,13 @@
 * current up into the sense node. No bit line is precharged.
 * VCLAMP comes from a replica leg: a copy of Mcc in series with a copy of
 * the column switch (gate on VDDH), carrying what Mcc carries in an erased
-* read (bleed 5 uA + erased cell 10 uA + half the DAC 2 uA = 17 uA), its
+* read (bleed 6 uA + erased cell 10 uA + half the DAC 2 uA = 18 uA), its
 * drain on a copy of the mirror's diode so that its VDS matches Mcc's. A
 * single-stage OTA forces the replica's bit-line node RBL to VREF06, so an
 * erased cell's bit line sits at 0.60 V with the switch drop included.
-* A bleed of 5 uA on DL and on DLREF keeps both followers conducting when
+* A bleed of 6 uA on DL and on DLREF keeps both followers conducting when
 * no cell does, so the lines settle fast at low cell current and idle
-* only nUt x ln(17/7), about 35 mV, above clamp level.
+* only nUt x ln(18/8), 30-50 mV, above clamp level.
 * Loop: OTA gm (about 25 uS) into 1 pF at VCLO is the dominant pole (UGB
 * near 3 MHz); the follower node RBL (1/gm about 4 kOhm on a few fF) and
 * the OTA's mirror nodes lie above 100 MHz, so the phase margin is near 90
@@ -37,31 +37,35 @@
 XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=2
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* ---- bleeds, 5 uA each (5 units): separate instances, as they mismatch
-* independently (sigma near 1.5 % each, about 0.1 uA of offset for both)
-XMBL DL IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=5
+* ---- bleeds, 6 uA each (6 units), the top of the plan's 4-6 uA: the more
+* a follower idles at, the less its bit line moves when a cell turns on
+* (clamp_high at ff_hot); separate instances, as they mismatch
+* independently (sigma near 1.4 % each, about 0.1 uA of offset for both)
+XMBL DL IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=6
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMBR DLREF IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=5
+XMBR DLREF IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=6
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* ---- clamp followers: W/L = 10 (8/0.8) puts 17 uA in moderate inversion
-* (gm near 250 uS: DL settles with tau = C x (Ron + 1/gm) below 2 ns), L
-* above minimum for less DIBL between replica and clamp; their drain
-* overlap (about 2.5 fF) is part of C_SAIN
-XMCC SAIN VCLAMP DL VSS sg13_hv_nmos w=16u l=0.8u ng=4 m=1
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
-XMCR SAREF VCLAMP DLREF VSS sg13_hv_nmos w=16u l=0.8u ng=4 m=1
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
+* ---- clamp followers: W/L = 30 (24/0.8, 6 fingers) keeps 18 uA near weak
+* inversion (gm near 300 uS: DL settles with tau = C x (Ron + 1/gm) below
+* 2 ns, and the step from idle to an erased read is smaller; 8/0.8 left the
+* window's start 2-3 mV under 0.66 V at ff_hot), L above minimum for less
+* DIBL between replica and clamp; their drain overlap (about 7 fF) is part
+* of C_SAIN
+XMCC SAIN VCLAMP DL VSS sg13_hv_nmos w=24u l=0.8u ng=6 m=1
++ ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMCR SAREF VCLAMP DLREF VSS sg13_hv_nmos w=24u l=0.8u ng=6 m=1
++ ad=4.56p as=5.76p pd=26.28u ps=34.88u
 
 * ---- replica leg: mirror-diode copy, Mrep (= Mcc), column-switch copy
-* (= kv_colsw's read switch, gate on VDDH), sink of 17 units
+* (= kv_colsw's read switch, gate on VDDH), sink of 18 units
 XMRD RD RD VDDH VDDH sg13_hv_pmos w=8u l=3u ng=2 m=1
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
-XMREP RD VCLAMP RDL VSS sg13_hv_nmos w=16u l=0.8u ng=4 m=1
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
++ ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMREP RD VCLAMP RDL VSS sg13_hv_nmos w=24u l=0.8u ng=6 m=1
++ ad=4.56p as=5.76p pd=26.28u ps=34.88u
 XMRSW RDL VDDH RBL VSS sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 + ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMRS RBL IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=17
+XMRS RBL IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=18
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ---- OTA: symmetrical (current-mirror) OTA with a PMOS input pair, whose
@@ -76,9 +80,9 @@ XMT TAIL TD VDDH VDDH sg13_hv_pmos w=2u l=4u ng=1 m=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * input pair, 0.5 uA a side: W*L = 16 um^2 for an offset sigma near 1.5 mV
 XMP1 NA VREF06 TAIL VDDH sg13_hv_pmos w=8u l=2u ng=2 m=1
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
++ ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMP2 NB RBL TAIL VDDH sg13_hv_pmos w=8u l=2u ng=2 m=1
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
++ ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * NMOS diode loads and their 1:1 copies
 XMN1 NA NA VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -7,7 +7,7 @@
 *             EQ high shorts SAIN to SAREF
 *
 * Mpd, a diode on SAREF, takes the reference side's current (reference
-* cell 5 uA + bleed 5 uA + DAC leg, 10-14 uA) and Mpm copies it 1:1 into
+* cell 5 uA + bleed 6 uA + DAC leg, 11-15 uA) and Mpm copies it 1:1 into
 * SAIN, where the cell side's current is taken away: the difference
 * charges SAIN once EQ opens. Long L for the matching (sigma of the 1:1
 * ratio near 0.5 % with W*L = 24 um^2 a device) and for the output
@@ -25,9 +25,9 @@
 
 * mirror: diode on SAREF, 1:1 copy into SAIN (interdigitated in layout)
 XMPD SAREF SAREF VDDH VDDH sg13_hv_pmos w=8u l=3u ng=2 m=1
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
++ ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMPM SAIN SAREF VDDH VDDH sg13_hv_pmos w=8u l=3u ng=2 m=1
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
++ ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * end dummies of the mirror row, off (gate on VDDH)
 XMPX1 VDDH VDDH VDDH VDDH sg13_hv_pmos w=4u l=3u ng=1 m=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -8,7 +8,7 @@
 *   phase 3 (b)              : Sd on again; R2 holds > VREF06
 * Comparator A (R1 vs VREF06) gives a: EQ falls.  Comparator B (R2 vs VREF06)
 * gives b: SAEN rises.  So
-*   t_eq ~ C1*VREF06/IBTIM + delays            (~4 ns)
+*   t_eq ~ C1*VREF06/IBTIM + delays            (~5 ns)
 *   t_sa ~ (C1 + C2)*VREF06/IBTIM + delays     (~11 ns)
 * and with IBTIM = VREF06/R4, t ~ R4*(C1+C2): rppd in kv_bias times the MIM here.
 * The common-gate switches hold the pin at one VSG (~1.1 V, gate at 0 V), so the
@@ -41,8 +41,8 @@ XS2 R2 g2 IBTIM IBTIM sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.6
 XSd VSS gd IBTIM IBTIM sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ dump path: the pin never floats
 
 * ---- ramps
-XC1  R1 VSS cap_cmim w=1.95u l=1.95u                          $ 6.0 fF (+ ~3 fF devices and wire): t_eq ~4 ns
-XC2  R2 VSS cap_cmim w=3.28u l=3.28u                          $ 16.7 fF (+ ~3 fF devices and wire): t_sa - t_eq ~7 ns
+XC1  R1 VSS cap_cmim w=2.58u l=2.58u                          $ 10.0 fF (+ ~3 fF devices and wire): t_eq ~5.2 ns
+XC2  R2 VSS cap_cmim w=2.91u l=2.91u                          $ 12.7 fF (+ ~3 fF devices and wire): t_sa - t_eq ~6 ns
 XMr1 R1 stbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   $ reset: 10 fF to 0 V in ~0.2 ns; small drain cap on the ramp
 XMr2 R2 stbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   $ reset for R2
 

@@ -134,10 +134,14 @@ module kv_ctrl (
 
   // Integrated clock gates: each enable passes while CLK is low and holds
   // through the CLK-high half, so the strobes have no glitch.
+  // Reset clears them, so that no strobe is unknown in reset.
   always_latch begin
-    if (!CLK) begin
-      gate_run = read_next && !read_cal && RST_N;
-      gate_cal = read_cal && RST_N;
+    if (!RST_N) begin
+      gate_run = 1'b0;
+      gate_cal = 1'b0;
+    end else if (!CLK) begin
+      gate_run = read_next && !read_cal;
+      gate_cal = read_cal;
     end
   end
 
