@@ -1,30 +1,24 @@
-offset: one run of the trim search bench (benches/offset.py runs it many times)
-* The whole channel on one mismatch sample. benches/offset.py writes this
-* deck's .param lines and runs it once for the calibration and once for each
-* step of its searches; every run holds the same sample (the same seed and
-* netlist), and starts from the DC operating point with RST_N low.
-* CLK starts high and falls at 2 ns, 50 % duty; reset is released at 1 ns;
-* RD is high throughout.
-*   cal = 1: the power-up calibration runs on BLCAL from the rising edge at
-*            22 ns; prints trim_code (the TRIM port) and ready after the
-*            end of cycle 7 (302 ns).
-*   cal = 0: TRIM_LD is high with TRIM_IN = code: the code loads on the
-*            fall at 2 ns, and the rising edge at 22 ns, the first after
-*            reset, reads column 0 (row 0, Ion = icell_ua) with it, the DAC
-*            settled for 20 ns as in any read; prints dout_read, DOUT 18 ns
-*            after that strobe.
+offset: the power-up trim search, then the trimmed and untrimmed trip points of a read
+* Whole-channel bench on one mismatch sample (the row's samples = 30 draw
+* them). From the DC operating point with both supplies up and RST_N low:
+* reset is released at 5 ns and the calibration runs on BLCAL from the clock
+* edge at 10 ns (CLK 25 MHz, 50 % duty); RD is high throughout, so READY
+* (290 ns) is followed by a burst of reads of column 0, row 0, whose cell
+* current the search sets between reads (benches/offset_search.inc):
+* bisection of the trip point with the calibrated code (8 steps, 0.03 uA),
+* then with code 16 loaded through TRIM_LD (6 steps, 0.125 uA).
+* Figures: offset_trimmed_ua, offset_untrimmed_ua (the DAC's half step at
+* code 16 taken back out), trim_code; a trip outside 5 +- 4 uA prints 4.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
 .include cells/eeprom_column.spice
 
 .param vddl=1.2
-.param cal=1
-.param code=16
-.param icell_ua=5
 .param tper=40n
+.param tfirst=330n
 .csparam p_vddl={vddl}
-.csparam p_cal={cal}
+.csparam p_tfirst={tfirst}
 
 vdh vddh 0 {vdd}
 vdl vddl 0 {vddl}
@@ -33,11 +27,12 @@ vdla vddla 0 {vddl}
 vwr wren 0 0
 
 * ---- digital inputs: sources with 100 ps edges through 100 ohm into kit
-* buffers (the bench's), which drive the channel's pins
-vclk clks 0 pulse({vddl} 0 2n 100p 100p {0.5*tper-100p} {tper})
+* buffers (the bench's), which drive the channel's pins; the search alters
+* vld and vt4..vt0 (TRIM_LD, TRIM_IN) and vicell
+vclk clks 0 pulse(0 {vddl} 10n 100p 100p {0.5*tper-100p} {tper})
 rclk clks clka 100
 xbclk clk clka vddla 0 sg13g2_buf_2
-vrst rsts 0 pwl(0 0 1n 0 1.1n {vddl})
+vrst rsts 0 pwl(0 0 5n 0 5.1n {vddl})
 rrst rsts rsta 100
 xbrst rst_n rsta vddla 0 sg13g2_buf_2
 vrd rds 0 {vddl}
@@ -46,17 +41,17 @@ xbrd rd rda vddla 0 sg13g2_buf_2
 vlo los 0 0
 rlo los loa 100
 xblo lo loa vddla 0 sg13g2_buf_2
-vld tlds 0 {(1 - cal) * vddl}
+vld tlds 0 dc 0
 xbld tld tlds vddla 0 sg13g2_buf_2
-vt4 tin4s 0 {floor(code / 16) * vddl}
+vt4 tin4s 0 dc 0
 xbt4 tin4 tin4s vddla 0 sg13g2_buf_2
-vt3 tin3s 0 {(floor(code / 8) - 2 * floor(code / 16)) * vddl}
+vt3 tin3s 0 dc 0
 xbt3 tin3 tin3s vddla 0 sg13g2_buf_2
-vt2 tin2s 0 {(floor(code / 4) - 2 * floor(code / 8)) * vddl}
+vt2 tin2s 0 dc 0
 xbt2 tin2 tin2s vddla 0 sg13g2_buf_2
-vt1 tin1s 0 {(floor(code / 2) - 2 * floor(code / 4)) * vddl}
+vt1 tin1s 0 dc 0
 xbt1 tin1 tin1s vddla 0 sg13g2_buf_2
-vt0 tin0s 0 {(code - 2 * floor(code / 2)) * vddl}
+vt0 tin0s 0 dc 0
 xbt0 tin0 tin0s vddla 0 sg13g2_buf_2
 
 xcore vddh vddl 0 clk rst_n rd lo lo lo lo lo tld tin4 tin3 tin2 tin1 tin0
@@ -78,8 +73,8 @@ ctr2 trim2 0 10f
 ctr1 trim1 0 10f
 ctr0 trim0 0 10f
 
-* the array: row 0 of column 0 (Ion = icell_ua), the calibration and
-* reference columns
+* the array: row 0 of column 0 (its Ion set by vicell, 1 V = 1 uA), the
+* calibration and reference columns
 xwla wlen wla vddla vddha 0 kv_wldrv
 xrla wla wlaf 0 row_line
 xrlc wlcal wlcf 0 row_line
@@ -88,32 +83,13 @@ vone one 0 1
 xg0 wlaf one g0 0 eeprom_row
 xgc wlcf one gcal 0 eeprom_row
 xgr wlrf one gref 0 eeprom_row
-xbl0 bl0 g0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eeprom_column ion0={icell_ua*1u}
+vicell icell 0 dc 5
+xbl0 bl0 g0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 icell 0
++ eeprom_column_trip
 xblc blcal gcal 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + eeprom_column ion0=5u
 xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + eeprom_column ion0=5u
 
-.control
-let half = p_vddl / 2
-if p_cal eq 1
-  tran 0.5n 310n 0 0.5n
-  meas tran b4 find v(trim4) at=306n
-  meas tran b3 find v(trim3) at=306n
-  meas tran b2 find v(trim2) at=306n
-  meas tran b1 find v(trim1) at=306n
-  meas tran b0 find v(trim0) at=306n
-  meas tran rdy find v(ready) at=306n
-  let tc = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
-  let rd = rdy gt half
-  echo "trim_code = $&tc"
-  echo "ready = $&rd"
-else
-  tran 0.5n 42n 0 0.5n
-  meas tran dr find v(dout) at=40n
-  let dv = dr gt half
-  echo "dout_read = $&dv"
-end
-.endc
+.include offset_search.inc
 .end

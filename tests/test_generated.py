@@ -15,13 +15,15 @@ class Generated(unittest.TestCase):
         self.assertEqual(committed, gen_column.column(), "run make column")
 
     def test_column_shape(self):
-        text = gen_column.column()
-        cells = [line for line in text.split("\n") if line.startswith("xc")]
-        self.assertEqual(len(cells), 512)
-        self.assertEqual(sum(" G0 " in line for line in cells), 1)
-        # row 0, the critical cell, sits on the last segment, farthest from the switch
-        self.assertIn("xc0 S8 F8 G0 ", text)
-        self.assertEqual(text.count("eeprom_seg"), 8)
+        for name, trip in (("eeprom_column", False), ("eeprom_column_trip", True)):
+            text = gen_column.subcircuit(name, trip)
+            cells = [line for line in text.split("\n") if line.startswith("xc")]
+            self.assertEqual(len(cells), 512)
+            self.assertEqual(sum(" G0 " in line for line in cells), 1)
+            # row 0, the critical cell, sits on the last segment, farthest from the switch
+            self.assertIn("xc0 S8 F8 G0 ", text)
+            self.assertEqual(text.count("eeprom_seg"), 8)
+        self.assertIn("xc0 S8 F8 G0 ION VSS eeprom_cell_ctl", gen_column.subcircuit("eeprom_column_trip", True))
 
 
 if __name__ == "__main__":

@@ -18,6 +18,8 @@
 *   array's static row-address decode, so only the addressed row's cells
 *   conduct, and rows that a bench never addresses have G = 0.
 * - eeprom_cell: 1 fF and I = Ion * V(F) * V(G), one instance a cell.
+* - eeprom_cell_ctl: the same with Ion = V(ION) x 1 uA/V, for a search of
+*   the cell current at which a read flips.
 * F and G are voltages on their own nodes (1 V = a factor of 1).
 
 .subckt eeprom_seg BL F VSS
@@ -32,6 +34,11 @@ bg G VSS v = v(RSEL, VSS) * 0.5 * (1 + tanh((v(WL, VSS) - 1.5) / 0.2))
 cbl BL VSS 1f
 bcell BL VSS i = {ion} * v(F, VSS) * v(G, VSS)
 .ends eeprom_cell
+
+.subckt eeprom_cell_ctl BL F G ION VSS
+cbl BL VSS 1f
+bcell BL VSS i = 1e-6 * v(ION, VSS) * v(F, VSS) * v(G, VSS)
+.ends eeprom_cell_ctl
 
 * row_line: one row's select line, driven at WL by a kv_wldrv, seen by its
 * cells at FAR: 512 fF of select gates and wire on a Metal2-strapped line of

@@ -1,0 +1,130 @@
+# Kavrel
+
+Kavrel is a self-calibrating read channel for an embedded non-volatile
+memory array, on IHP SG13G2 (the kit `ihp-sg13g2`). One channel serves a local
+data-line group of 32 bit lines of 512 cells, and reads in 30 ns or less at a
+40 ns cycle (25 MHz). It senses on the local data line with no bit-line
+precharge: a replica-biased clamp holds the selected bit line at 0.6 V and
+passes the cell's current up to a current-mode sense amplifier, which weighs
+it against a reference cell through a PMOS mirror. A 5-bit current DAC, set
+by a successive-approximation search at power-up with a reference cell on
+both sides, trims the channel's offset. Supplies: VDDH 3.0-3.6 V (sg13_hv
+devices), VDDL 1.08-1.32 V (logic); -40 to 85 C.
+
+Status: the whole channel is built on transistors (schematics with junction
+areas and estimated wire loads) with its logic; every transistor row that has
+a bench is met at all five corners on the schematic. Not built yet: the
+model, the logic's own bench and flow, the four layouts (so nothing is
+extracted yet), the planted faults and the datasheet. `signoff/pending` lists
+each open item; the sign-off ends SIGNOFF OPEN.
+
+## Block diagram
+
+```
+ BL0..31 ─[kv_colsw]─┐                                   VDDH
+ BLCAL   ─[kv_colsw]─┤DL ─ Mcc ─ SAIN ◄─ Mpm ┐ kv_ref: PMOS mirror 1:1 ┌ Mpd ─ SAREF
+ kv_dac leg A ───────┤   (kv_clamp)     │    └───── gates ────────────┘   │
+ bleed 6 uA ─────────┘                  ├─ EQ (hv transmission gate) ──────┤
+ BLREF   ─[kv_colsw]─┐                  │                                  │
+ kv_dac leg B, bleed ┤DLREF ─ Mcr ──────┼──────────────────────────────────┘
+                     VCLAMP ◄ OTA ◄ replica: kv_colsw copy + Mrep ◄ VREF06 ◄ kv_bias
+                                        ▼
+      SAIN, SAREF ► kv_sa: preamp (VDDH) ► StrongARM (VDDL) ► SR latch ► DOUT
+      CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] ► kv_ctrl (SystemVerilog)
+           ► SEL_N[31:0] SELCAL_N SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY
+      STB ► kv_timer (t = R·C: VREF06/R_rppd into MIM) ► EQ release, SAEN
+      1.2 V → 3.3 V: kv_ls;   WLREF, WLCAL (and the benches' array row): kv_wldrv
+```
+
+Leaf cells, one hand-written SPICE subcircuit each in `cells/`:
+`kv_bias` (sub-bandgap beta multiplier with start-up, VREF06 = 0.60 V and the
+blocks' bias currents), `kv_ls` (level shifter), `kv_wldrv` (row driver),
+`kv_colsw` (column and write switches), `kv_clamp` (clamp followers, replica
+leg, OTA, bleeds), `kv_ref` (mirror load and equaliser), `kv_dac` (5-bit trim
+DAC with the HALF unit), `kv_sa` (preamplifier, StrongARM, SR latch),
+`kv_timer` (EQ and SAEN timing). `cells/kavrel.spice` joins them with the
+logic (`rtl/kv_ctrl.sv`), which runs in ngspice through one d_cosim
+(Icarus) instance.
+
+## Results
+
+Schematic (no layout yet), from `signoff sim signoff/kavrel.toml BENCH` on
+2026-12-20 at the five corners of the specification (tt; ss_cold: ss, wcs,
+3.0 V, 1.08 V, -40 C; ff_hot: ff, bcs, 3.6 V, 1.32 V, 85 C; sf_cold: 3.6 V,
+1.08 V, -40 C; fs_hot: 3.0 V, 1.32 V, 85 C). The offset rows are at tt over
+the fixed-seed mismatch samples. Each figure's source and run is in
+`doc/results.rst`.
+
+| row | limit | figure (worst) | where | source |
+|---|---|---|---|---|
+| access_erased | ≤ 30 ns | 14.84 ns | ss_cold | read bench, schematic |
+| access_programmed | ≤ 30 ns | 14.94 ns | ss_cold | read bench, schematic |
+| clamp_low | ≥ 0.54 V | 0.591 V | ss_cold | read bench, schematic |
+| clamp_high | ≤ 0.66 V | 0.652 V | ff_hot | read bench, schematic |
+| calibration_cycles | ≤ 8 | 7 | all | read bench, schematic |
+| function_typical, function | 0 errors | 0 | all | read bench, schematic |
+| checkerboard | 0 errors | see doc/results.rst | | pattern bench, schematic |
+| supply_current | ≤ 200 uA | see doc/results.rst | tt | pattern bench, schematic |
+| offset_trimmed | ≤ 0.6 uA | see doc/results.rst | tt, 30 samples | offset bench, schematic |
+| startup | ≤ 10 us | 3.34 us (tt) | see doc/results.rst | startup bench, schematic |
+| stability | ≥ 60° | 86.9° (tt) | see doc/results.rst | stability bench, schematic |
+| access_*_20ns (stretch) | ≤ 20 ns | 14.94 ns | ss_cold | read bench, schematic |
+| weak_erased (stretch) | 0 errors at 6 uA | 0 | all | read bench, schematic |
+| model_access, logic_*, slack_*, routed | | not built | | pending |
+
+## Use
+
+Two commands, from a clone:
+
+    make          # the main job: builds the logic, runs the read bench at tt, prints its figures
+    make check    # the tests: the project's own tests, then `signoff run` on each configuration, then the open items
+
+`make check` is what `.ci/run` calls. Other targets: `make rtl` (the logic for
+d_cosim), `make test` (only the project's own tests), `make column`
+(regenerates the bench's bit-line column model).
+
+The project needs the `signoff` command, the project's sign-off tool, which
+this machine has: `signoff run signoff/kavrel.toml` runs every check and
+bench at every corner and holds each figure to the specification
+(`signoff/kavrel.limits.toml`, a copy of the locked limits); `signoff sim
+signoff/kavrel.toml BENCH --corner tt` runs one bench while designing. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. While rows and
+parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
+
+It also needs ngspice 45 with d_cosim and Icarus (`ivlng`), Icarus Verilog, the
+IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 (standard library
+only).
+
+## Files
+
+- `cells/` the nine leaf cells and `kavrel.spice`, the top
+- `rtl/` the control logic (`kv_ctrl.sv`) and its d_cosim wrapper
+- `benches/` whole-channel decks (read, pattern, offset, startup, stability),
+  `figures.py` (their figures, from the waveforms they write),
+  `offset_search.inc` (the offset bench's trip search), `blocks/` (each leaf's
+  own bench), `cells/` (the bench's array model)
+- `signoff/` `kavrel.toml` (cells, benches), `kavrel.limits.toml` (locked),
+  `pending`
+- `tests/` the project's own tests and their cases
+- `doc/` `design_review.rst`, `cpu.rst`, `results.rst`, `notes/` (design failures,
+  each with its cause and fix)
+
+## Interface
+
+| port | dir | domain | meaning |
+|---|---|---|---|
+| VDDH, VDDL, VSS | supply | 3.3 / 1.2 / 0 V | independent supplies |
+| CLK | in | VDDL | 25 MHz, 45-55 % duty; its rising edge is the read strobe |
+| RST_N | in | VDDL | low: reset; its release, sampled on CLK's rise, starts calibration |
+| RD, A[4:0] | in | VDDL | read request and column, set up before CLK's rise |
+| TRIM_LD, TRIM_IN[4:0] | in | VDDL | test port: load a trim code instead of searching |
+| DOUT | out | VDDL | read data, 1 = erased (more current than the reference) |
+| READY, TRIM[4:0] | out | VDDL | calibration done; the trim code |
+| WLEN | out | VDDL | row timing for the array's row decoder |
+| BL[31:0], BLCAL, BLREF | inout | ≤ 0.7 V | bit lines of the group, calibration and reference columns |
+| WLREF, WLCAL | out | VDDH | select lines of the reference and calibration cells |
+| WREN | in | VDDH | write-switch enable, held low (write is outside) |
+
+Integration requirements: the array's source lines run along the columns,
+so that only the addressed column's cells conduct in a read; the array's row
+driver is a kv_wldrv (or matches its timing within 0.3 ns).
