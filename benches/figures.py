@@ -119,14 +119,14 @@ def settle_time(t, y, band, t_from):
 
 
 # ------------------------------------------------------------------- plans
-# read (benches/read.sp): calibration from the edge at 50 ns; strobes at
+# read (benches/read.sp): calibration from the edge at 10 ns; strobes at
 # these times, 1 = erased (DOUT high), 0 = programmed.
-READ_PLAN = [(330e-9, 1), (370e-9, 0), (410e-9, 1), (450e-9, 0), (570e-9, 1), (610e-9, 0)]
-CAL_START = 50e-9
+READ_PLAN = [(290e-9, 1), (330e-9, 0), (370e-9, 1), (410e-9, 0), (530e-9, 1), (570e-9, 0)]
+CAL_START = 10e-9
 PERIOD = 40e-9
-# pattern (benches/pattern.sp): 32 strobes from 330 ns; rows 0-15 a
+# pattern (benches/pattern.sp): 32 strobes from 290 ns; rows 0-15 a
 # checkerboard with even rows erased, rows 16-31 its inverse.
-PATTERN_FIRST = 330e-9
+PATTERN_FIRST = 290e-9
 PATTERN_PLAN = [(PATTERN_FIRST + k * PERIOD, int((k % 2 == 0) == (k < 16))) for k in range(32)]
 SAMPLE_AFTER = 38e-9  # DOUT is read this long after its strobe
 

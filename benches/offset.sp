@@ -5,10 +5,10 @@ offset: the power-up trim search, then the trimmed and untrimmed trip points of 
 * edge at 10 ns (CLK 25 MHz, 50 % duty); RD is high throughout, so READY
 * (290 ns) is followed by a burst of reads of column 0, row 0, whose cell
 * current the search sets between reads (benches/offset_search.inc):
-* bisection of the trip point with the calibrated code (8 steps, 0.03 uA),
-* then with code 16 loaded through TRIM_LD (6 steps, 0.125 uA).
-* Figures: offset_trimmed_ua, offset_untrimmed_ua (the DAC's half step at
-* code 16 taken back out), trim_code; a trip outside 5 +- 4 uA prints 4.
+* bisection of the trip point with the calibrated code (8 steps, 0.03 uA).
+* Figures: offset_trimmed_ua; offset_untrimmed_ua (the trip at code 16 by
+* the DAC's nominal step, less its half step), trim_code; a trip outside
+* 5 +- 4 uA prints 4.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -27,8 +27,8 @@ vdla vddla 0 {vddl}
 vwr wren 0 0
 
 * ---- digital inputs: sources with 100 ps edges through 100 ohm into kit
-* buffers (the bench's), which drive the channel's pins; the search alters
-* vld and vt4..vt0 (TRIM_LD, TRIM_IN) and vicell
+* buffers (the bench's), which drive the channel's pins; TRIM_LD and
+* TRIM_IN stay low (the search alters only vicell)
 vclk clks 0 pulse(0 {vddl} 10n 100p 100p {0.5*tper-100p} {tper})
 rclk clks clka 100
 xbclk clk clka vddla 0 sg13g2_buf_2

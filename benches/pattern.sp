@@ -1,7 +1,7 @@
 pattern: the whole channel calibrates, then reads a checkerboard and its inverse, 32 reads in one burst
 * Whole-channel bench (architecture section 6). From the DC operating point
-* with both supplies up and RST_N low: reset is released at 30 ns, the
-* calibration runs from the clock edge at 50 ns, then one burst of 32 reads
+* with both supplies up and RST_N low: reset is released at 5 ns, the
+* calibration runs from the clock edge at 10 ns, then one burst of 32 reads
 * of the critical column at 25 MHz: rows 0-15 hold a checkerboard (even rows
 * erased) and rows 16-31 its inverse (odd rows erased). CLK has 50 % duty.
 *
@@ -23,7 +23,7 @@ pattern: the whole channel calibrates, then reads a checkerboard and its inverse
 .param vddl=1.2
 .param ierased_ua=10
 .param tper=40n
-.param tfirst=330n
+.param tfirst=290n
 
 * ---- supplies: the channel's, and the bench's own for its array and loads
 vdh vddh 0 {vdd}
@@ -38,7 +38,7 @@ vwr wren 0 0
 vclk clks 0 pulse(0 {vddl} 10n 100p 100p {0.5*tper-100p} {tper})
 rclk clks clka 100
 xbclk clk clka vddla 0 sg13g2_buf_2
-vrst rsts 0 pwl(0 0 30n 0 30.1n {vddl})
+vrst rsts 0 pwl(0 0 5n 0 5.1n {vddl})
 rrst rsts rsta 100
 xbrst rst_n rsta vddla 0 sg13g2_buf_2
 vrd rds 0 pwl(0 0 {tfirst-15n} 0 {tfirst-14.9n} {vddl})
@@ -160,7 +160,7 @@ xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + eeprom_column ion0=5u
 
 .control
-tran 0.5n 1620n 0 0.5n
+tran 0.5n 1580n 0 0.5n
 set wr_vecnames
 set wr_singlescale
 wrdata pattern.dat v(dout) i(vdh) i(vdl)

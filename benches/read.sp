@@ -1,7 +1,7 @@
 read: the whole channel calibrates, then reads E P E P in a burst, two standby cycles, then E P
 * Whole-channel bench (architecture section 6). From the DC operating point
-* with both supplies up and RST_N low: reset is released at 30 ns, the
-* calibration runs from the clock edge at 50 ns, then the critical column
+* with both supplies up and RST_N low: reset is released at 5 ns, the
+* calibration runs from the clock edge at 10 ns, then the critical column
 * (column 0) is read on rows 0-3 in one burst (erased, programmed, erased,
 * programmed), then two standby cycles (every bit line clamped), then rows 0
 * and 1 again: the first read after standby opens the 31 other switches.
@@ -45,10 +45,10 @@ vwr wren 0 0
 vclk clks 0 pulse(0 {vddl} 10n 100p 100p {0.45*tper-100p} {tper})
 rclk clks clka 100
 xbclk clk clka vddla 0 sg13g2_buf_2
-vrst rsts 0 pwl(0 0 30n 0 30.1n {vddl})
+vrst rsts 0 pwl(0 0 5n 0 5.1n {vddl})
 rrst rsts rsta 100
 xbrst rst_n rsta vddla 0 sg13g2_buf_2
-vrd rds 0 pwl(0 0 315n 0 315.1n {vddl} 475n {vddl} 475.1n 0 555n 0 555.1n {vddl} 635n {vddl} 635.1n 0)
+vrd rds 0 pwl(0 0 275n 0 275.1n {vddl} 435n {vddl} 435.1n 0 515n 0 515.1n {vddl} 595n {vddl} 595.1n 0)
 rrd rds rda 100
 xbrd rd rda vddla 0 sg13g2_buf_2
 vlo los 0 0
@@ -83,10 +83,10 @@ xrla wla wlaf 0 row_line
 xrlc wlcal wlcf 0 row_line
 xrlr wlref wlrf 0 row_line
 * row decode (static address, set in the idle half before each read)
-vr0 r0 0 pwl(0 0 315n 0 315.1n 1 355n 1 355.1n 0 555n 0 555.1n 1 595n 1 595.1n 0)
-vr1 r1 0 pwl(0 0 355n 0 355.1n 1 395n 1 395.1n 0 595n 0 595.1n 1 635n 1 635.1n 0)
-vr2 r2 0 pwl(0 0 395n 0 395.1n 1 435n 1 435.1n 0)
-vr3 r3 0 pwl(0 0 435n 0 435.1n 1 475n 1 475.1n 0)
+vr0 r0 0 pwl(0 0 275n 0 275.1n 1 315n 1 315.1n 0 515n 0 515.1n 1 555n 1 555.1n 0)
+vr1 r1 0 pwl(0 0 315n 0 315.1n 1 355n 1 355.1n 0 555n 0 555.1n 1 595n 1 595.1n 0)
+vr2 r2 0 pwl(0 0 355n 0 355.1n 1 395n 1 395.1n 0)
+vr3 r3 0 pwl(0 0 395n 0 395.1n 1 435n 1 435.1n 0)
 vone one 0 1
 xg0 wlaf r0 g0 0 eeprom_row
 xg1 wlaf r1 g1 0 eeprom_row
@@ -105,7 +105,7 @@ xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + eeprom_column ion0=5u
 
 .control
-tran 0.5n 650n 0 0.5n
+tran 0.5n 610n 0 0.5n
 set wr_vecnames
 set wr_singlescale
 wrdata read.dat v(clk) v(dout) v(wlaf) v(xcore.saen) v(xbl0.s8) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)

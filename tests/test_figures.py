@@ -151,7 +151,7 @@ class ReadBench(unittest.TestCase):
     """A made-up read run: the clock, DOUT, row, SAEN, bit line, READY, TRIM
     and the supply, with known answers."""
 
-    def run_of(self, access, vbl_dip=0.58, glitch=None, ready_at=330e-9, trim_late=None):
+    def run_of(self, access, vbl_dip=0.58, glitch=None, ready_at=290.5e-9, trim_late=None):
         step = 0.1e-9
         times = [i * step for i in range(int(650e-9 / step) + 1)]
         vddl, vdd = 1.2, 3.3
@@ -180,7 +180,7 @@ class ReadBench(unittest.TestCase):
             dout_pts.sort()
         ready_pts = [(0, 0), (ready_at, 0), (ready_at + 0.1e-9, vddl)]
         trim = {bit: [(0, vddl if bit == 4 else 0)] for bit in range(5)}
-        trim[1] += [(230e-9, 0), (230.1e-9, vddl)]  # code 18 settled at 230 ns
+        trim[1] += [(190e-9, 0), (190.1e-9, vddl)]  # code 18 settled at 190 ns
         if trim_late is not None:
             trim[0] += [(trim_late, 0), (trim_late + 0.1e-9, vddl)]
         cols = {"time": times, "v(clk)": pwl(clk_pts, times), "v(dout)": pwl(dout_pts, times),
@@ -228,8 +228,8 @@ class ReadBench(unittest.TestCase):
         self.assertIn("never gave DOUT = 1", said.getvalue())
 
     def test_calibration_counts_late_ready_and_trim(self):
-        self.assertEqual(self.figures_of(self.run_of([9e-9] * 6, ready_at=372e-9))["cal_cycles"], 8)
-        self.assertEqual(self.figures_of(self.run_of([9e-9] * 6, trim_late=395e-9))["cal_cycles"], 9)
+        self.assertEqual(self.figures_of(self.run_of([9e-9] * 6, ready_at=332e-9))["cal_cycles"], 8)
+        self.assertEqual(self.figures_of(self.run_of([9e-9] * 6, trim_late=355e-9))["cal_cycles"], 9)
 
     def test_missing_edge_fails(self):
         cols = self.run_of([9e-9] * 6)

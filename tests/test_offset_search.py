@@ -34,15 +34,15 @@ class Search(unittest.TestCase):
         # trip(17) = 5 - 0.3 - 0.375 = 4.325: 8 steps of a 8 uA bracket, +-0.016
         self.assertAlmostEqual(figures["trip_trimmed_ua"], 4.325, delta=0.016)
         self.assertAlmostEqual(figures["offset_trimmed_ua"], 0.675, delta=0.016)
-        # code 16 adds 0.125 uA, taken back out: the channel's own 0.3 uA, +-0.0625
-        self.assertAlmostEqual(figures["offset_untrimmed_ua"], 0.3, delta=0.0625)
+        # the trip at code 16, by the nominal step, less the half step: the channel's own 0.3 uA
+        self.assertAlmostEqual(figures["offset_untrimmed_ua"], 0.3, delta=0.016)
 
     def test_offset_on_the_reference_side(self):
         figures, out = run(-0.2, 14)
         self.assertAlmostEqual(figures["trip_trimmed_ua"], 5.575, delta=0.016, msg=out[-2000:])
         self.assertAlmostEqual(figures["offset_trimmed_ua"], 0.575, delta=0.016)
-        self.assertAlmostEqual(figures["trip_untrimmed_ua"], 5.075, delta=0.0625)
-        self.assertAlmostEqual(figures["offset_untrimmed_ua"], 0.2, delta=0.0625)
+        self.assertAlmostEqual(figures["trip_untrimmed_ua"], 5.075, delta=0.016)
+        self.assertAlmostEqual(figures["offset_untrimmed_ua"], 0.2, delta=0.016)
 
     def test_a_trip_outside_the_range_prints_the_bound(self):
         figures, out = run(4.5, 16)

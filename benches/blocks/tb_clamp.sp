@@ -23,7 +23,7 @@ xsw bl dl vddh 0 0 0 kv_colsw
 xcol bl g0 g1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column ion0={ierased} ion1=1u
 * reference column: its reference cell on row 0, always selected
 xswr blref dlref vddh 0 0 0 kv_colsw
-xcolr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column ion0=5u ionx=5u
+xcolr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column ion0=5u
 * row select lines: bench pulses with 1.5 ns edges, decoded rows
 vwl wl 0 pulse(0 {vdd} 1.5n 1.5n 1.5n 17n 40n)
 vr0 r0 0 pwl(0 1 39n 1 39.1n 0)

@@ -9,7 +9,8 @@
 *
 * The two factors of I are computed once and shared, since evaluating a
 * tanh in each of 1,536 behavioural sources cost about 10 s of CPU per
-* simulated cycle:
+* simulated cycle (the benches tie VSS to ground: the voltages are taken
+* from ground):
 * - eeprom_seg: F = tanh(V(BL)/0.6)/tanh(1) for one wire segment of a bit
 *   line; every cell on the segment sits at that voltage.
 * - eeprom_row: G = select factor of one row. The row's select line WL
@@ -20,25 +21,33 @@
 * - eeprom_cell: 1 fF and I = Ion * V(F) * V(G), one instance a cell.
 * - eeprom_cell_ctl: the same with Ion = V(ION) x 1 uA/V, for a search of
 *   the cell current at which a read flips.
+* - eeprom_cell_off: a cell on a row that no bench selects. Its G is 0 for
+*   the whole run, so its current is exactly 0, and only its 1 fF is
+*   written: an evaluated zero cost 2 us of CPU a cell and Newton iteration,
+*   half of a whole-channel run (doc/cpu.rst).
 * F and G are voltages on their own nodes (1 V = a factor of 1).
 
 .subckt eeprom_seg BL F VSS
-bf F VSS v = tanh(v(BL, VSS) / 0.6) / tanh(1)
+bf F VSS v = tanh(v(BL) / 0.6) / tanh(1)
 .ends eeprom_seg
 
 .subckt eeprom_row WL RSEL G VSS
-bg G VSS v = v(RSEL, VSS) * 0.5 * (1 + tanh((v(WL, VSS) - 1.5) / 0.2))
+bg G VSS v = v(RSEL) * 0.5 * (1 + tanh((v(WL) - 1.5) / 0.2))
 .ends eeprom_row
 
 .subckt eeprom_cell BL F G VSS ion=10u
 cbl BL VSS 1f
-bcell BL VSS i = {ion} * v(F, VSS) * v(G, VSS)
+bcell BL VSS i = {ion} * v(F) * v(G)
 .ends eeprom_cell
 
 .subckt eeprom_cell_ctl BL F G ION VSS
 cbl BL VSS 1f
-bcell BL VSS i = 1e-6 * v(ION, VSS) * v(F, VSS) * v(G, VSS)
+bcell BL VSS i = 1e-6 * v(ION) * v(F) * v(G)
 .ends eeprom_cell_ctl
+
+.subckt eeprom_cell_off BL VSS
+cbl BL VSS 1f
+.ends eeprom_cell_off
 
 * row_line: one row's select line, driven at WL by a kv_wldrv, seen by its
 * cells at FAR: 512 fF of select gates and wire on a Metal2-strapped line of

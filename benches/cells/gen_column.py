@@ -8,8 +8,9 @@ The column is a bit line in 8 wire segments of 64 cells, its port BL at the
 column switch. Rows 0-31, the rows that benches address, are the 32 cells
 farthest from the switch (the last segment), each with its own select factor
 G0..G31 (from eeprom_row); the other 480 cells are loads whose rows are never
-selected (select factor 0). Each cell is one eeprom_cell instance with its own
-Ion: ion0..ion31 for rows 0-31, ionx for the rest.
+selected: eeprom_cell_off instances, their 1 fF alone, since a select factor
+of 0 makes their current exactly 0. Each cell of rows 0-31 is one eeprom_cell
+instance with its own Ion, ion0..ion31.
 """
 
 import pathlib
@@ -36,7 +37,7 @@ def subcircuit(name, trip):
     per = CELLS // SEGMENTS
     gates = " ".join(f"G{row}" for row in range(ADDRESSED))
     params = " ".join(f"ion{row}=10u" for row in range(1 if trip else 0, ADDRESSED))
-    lines = [f".subckt {name} BL {gates}{' ION' if trip else ''} VSS {params} ionx=10u"]
+    lines = [f".subckt {name} BL {gates}{' ION' if trip else ''} VSS {params}"]
     for segment in range(SEGMENTS):
         near = "BL" if segment == 0 else f"S{segment}"
         lines.append(f"rw{segment} {near} S{segment + 1} {R_SEGMENT}")
@@ -47,10 +48,9 @@ def subcircuit(name, trip):
                 lines.append(f"xc0 S{segment + 1} F{segment + 1} G0 ION VSS eeprom_cell_ctl")
                 continue
             if row < ADDRESSED:
-                gate, ion = f"G{row}", f"{{ion{row}}}"
+                lines.append(f"xc{row} S{segment + 1} F{segment + 1} G{row} VSS eeprom_cell ion={{ion{row}}}")
             else:
-                gate, ion = "VSS", "{ionx}"
-            lines.append(f"xc{row} S{segment + 1} F{segment + 1} {gate} VSS eeprom_cell ion={ion}")
+                lines.append(f"xc{row} S{segment + 1} VSS eeprom_cell_off")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -1,8 +1,8 @@
 offset_search_check: a behavioural channel with a known trip point, for benches/offset_search.inc
 * DOUT is high when the cell current (vicell, 1 V = 1 uA) exceeds the trip
 *   trip(code) = 5 - offs - (code - 15.5) x 0.25 uA
-* where code is the calibrated one (param code, also on the TRIM pins) until
-* TRIM_LD is high, then TRIM_IN. So the search must report
+* where code is the calibrated one (param code, on the TRIM pins), or
+* TRIM_IN while TRIM_LD is high. So the search must report
 *   offset_trimmed_ua = |trip(code) - 5|, offset_untrimmed_ua = |offs|.
 * tests/test_offset_search.py sets offs and code and checks the answers.
 
