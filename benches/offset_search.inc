@@ -4,7 +4,8 @@
 *
 * It expects: reads strobed every 40 ns from p_tfirst with RD high; the
 * cell's current set by the source vicell (1 V = 1 uA); nodes dout and
-* trim4..trim0; the parameters p_vddl and p_tfirst (csparam). Its own
+* trim4..trim0; the channel's VDDH source vdh (its current at t = 0 is
+* printed as ibias_ua); the parameters p_vddl and p_tfirst (csparam). Its own
 * vectors begin with os_, since a bare name that is also a node's would be
 * that node's voltage.
 * Each step stops the run 30 ns after its strobe (the row is off by then),
@@ -70,6 +71,8 @@ if os_moved_lo * os_moved_hi eq 0
   let os_off_t = 4
   let os_off_u = 4
 end
+let os_ib = -i(vdh)[0] * 1e6
+echo "ibias_ua = $&os_ib"
 echo "trim_code = $&os_code"
 echo "trip_trimmed_ua = $&os_trip_t"
 echo "trip_untrimmed_ua = $&os_trip_u"

@@ -31,6 +31,7 @@ class Search(unittest.TestCase):
     def test_offset_on_the_cell_side(self):
         figures, out = run(0.3, 17)
         self.assertEqual(figures.get("trim_code"), 17, out[-2000:])
+        self.assertAlmostEqual(figures["ibias_ua"], 50.0, delta=0.01)
         # trip(17) = 5 - 0.3 - 0.375 = 4.325: 8 steps of a 8 uA bracket, +-0.016
         self.assertAlmostEqual(figures["trip_trimmed_ua"], 4.325, delta=0.016)
         self.assertAlmostEqual(figures["offset_trimmed_ua"], 0.675, delta=0.016)

@@ -14,6 +14,9 @@ offset_search_check: a behavioural channel with a known trip point, for benches/
 .csparam p_tfirst={tfirst}
 
 vicell icell 0 dc 5
+* a supply with a known current at t = 0: 50 uA
+vdh vddh 0 3.3
+rdh vddh 0 66k
 vld tld 0 dc 0
 vt4 tin4 0 dc 0
 vt3 tin3 0 dc 0
