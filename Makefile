@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kv_ctrl.sv rtl/kv_ctrl_cosim.sv
 
-.PHONY: all read rtl test column check signoff pending clean
+.PHONY: all read rtl test column check signoff pending results clean
 
 all: read
 
@@ -37,6 +37,10 @@ signoff: rtl
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# doc/results.rst, generated from the last whole sign-off run's report
+results:
+	$(PYTHON) doc/results.py
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

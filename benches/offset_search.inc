@@ -33,7 +33,10 @@ let os_moved_hi = 0
 let os_k = 0
 let os_t_stop = p_tfirst + 30n
 stop when time = $&os_t_stop
-tran 0.5n $&os_t_end 0 0.5n
+* Steps of at most 0.1 ns: with 0.5 ns the solver crossed the timer's comparator
+* switching in one or two steps, and a few runs in sixty stopped there with
+* "timestep too small" (doc/notes/metastable_timestep.md).
+tran 0.5n $&os_t_end 0 0.1n
 * the calibrated code, on the TRIM pins before the first search read
 let os_t_code = p_tfirst - 5n
 meas tran os_c4 find v(trim4) at=$&os_t_code

@@ -160,7 +160,10 @@ xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + eeprom_column ion0=5u
 
 .control
-tran 0.5n 1580n 0 0.5n
+* Steps of at most 0.1 ns: with 0.5 ns the solver crossed the timer's comparator
+* switching in one or two steps, and a few runs in sixty stopped there with
+* "timestep too small" (doc/notes/metastable_timestep.md).
+tran 0.5n 1580n 0 0.1n
 set wr_vecnames
 set wr_singlescale
 wrdata pattern.dat v(dout) i(vdh) i(vdl)

@@ -110,4 +110,10 @@ CWDR DLREF VSS 10f
 CWVC VCLAMP VSS 5f
 CWRB RBL VSS 2f
 
+CWNA NA VSS 1f
+CWNB NB VSS 1f
+CWNC NC VSS 1f
+CWTL TAIL VSS 1f
+CWRD RD VSS 1f
+CWRL RDL VSS 1f
 .ends kv_clamp

@@ -83,4 +83,12 @@ CWIB IB VSS 5f
 CWDL DL VSS 3f
 CWDR DLREF VSS 3f
 
+* wire estimates: each group's sink drain to its two steering switches
+CWN0 N0 VSS 1f
+CWN1 N1 VSS 1f
+CWN2 N2 VSS 1f
+CWN3 N3 VSS 1f
+CWN4 N4 VSS 2f
+CWNH NH VSS 1f
+
 .ends kv_dac

@@ -101,4 +101,19 @@ XSR2 QB XB Q  VDDL VSS sg13g2_nand2_1
 * doc/notes/ngspice_m_repeated_subckt.md)
 XDRV DOUT Q VDDL VSS sg13g2_buf_4
 
+* ---- wire estimates: the preamp's internal nodes (a few um each), the
+* StrongARM's and the SR latch's local nets (1 fF), SAEN across the latch
+CWTA TAIL VSS 2f
+CWD1 D1   VSS 2f
+CWD2 D2   VSS 2f
+CWIB IB   VSS 2f
+CWTL TL   VSS 1f
+CWPA PA   VSS 1f
+CWPB PB   VSS 1f
+CWXA XA   VSS 1f
+CWXB XB   VSS 1f
+CWQ  Q    VSS 1f
+CWQB QB   VSS 1f
+CWSE SAEN VSS 2f
+
 .ends kv_sa

@@ -27,7 +27,7 @@
 * so each read starts from the same state (first read after idle = later reads).
 * VDDL current: tails while enabled plus logic switching, 7.5 uA at 25 MHz (tt);
 * 4.7 uA (ss_cold) to 10.7 uA (ff_hot), the VREF06-biased tails moving with Vth.
-* Corners (tb_timer): t_eq 3.5-4.8 ns, t_sa 9.7-13.5 ns.  t_sa follows R4*C, whose
+* Corners (tb_timer): t_eq 4.7-6.6 ns, t_sa 10.1-14.1 ns.  t_sa follows R4*C, whose
 * corner spread (0.82-1.20) is wider than the 9.5-13 ns window allows
 * (doc/notes/kv_timer.md); the caps keep ff_hot above 9.5 ns.
 * Port order fixed by the channel: VDDL VSS IBTIM VREF06 STB EQ SAEN
@@ -85,4 +85,16 @@ CwR1 R1 VSS 1f                                                $ wire estimate: l
 CwR2 R2 VSS 1f                                                $ wire estimate: local ramp net
 CwVR VREF06 VSS 2f                                            $ wire estimate: to both comparators
 CwST STB VSS 3f                                               $ wire estimate: STB fans out to ten gate inputs
+CwA  a    VSS 1f                                             $ wire estimate: comparator A's inverter to four gate inputs
+CwB  b    VSS 1f                                             $ wire estimate: comparator B's inverter to three gate inputs
+CwOA oa   VSS 0.5f                                           $ wire estimate: local
+CwOB ob   VSS 0.5f                                           $ wire estimate: local
+CwCA ca   VSS 0.5f                                           $ wire estimate: local
+CwCB cb   VSS 0.5f                                           $ wire estimate: local
+CwDA da   VSS 0.5f                                           $ wire estimate: local
+CwDB db   VSS 0.5f                                           $ wire estimate: local
+CwG1 g1   VSS 0.5f                                           $ wire estimate: gate line to a switch
+CwG2 g2   VSS 0.5f                                           $ wire estimate: gate line to a switch
+CwGD gd   VSS 0.5f                                           $ wire estimate: gate line to a switch
+CwSN stbn VSS 1f                                             $ wire estimate: to both ramp resets
 .ends kv_timer

@@ -1,19 +1,28 @@
 CPU time of the benches
 =======================
 
-Measured in the whole sign-off run of 2026-12-20 (``make check``, that is
-``signoff run signoff/kavrel.toml``; schematic netlists; one ngspice thread a
-run, eight runs at once on eight cores of an AMD EPYC), from each run
-folder's first and last file: wall time of a single-threaded process on a
-core of its own, so CPU time. The whole run took 18.0 minutes of wall time
-and 136.8 CPU-minutes (``time``, user), against the budget of 200
-core-minutes (25 minutes on eight cores; on two cores 68 minutes, under
-CI's 120-minute stop).
+Measured in the whole sign-off run that ended 2026-12-21 00:00 UTC
+(``make check``, that is ``signoff run signoff/kavrel.toml``; schematic
+netlists; one ngspice thread a run, eight runs at once on eight cores of an
+AMD EPYC), from each run folder's first and last file: wall time of a
+single-threaded process on a core of its own, so CPU time. The sign-off's
+spec check took 25.1 minutes of wall time (1507 s) and the runs 192
+CPU-minutes in all, against the budget of 200 core-minutes (25 minutes on
+eight cores; on two cores 96 minutes, under CI's 120-minute stop). The
+budget has 8 core-minutes left for the benches still to come (model, logic,
+extracted core): they need either the whole-channel benches made cheaper or
+short benches of their own.
 
-Seconds a simulated cycle (40 ns of the whole channel, its logic in
-d_cosim, 362 PSP devices and the 96 selected-row cells of the bench's
-array): 8.2 in the read bench, 9.9 in the pattern bench, 9.8 in the offset
-bench (its operating point and search included).
+The whole-channel benches step at most 0.1 ns (they stepped at most 0.5 ns
+before; doc/notes/metastable_timestep.md). That raised their CPU by 40 %
+over the run before (137 CPU-minutes with the 0.5 ns step).
+
+Seconds a simulated cycle (40 ns of the whole channel with its logic in
+d_cosim: 364 MOS instances in the read bench, 284 of them in kavrel_core,
+20 in the two column slices, 60 in the bench's input buffers, DOUT's
+flip-flop and the array's row driver; and the 96 selected-row cells of
+the bench's array): 13 in the read bench, 13.4 in the pattern bench, 13.2 in
+the offset bench (its operating point and search included).
 
 .. list-table::
    :header-rows: 1
@@ -26,40 +35,34 @@ bench (its operating point and search included).
    * - read
      - 10: five corners at 10 uA and at 6 uA (weak_erased)
      - 610 ns, 15.3 cycles
-     - 110-138 (tt 131, ss_cold 129, ff_hot 138, sf_cold 132, fs_hot 125;
-       at 6 uA 110-126)
-     - 20.9
+     - 175-206 (tt 201, ss_cold 199, ff_hot 206, sf_cold 199, fs_hot 205;
+       at 6 uA 175-183)
+     - 31.9
    * - pattern
      - 5: five corners
      - 1580 ns, 39.5 cycles
-     - 270-423 (tt 378, ss_cold 377, sf_cold 423, fs_hot 407; ff_hot 270,
-       stopped early: see below)
-     - 30.9
+     - 505-537 (tt 529, ss_cold 505, ff_hot 537, sf_cold 513, fs_hot 516)
+     - 43.3
    * - offset
      - 30: tt, mismatch samples 1-30
      - 645 ns, 16.1 cycles
-     - 139-171 (sample 14 stopped early, 55)
-     - 76.6
+     - 181-234
+     - 106.0
    * - startup
      - 10: five corners, ramps of 1 us and 100 us
      - 41 us and 140 us, quiet
-     - 28-36 (1 us ramp), 66-102 (100 us ramp)
-     - 9.8
+     - 32-39 (1 us ramp), 86-102 (100 us ramp)
+     - 10.8
    * - stability
      - 5: five corners, two AC analyses each
      - 1 Hz-1 GHz
-     - 3
+     - 3-4
      - 0.3
    * - all
      - 60
      -
      -
-     - 138.5
-
-Two runs of this measurement stopped early with "Timestep too small"
-(pattern at ff_hot, offset sample 14), so the full run is a few minutes
-longer than this table: with those two at their neighbours' times, about
-148 CPU-minutes.
+     - 192.3
 
 Earlier measurements that set the benches' form
 -----------------------------------------------

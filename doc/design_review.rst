@@ -42,16 +42,16 @@ Findings of the review (R1-R10)
      - blocks clamp_low, clamp_high
      - Replica leg with a copy of the column switch; switch 2.5/0.45 um,
        Ron 0.5-0.9 kOhm (tb_colsw); bleeds 6 uA; followers W/L 30 (F3)
-     - read: vbl_erased_min_v 0.591 V, vbl_erased_max_v 0.652 V, worst
+     - read: vbl_erased_min_v 0.594 V, vbl_erased_max_v 0.649 V, worst
        of five corners (limits 0.54 and 0.66 V)
    * - R3
      - the timer on the PTAT/R bias at ss_cold: t_sa 20 ns, DOUT 22 ns,
        after CLK falls
      - blocks access, calibration, checkerboard at ss_cold
      - IBTIM = VREF06 / R_rppd charges MIM ramps to VREF06: t = R x C;
-       t_sa 10.0-13.9 ns over the corners (tb_timer); the plan's 9.5-13 ns
+       t_sa 10.1-14.1 ns over the corners (tb_timer); the plan's 9.5-13 ns
        window is missed at ss_cold (F9)
-     - read access at ss_cold 14.8-14.9 ns, ff_hot 10.6 ns: DOUT before
+     - read access at ss_cold 15.1-15.2 ns, ff_hot 10.8 ns: DOUT before
        the 17 ns that the SAR's sampling needs
    * - R4
      - offset -0.1 uA: a plain 5-bit search leaves -0.225 uA
@@ -133,7 +133,7 @@ Faults found while building (F1-F9)
      - read bench, ff_hot: vbl_erased_max_v 0.659 V against 0.66 V
      - margin of clamp_high
      - bleeds 6 uA, followers 24/0.8 (doc/notes/clamp_high_ff_hot.md)
-     - read: 0.652 V at ff_hot
+     - read: 0.649 V at ff_hot
    * - F4
      - the plan's .control search (alterparam, reset) loses the logic:
        d_cosim does not restart
@@ -160,15 +160,17 @@ Faults found while building (F1-F9)
        (doc/notes/ngspice_m_repeated_subckt.md)
      - every whole-channel bench
    * - F8
-     - "Timestep too small" at a metastable StrongARM (gear, default
-       tolerances) and in long runs (trapezoidal)
-     - blocks the offset and pattern benches
-     - gear with abstol 1e-11, vntol 1e-5 (doc/notes/metastable_timestep.md)
-     - offset and pattern benches
+     - "Timestep too small" in a few of every sixty whole-channel runs, at a
+       timer event, most often in the bias block's pnp
+     - blocks the read, pattern and offset benches at random
+     - the kit's pnpMPA base-resistance model (IRB) stalls Newton; kv_bias now
+       uses diode-connected npn13G2 units (doc/notes/kv_bias_pnp_model.md,
+       doc/notes/metastable_timestep.md)
+     - all whole-channel benches
    * - F9
-     - tb_timer, ss_cold: t_sa 13.9 ns against the plan's 9.5-13 ns (the
+     - tb_timer, ss_cold: t_sa 14.1 ns against the plan's 9.5-13 ns (the
        corners pair ss with wcs resistors and capacitors: R x C spans 1.46)
      - plan budget, no row missed
-     - none yet; access at ss_cold is 14.9 ns, within the 17 ns the SAR's
+     - none yet; access at ss_cold is 15.2 ns, within the 17 ns the SAR's
        sampling allows (doc/notes/kv_timer.md)
      - read access at ss_cold

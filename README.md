@@ -48,28 +48,30 @@ logic (`rtl/kv_ctrl.sv`), which runs in ngspice through one d_cosim
 
 ## Results
 
-Schematic (no layout yet), from `signoff sim signoff/kavrel.toml BENCH` on
-2026-12-20 at the five corners of the specification (tt; ss_cold: ss, wcs,
-3.0 V, 1.08 V, -40 C; ff_hot: ff, bcs, 3.6 V, 1.32 V, 85 C; sf_cold: 3.6 V,
-1.08 V, -40 C; fs_hot: 3.0 V, 1.32 V, 85 C). The offset rows are at tt over
-the fixed-seed mismatch samples. Each figure's source and run is in
-`doc/results.rst`.
+Schematic (no layout yet), from the whole sign-off run of 2026-12-21
+(`make check`, that is `signoff run signoff/kavrel.toml`: SIGNOFF OPEN) at
+the five corners of the specification (tt; ss_cold: ss, wcs, 3.0 V, 1.08 V,
+-40 C; ff_hot: ff, bcs, 3.6 V, 1.32 V, 85 C; sf_cold: 3.6 V, 1.08 V, -40 C;
+fs_hot: 3.0 V, 1.32 V, 85 C). The offset rows are at tt over 30 fixed-seed
+mismatch samples. `doc/results.rst` holds every row and each run's figures;
+`make results` writes it from the last run's report.
 
 | row | limit | figure (worst) | where | source |
 |---|---|---|---|---|
-| access_erased | ≤ 30 ns | 14.84 ns | ss_cold | read bench, schematic |
-| access_programmed | ≤ 30 ns | 14.94 ns | ss_cold | read bench, schematic |
-| clamp_low | ≥ 0.54 V | 0.591 V | ss_cold | read bench, schematic |
-| clamp_high | ≤ 0.66 V | 0.652 V | ff_hot | read bench, schematic |
+| access_erased | ≤ 30 ns | 15.08 ns | ss_cold | read bench, schematic |
+| access_programmed | ≤ 30 ns | 15.18 ns | ss_cold | read bench, schematic |
+| clamp_low | ≥ 0.54 V | 0.594 V | ss_cold | read bench, schematic |
+| clamp_high | ≤ 0.66 V | 0.649 V | ff_hot | read bench, schematic |
 | calibration_cycles | ≤ 8 | 7 | all | read bench, schematic |
 | function_typical, function | 0 errors | 0 | all | read bench, schematic |
-| checkerboard | 0 errors | see doc/results.rst | | pattern bench, schematic |
-| supply_current | ≤ 200 uA | see doc/results.rst | tt | pattern bench, schematic |
-| offset_trimmed | ≤ 0.6 uA | see doc/results.rst | tt, 30 samples | offset bench, schematic |
-| startup | ≤ 10 us | 3.34 us (tt) | see doc/results.rst | startup bench, schematic |
-| stability | ≥ 60° | 86.9° (tt) | see doc/results.rst | stability bench, schematic |
-| access_*_20ns (stretch) | ≤ 20 ns | 14.94 ns | ss_cold | read bench, schematic |
+| checkerboard | 0 errors | 0 | all | pattern bench, schematic |
+| supply_current | ≤ 200 uA | 88.7 uA | tt | pattern bench, schematic |
+| offset_trimmed | ≤ 0.6 uA | 0.109 uA | tt, sample 4 of 30 | offset bench, schematic |
+| startup | ≤ 10 us | 4.41 us | fs_hot, 1 us ramp | startup bench, schematic |
+| stability | ≥ 60° | 86.3° | ff_hot | stability bench, schematic |
+| access_*_20ns (stretch) | ≤ 20 ns | 15.18 ns | ss_cold | read bench, schematic |
 | weak_erased (stretch) | 0 errors at 6 uA | 0 | all | read bench, schematic |
+| offset_untrimmed (stretch) | ≤ 3.875 uA | 0.92 uA | tt, sample 1 of 30 | offset bench, schematic |
 | model_access, logic_*, slack_*, routed | | not built | | pending |
 
 ## Use
@@ -81,7 +83,8 @@ Two commands, from a clone:
 
 `make check` is what `.ci/run` calls. Other targets: `make rtl` (the logic for
 d_cosim), `make test` (only the project's own tests), `make column`
-(regenerates the bench's bit-line column model).
+(regenerates the bench's bit-line column model), `make results` (writes
+`doc/results.rst` from the last sign-off run).
 
 The project needs the `signoff` command, the project's sign-off tool, which
 this machine has: `signoff run signoff/kavrel.toml` runs every check and
@@ -106,7 +109,7 @@ only).
 - `signoff/` `kavrel.toml` (cells, benches), `kavrel.limits.toml` (locked),
   `pending`
 - `tests/` the project's own tests and their cases
-- `doc/` `design_review.rst`, `cpu.rst`, `results.rst`, `notes/` (design failures,
+- `doc/` `design_review.rst`, `cpu.rst`, `results.rst` (written by `results.py`), `notes/` (design failures,
   each with its cause and fix)
 
 ## Interface

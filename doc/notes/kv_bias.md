@@ -28,3 +28,14 @@
     capacitance 2.25x and 4x, and the 1 us start-up slowed to 7-14 us, so the units stay at 2u/8u.
   - Still open: 3 sigma plus the corner spread (0.595-0.605 V) exceeds +-20 mV. The clamp's trim absorbs it,
     or bigger units need a stronger start-up.
+
+## VREF06 mismatch after the change to npn13G2
+- **What failed.** With the pnp replaced by npn13G2 units (doc/notes/kv_bias_pnp_model.md), tb_bias at tt
+  over 30 fixed-seed samples (`--samples 30`, schematic, 2026-12-20) gives VREF06 0.582-0.622 V, sigma
+  10 mV, against the plan's +-20 mV.
+- **Cause.** The kit draws one IS mismatch per npn instance; the dVBE error reaches VREF06 times R4/R1
+  (4.3). With Q1 four units and Q2 thirty-two, the bipolars alone give about 6 mV, as much as the MOS pair
+  and mirrors.
+- **Open.** More units (16 against 128 would halve the bipolar share) or a larger ratio N (a smaller R4/R1)
+  are the next steps. A VREF06 error moves V(BL) one for one, inside the clamp's +-60 mV; the clamp rows
+  are judged at the corners without mismatch, the offset bench's samples carry it.

@@ -34,6 +34,8 @@
 - **Crossings** (run outside the sign-off tool with the same deck, the passive corners swapped):
   - ss transistors with resistor and capacitor bcs: t_sa = 10.19 ns.
   - ff transistors with resistor and capacitor wcs: t_sa = 13.10 ns.
+- **Now** (tb_timer, schematic, 2026-12-21, after the bias block's change to npn13G2 and the timer's wire
+  estimates): t_sa 10.1 ns (ff_hot) to 14.1 ns (ss_cold), t_eq 4.7-6.6 ns.
 - **Options** (not applied):
   - A wider window.
   - Trim C2 at power-up.

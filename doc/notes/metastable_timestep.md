@@ -1,38 +1,56 @@
-# Timestep too small at a metastable sense amplifier
+# Runs stopped with "Timestep too small"
 
-**Failure.** An offset-search step (mismatch sample 2, cell current at the
-trip point) stopped with "Timestep too small" 11.6 ns after the strobe, with
-ngspice's default tolerances and gear integration. Switched to trapezoidal
-integration, two of the five pattern runs (tt at 1.58 us, ff_hot at 340 ns
-in the bias block's pnpMPA) stopped the same way.
+**Failure.** Whole-channel runs stopped at random, a few of every sixty:
+first an offset-search step at the trip point (gear, ngspice's default
+tolerances), then, whatever the options, runs of the read, pattern and
+offset benches at the instant a timer event fired (SAEN, once EQ), mostly
+with "trouble with xcore.xbias.xq1:pnpmpa_mod-instance", otherwise with
+"cause unrecorded". Which runs failed changed with every change of options
+or circuit.
 
-**Cause.** The bisection drives the StrongARM to its balance point by
-design, where it regenerates slowly; gear at the default reltol could not
-follow it, and trapezoidal integration, faster elsewhere, is less robust
-over 1.6 us of the channel.
+**Tried.** Gear with reltol 1e-4, 3e-4; abstol 1e-11 with vntol 1e-5 (5 of
+60 runs failed in a whole run); the same with rshunt 1e12 (2 of 60); with
+gmin 1e-10 added (5 of 60); trapezoidal integration with rshunt and gmin
+(4 of 60, and it rang on the DAC bench's source currents: dnl 10 LSB,
+half_ua of the wrong sign, where gear gives 0.0014 LSB); itl4 100; wire
+estimates on the sense amplifier's, timer's, DAC's and clamp's internal
+nets (still 5 of 60). vntol 1e-5 itself failed a run that the default
+passed.
 
-**Tried.** The failing offset step ran with gear at reltol 1e-4 (30 s), gear
-at reltol 3e-4 (23 s), gear with abstol 1e-11 and vntol 1e-5 (19 s), and
-trapezoidal (17 s). On 250 ns of the read bench: gear at reltol 1e-4 141 s,
-gear with abstol 1e-11 and vntol 1e-5 79 s, trapezoidal 67 s. The two failed
-pattern runs ran through with gear, abstol 1e-11 and vntol 1e-5 (9.5-10 min
-each, eight runs sharing eight cores), with the same figures as
-trapezoidal at reltol 3e-4 (errors 0; 88.5 and 100.1 uA).
+**Cause.** The kit's pnpMPA model modulates its base resistance with
+IRB = 1e-15 A; with a base current near 0.4 uA the modulation runs at its
+singular end, and any kick through the bias block's supply-side mirrors
+(the timer's and sense amplifier's events reach it through the outputs'
+cascodes) can leave Newton unable to converge. Evidence: offset sample 2
+(tt) failed at 342 ns in 82 s of CPU every time; with the bias block's
+three pnpMPA replaced by an identical copy of the model, it failed at the
+same instant; with the copy less IRB and RBM, it ran to the end
+(offset_trimmed_ua 0.016).
 
-**Fix.** Every bench runs with gear, abstol 1e-11 and vntol 1e-5
-(signoff/kavrel.toml [spice]): absolute tolerances of 10 pA and 10 uV, a
-hundredth of the smallest current and voltage a figure resolves.
+**Fix, first part.** kv_bias uses npn13G2, diode-connected, with
+self-heating off (doc/notes/kv_bias_pnp_model.md). The options are gear with
+ngspice's default tolerances, rshunt 1e12 and gmin 1e-10
+(signoff/kavrel.toml).
 
-**Later.** The whole sign-off run with those options still lost two of
-its 60 runs the same way: offset sample 14 at 175 ns ("trouble with" the
-bias block's pnpMPA, in the calibration) and the pattern run at ff_hot at
-1.06 us, 10.1 ns after a strobe, as the timer's comparator B fired SAEN
-(its NOR output overshooting VDDL by 5 mV), with "cause unrecorded".
-Rerun alone: the offset sample passed with gmin 1e-11 and with rshunt
-1e12 (which had already been added); the pattern run failed with itl4 100,
-and with gmin 1e-11 (now at 1.30 us, the same instant of a later read),
-and passed with gmin 1e-10. The options are now gear, abstol 1e-11, vntol
-1e-5, rshunt 1e12 and gmin 1e-10. The two places where the solver struggles,
-the pnpMPA's base-resistance model (its IRB of 1e-15 A) and the timer's
-switch logic, remain, and a run of CI that stops there fails rather than
-passes.
+**Still failing.** The next whole run (2026-12-20) stopped 1 run of 60: the
+read bench at fs_hot, at 421.9 ns, "cause unrecorded", as the timer's
+comparator B switched (SAEN, 11.9 ns after the strobe at 410 ns). The deck
+fails at the same instant each time it is run. Its last steps were 0.5 ns
+long, the bench's largest, while the comparator's output fell 0.5 V in
+1.5 ns; after that accepted point Newton failed at every step down to
+5e-21 s. ngspice names no node when Newton fails on a NaN or on a device's
+own non-convergence flag, so the device was not found. The same deck with
+steps of at most 0.2 ns or 0.1 ns, without gmin 1e-10, or with reltol 1e-4
+each ran to the end; with trtol 1 it failed at the same instant (ngspice
+sets trtol 1 itself when a deck has XSPICE devices, so this changed nothing).
+
+**Fix, second part.** The read, pattern and offset benches step at most
+0.1 ns, so the timer's comparators and the sense amplifier switch over ten
+steps or more. The whole run after it (2026-12-21 00:00 UTC) ran all 60 runs
+to the end, SIGNOFF OPEN; it cost 40 % more CPU (doc/cpu.rst). One clean run
+does not prove the failure gone: every deck is deterministic, so a run of
+the same decks repeats the same result, and only new decks (other mismatch
+seeds, other corners) are new evidence. Thirty such new decks (the offset bench
+with mismatch seed 2, `signoff sim signoff/kavrel.toml offset --corner tt
+--samples 30 --seed 2`) also all ran to the end: 90 runs without a stop,
+where the rate before was about 5 in 60.
