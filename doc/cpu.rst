@@ -13,6 +13,10 @@ budget has 8 core-minutes left for the benches still to come (model, logic,
 extracted core): they need either the whole-channel benches made cheaper or
 short benches of their own.
 
+The clean-clone CI run of the same sources (``.ci/run`` with an empty HOME,
+2026-12-21, started 00:20 UTC) took 27.7 minutes of wall time on eight
+cores, the project's tests and the whole sign-off included.
+
 The whole-channel benches step at most 0.1 ns (they stepped at most 0.5 ns
 before; doc/notes/metastable_timestep.md). That raised their CPU by 40 %
 over the run before (137 CPU-minutes with the 0.5 ns step).
