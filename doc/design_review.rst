@@ -1,9 +1,9 @@
 Design review of the Kavrel read channel
 =========================================
 
-The plan (architecture revision 2) was reviewed before design by reviewers
-who had no part in it, given only the requirements and the plan; R1-R10 are
-their findings, each with its failing case. F1-F9 are the faults that
+R1-R10 are the findings of the plan's design review (architecture revision
+2, before design, from the requirements and the plan alone), each with its
+failing case, and what the circuit does about each. F1-F9 are the faults that
 building the first circuit found. Figures are from the schematic (no layout
 is drawn yet), from the runs that ``doc/results.rst`` names; "read", "pattern",
 "offset", "startup" and "stability" are the whole-channel benches in

@@ -14,7 +14,7 @@
 
 ## First read after idle slower than the reads that follow
 - **What failed.** Cycle 1 of tb_timer, which starts from the operating point, timed 0.06 ns (tt) to
-  0.11 ns (ss_cold) later than cycles 2-4. The brief asks for 0.1 ns.
+  0.11 ns (ss_cold) later than cycles 2-4. The aim was 0.1 ns or less.
 - **Cause.** While a comparator's tail was switched off, its common-source and mirror nodes floated. Their
   values relaxed toward the DC solution over microseconds, so each read started from a different state.
 - **Fix.** PMOS precharge (XMa8/XMa9, XMb8/XMb9) holds both nodes at VDDL while the comparator is off. No
