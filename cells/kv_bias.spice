@@ -31,8 +31,8 @@
 * VBE1, where the bipolars give the loop its gain above one (below that the
 * loop sees only R3a against R3b, a gain of one).  At the operating point it
 * leaks 1.4-8.2 nA into A (3.5 nA at tt, 27 C, inside the sizing).  Settles
-* in 2.2-4.4 us after a 1 us ramp from 0 V (tb_bias, five corners).  Static cost of the start-up: Pw's
-* 0.4-0.56 uA.
+* in 2.2-4.4 us after a 1 us ramp from 0 V (tb_bias, five corners).  Static
+* cost of the start-up: Pw's 0.4-0.56 uA.
 *
 * Currents (tt, 27 C): core 2 x 2.02 uA, R4 branch 2.02 uA, outputs 7.07 uA,
 * start-up 0.46 uA: about 13.6 uA from VDDH.

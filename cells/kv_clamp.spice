@@ -110,10 +110,10 @@ CWDR DLREF VSS 10f
 CWVC VCLAMP VSS 5f
 CWRB RBL VSS 2f
 
-CWNA NA VSS 1f
-CWNB NB VSS 1f
-CWNC NC VSS 1f
-CWTL TAIL VSS 1f
-CWRD RD VSS 1f
-CWRL RDL VSS 1f
+CWNA NA VSS 1f                                                   $ wire estimate: OTA internal node, a few um
+CWNB NB VSS 1f                                                   $ wire estimate: OTA internal node
+CWNC NC VSS 1f                                                   $ wire estimate: OTA internal node
+CWTL TAIL VSS 1f                                                 $ wire estimate: the OTA pair's common source
+CWRD RD VSS 1f                                                   $ wire estimate: replica leg, switch copy to Mrep
+CWRL RDL VSS 1f                                                  $ wire estimate: replica leg's local node
 .ends kv_clamp

@@ -86,5 +86,6 @@ Earlier measurements that set the benches' form
 
 Block benches (``signoff sim signoff/kavrel.toml BENCH --corner tt``, one
 run; user CPU with the tool's own start): tb_ls 2.1 s, tb_wldrv 3.1 s,
-tb_colsw 2.6 s, tb_dac 5.0 s, tb_bias 5.5 s, tb_timer 15.6 s, tb_sa 21 s;
-tb_clamp about 10 s. None runs in CI.
+tb_colsw 2.6 s (2026-12-20); tb_dac 3.7 s, tb_bias 6.8 s (npn13G2),
+tb_timer 18.2 s, tb_sa 16.6 s, tb_clamp 4.2 s (2026-12-21, with the last
+wire estimates). None runs in CI.

@@ -5,7 +5,12 @@ R1-R10 are the findings of the plan's design review (architecture revision
 2, before design, from the requirements and the plan alone), each with its
 failing case, and what the circuit does about each. F1-F9 are the faults that
 building the first circuit found. Figures are from the schematic (no layout
-is drawn yet), from the runs that ``doc/results.rst`` names; "read", "pattern",
+is drawn yet): the whole-channel figures from the run that
+``doc/results.rst`` names, the block benches' (tb_*) from their runs while
+designing (2026-12-20). tb_bias, tb_sa, tb_clamp and tb_dac were rerun at
+tt and tb_timer at the five corners on 2026-12-21 with the netlists of that
+run; a block figure below is from the design runs unless its text gives the
+later one (tb_timer's t_sa in R3 and F9); "read", "pattern",
 "offset", "startup" and "stability" are the whole-channel benches in
 ``benches/``, "tb_*" the block benches in ``benches/blocks/``.
 
@@ -164,7 +169,10 @@ Faults found while building (F1-F9)
        timer event, most often in the bias block's pnp
      - blocks the read, pattern and offset benches at random
      - the kit's pnpMPA base-resistance model (IRB) stalls Newton; kv_bias now
-       uses diode-connected npn13G2 units (doc/notes/kv_bias_pnp_model.md,
+       uses diode-connected npn13G2 units (doc/notes/kv_bias_pnp_model.md).
+       One stop remained, at the timer's comparator after 0.5 ns steps; the
+       whole-channel benches step at most 0.1 ns (+40 % CPU). Not proven
+       gone: listed (pending: sim_robustness;
        doc/notes/metastable_timestep.md)
      - all whole-channel benches
    * - F9

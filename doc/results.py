@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Writes doc/results.rst from the last whole sign-off run.
 
-    python3 doc/results.py [RUN_DIR]      (default build/signoff/kavrel)
+    python3 doc/results.py [RUN_DIR [OUT]]
+        RUN_DIR  default build/signoff/kavrel
+        OUT      default doc/results.rst
 
 Reads RUN_DIR/report.json (verdict and rows), RUN_DIR/spec/table.md (each
 row's limit, worst figure and where) and each bench run's printed figures
@@ -73,6 +75,7 @@ def rst_table(header, rows):
 
 def main():
     run_dir = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "kavrel")
+    out_path = sys.argv[2] if len(sys.argv) > 2 else OUT
     report_path = os.path.join(run_dir, "report.json")
     table_path = os.path.join(run_dir, "spec", "table.md")
     for path in (report_path, table_path):
@@ -143,9 +146,9 @@ def main():
                 f"Each run's printed figures ({len(runs)} runs of benches/{bench}.sp):", ""]
         out += rst_table(["run"] + columns, table)
 
-    with open(OUT, "w") as handle:
+    with open(out_path, "w") as handle:
         handle.write("\n".join(out) + "\n")
-    print(f"wrote {os.path.relpath(OUT, ROOT)} from {os.path.relpath(report_path, ROOT)} ({stamp})")
+    print(f"wrote {out_path} from {report_path} ({stamp})")
 
 
 if __name__ == "__main__":
