@@ -114,6 +114,6 @@ CWNA NA VSS 1f                                                   $ wire estimate
 CWNB NB VSS 1f                                                   $ wire estimate: OTA internal node
 CWNC NC VSS 1f                                                   $ wire estimate: OTA internal node
 CWTL TAIL VSS 1f                                                 $ wire estimate: the OTA pair's common source
-CWRD RD VSS 1f                                                   $ wire estimate: replica leg, switch copy to Mrep
-CWRL RDL VSS 1f                                                  $ wire estimate: replica leg's local node
+CWRD RD VSS 1f                                                   $ wire estimate: replica leg, Mrep's drain to its PMOS load
+CWRL RDL VSS 1f                                                  $ wire estimate: replica leg, Mrep's source to the switch copy
 .ends kv_clamp
