@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kv_ctrl.sv rtl/kv_ctrl_cosim.sv
 
-.PHONY: all read rtl test column check signoff pending results clean
+.PHONY: all read rtl layout test column check signoff pending results clean
 
 all: read
 
@@ -18,6 +18,16 @@ rtl: build/rtl/kv_ctrl.vvp
 build/rtl/kv_ctrl.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ rtl/kv_ctrl_cosim.sv rtl/kv_ctrl.sv
+
+# the drawn leaves: one Magic Tcl script each in layout/, built into build/layout/
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kv_*.tcl))
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 </dev/null; \
+	  test -f $*.gds || (tail -20 $*.log; exit 1)
 
 read: rtl
 	$(SIGNOFF) sim signoff/kavrel.toml read --corner tt
@@ -31,7 +41,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # every configuration, whole; the open items are printed even when one fails
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -120,31 +120,35 @@ def settle_time(t, y, band, t_from):
 
 # ------------------------------------------------------------------- plans
 # read (benches/read.sp): calibration from the edge at 10 ns; strobes at
-# these times, 1 = erased (DOUT high), 0 = programmed.
-READ_PLAN = [(290e-9, 1), (330e-9, 0), (370e-9, 1), (410e-9, 0), (530e-9, 1), (570e-9, 0)]
+# these times, 1 = erased (DOUT high), 0 = programmed, and the far end of
+# the addressed bit line.
+READ_PLAN = [(290e-9, 1, "v(xbl0.s8)"), (330e-9, 0, "v(xbl0.s8)"), (370e-9, 1, "v(xbl0.s8)"),
+             (410e-9, 0, "v(xbl0.s8)"), (450e-9, 1, "v(xbl0.s8)"), (570e-9, 0, "v(xbl0.s8)"),
+             (610e-9, 1, "v(xbl0.s8)"), (650e-9, 0, "v(xbl1.s8)"), (690e-9, 1, "v(xbl2.s8)")]
 CAL_START = 10e-9
 PERIOD = 40e-9
-# pattern (benches/pattern.sp): 32 strobes from 290 ns; rows 0-15 a
-# checkerboard with even rows erased, rows 16-31 its inverse.
+# pattern (benches/pattern.sp): 32 strobes from 290 ns; read k is column
+# k mod 4, row k div 4; rows 0-3 a checkerboard (erased where row + column
+# is even), rows 4-7 its inverse.
 PATTERN_FIRST = 290e-9
-PATTERN_PLAN = [(PATTERN_FIRST + k * PERIOD, int((k % 2 == 0) == (k < 16))) for k in range(32)]
+PATTERN_PLAN = [(PATTERN_FIRST + k * PERIOD, int(((k // 4 + k % 4) % 2 == 0) == (k < 16))) for k in range(32)]
 SAMPLE_AFTER = 38e-9  # DOUT is read this long after its strobe
 
 
 def errors_of(data, plan, half):
     t, dout = vector(data, "time"), vector(data, "v(dout)")
-    return sum(int(at(t, dout, strobe + SAMPLE_AFTER) > half) != want for strobe, want in plan)
+    return sum(int(at(t, dout, strobe + SAMPLE_AFTER) > half) != want for strobe, want, *_ in plan)
 
 
 def read_figures(data, vdd, vddl):
     half = vddl / 2
     t = vector(data, "time")
     clk, dout = vector(data, "v(clk)"), vector(data, "v(dout)")
-    wl, saen, vbl = vector(data, "v(wlaf)"), vector(data, "v(xcore.saen)"), vector(data, "v(xbl0.s8)")
+    wl, saen = vector(data, "v(wlaf)"), vector(data, "v(xcore.saen)")
     figures = {"errors": errors_of(data, READ_PLAN, half)}
     access = {0: [], 1: []}
     window = []
-    for number, (strobe, want) in enumerate(READ_PLAN):
+    for number, (strobe, want, line) in enumerate(READ_PLAN):
         edge = crossing(t, clk, half, strobe - 1e-9, rising=True)
         if number > 0:  # the first read may find DOUT already where it belongs
             access[want].append(access_time(t, dout, half, edge, want))
@@ -153,7 +157,7 @@ def read_figures(data, vdd, vddl):
             end = crossing(t, saen, half, edge, rising=True)
             if end <= start:
                 raise FigureError(f"SAEN at {end:g} comes before the row reaches 90 % at {start:g}")
-            window.append(span(t, vbl, start, end))
+            window.append(span(t, vector(data, line), start, end))
     figures["access_erased_ns"] = max(access[1]) * 1e9
     figures["access_programmed_ns"] = max(access[0]) * 1e9
     figures["vbl_erased_min_v"] = min(low for low, _ in window)

@@ -2,21 +2,23 @@ offset: the power-up trim search, then the trimmed and untrimmed trip points of 
 * Whole-channel bench on one mismatch sample (the row's samples = 30 draw
 * them). From the DC operating point with both supplies up and RST_N low:
 * reset is released at 5 ns and the calibration runs on BLCAL from the clock
-* edge at 10 ns (CLK 25 MHz, 50 % duty); RD is high throughout, so READY
-* (290 ns) is followed by a burst of reads of column 0, row 0, whose cell
-* current the search sets between reads (benches/offset_search.inc):
-* bisection of the trip point with the calibrated code (8 steps, 0.03 uA).
-* Figures: offset_trimmed_ua; offset_untrimmed_ua (the trip at code 16 by
-* the DAC's nominal step, less its half step), trim_code; a trip outside
-* 5 +- 4 uA prints 4.
+* edge at 10 ns (CLK 25 MHz, 50 % duty); RD is high throughout, so the
+* calibration is followed at 290 ns by a burst of reads that alternate
+* between columns 0 and 1 (A0 toggles every read), row 0 of each, whose cell
+* currents are equal and set by the search between reads
+* (benches/offset_search.inc): bisection of the trip point at the
+* calibrated code (6 steps over 5 +- 1 uA, 0.03 uA). Every bit line leaks
+* ileak_na. Figures: offset_trimmed_ua; offset_untrimmed_ua (the trip at
+* code 16 by the DAC's nominal step, less its half step), trim_code.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
 .include cells/eeprom_column.spice
 
 .param vddl=1.2
+.param ileak_na=10
 .param tper=40n
-.param tfirst=330n
+.param tfirst=290n
 .csparam p_vddl={vddl}
 .csparam p_tfirst={tfirst}
 
@@ -27,42 +29,35 @@ vdla vddla 0 {vddl}
 vwr wren 0 0
 
 * ---- digital inputs: sources with 100 ps edges through 100 ohm into kit
-* buffers (the bench's), which drive the channel's pins; TRIM_LD and
-* TRIM_IN stay low (the search alters only vicell)
-vclk clks 0 pulse(0 {vddl} 10n 100p 100p {0.5*tper-100p} {tper})
-rclk clks clka 100
-xbclk clk clka vddla 0 sg13g2_buf_2
-vrst rsts 0 pwl(0 0 5n 0 5.1n {vddl})
-rrst rsts rsta 100
-xbrst rst_n rsta vddla 0 sg13g2_buf_2
-vrd rds 0 {vddl}
-rrd rds rda 100
-xbrd rd rda vddla 0 sg13g2_buf_2
-vlo los 0 0
-rlo los loa 100
-xblo lo loa vddla 0 sg13g2_buf_2
-vld tlds 0 dc 0
-xbld tld tlds vddla 0 sg13g2_buf_2
-vt4 tin4s 0 dc 0
-xbt4 tin4 tin4s vddla 0 sg13g2_buf_2
-vt3 tin3s 0 dc 0
-xbt3 tin3 tin3s vddla 0 sg13g2_buf_2
-vt2 tin2s 0 dc 0
-xbt2 tin2 tin2s vddla 0 sg13g2_buf_2
-vt1 tin1s 0 dc 0
-xbt1 tin1 tin1s vddla 0 sg13g2_buf_2
-vt0 tin0s 0 dc 0
-xbt0 tin0 tin0s vddla 0 sg13g2_buf_2
+* buffers (the bench's), which drive the channel's pins; the inputs held
+* low throughout (A4-A1, TRIM_LD, TRIM_IN) share one
+vclk clock_source 0 pulse(0 {vddl} 10n 100p 100p {0.5*tper-100p} {tper})
+rclk clock_source clock_buffer_in 100
+xbclk clk clock_buffer_in vddla 0 sg13g2_buf_2
+vrst reset_source 0 pwl(0 0 5n 0 5.1n {vddl})
+rrst reset_source reset_buffer_in 100
+xbrst rst_n reset_buffer_in vddla 0 sg13g2_buf_2
+vrd read_source 0 {vddl}
+rrd read_source read_buffer_in 100
+xbrd rd read_buffer_in vddla 0 sg13g2_buf_2
+va0 a0_source 0 pulse(0 {vddl} {tfirst+tper-15n} 100p 100p {tper-100p} {2*tper})
+ra0 a0_source a0_buffer_in 100
+xba0 a0 a0_buffer_in vddla 0 sg13g2_buf_2
+vlo low_source 0 0
+rlo low_source low_buffer_in 100
+xblo lo low_buffer_in vddla 0 sg13g2_buf_2
 
-xcore vddh vddl 0 clk rst_n rd lo lo lo lo lo tld tin4 tin3 tin2 tin1 tin0
-+ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref
-+ seldn31 seldn30 seldn29 seldn28 seldn27 seldn26 seldn25 seldn24 seldn23 seldn22
-+ seldn21 seldn20 seldn19 seldn18 seldn17 seldn16 seldn15 seldn14 seldn13 seldn12
-+ seldn11 seldn10 seldn9 seldn8 seldn7 seldn6 seldn5 seldn4 seldn3 seldn2 seldn1 seldn0
+xcore vddh vddl 0 clk rst_n rd lo lo lo lo a0 lo lo lo lo lo lo
++ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
++ seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
++ seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12
++ seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
 + kavrel_core
-xc0 seldn0 bl0 dl wren vddl vddh 0 kv_col
-xcx seldn1 blx dl wren vddl vddh 0 kv_col cols=31
-cblx blx 0 {31*512f}
+xc0 seld0 bl0 dl dlh wren vddl vddh 0 kv_col
+xc1 seld1 bl1 dl dlh wren vddl vddh 0 kv_col
+xcx seld2 blx dl dlh wren vddl vddh 0 kv_col cols=30
+cblx blx 0 {30*512f}
+rlkx blx 0 {0.6/(30*ileak_na*1n)}
 
 xff ffq ffqn clk dout vddla vddla 0 sg13g2_dfrbp_1
 cdout dout 0 20f
@@ -73,23 +68,25 @@ ctr2 trim2 0 10f
 ctr1 trim1 0 10f
 ctr0 trim0 0 10f
 
-* the array: row 0 of column 0 (its Ion set by vicell, 1 V = 1 uA), the
-* calibration and reference columns
+* the array: row 0 of columns 0 and 1 (their Ion set by vicell, 1 V = 1 uA),
+* each conducting while its column is addressed; the calibration and
+* reference columns
 xwla wlen wla vddla vddha 0 kv_wldrv
 xrla wla wlaf 0 row_line
 xrlc wlcal wlcf 0 row_line
 xrlr wlref wlrf 0 row_line
+vd0 d0 0 pulse(1 0 {tfirst+tper-15n} 100p 100p {tper-100p} {2*tper})
+vd1 d1 0 pulse(0 1 {tfirst+tper-15n} 100p 100p {tper-100p} {2*tper})
 vone one 0 1
-xg0 wlaf one g0 0 eeprom_row
+xg0 wlaf d0 g0 0 eeprom_row
+xg1 wlaf d1 g1 0 eeprom_row
 xgc wlcf one gcal 0 eeprom_row
 xgr wlrf one gref 0 eeprom_row
 vicell icell 0 dc 5
-xbl0 bl0 g0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 icell 0
-+ eeprom_column_trip
-xblc blcal gcal 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eeprom_column ion0=5u
-xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eeprom_column ion0=5u
+xbl0 bl0 g0 icell 0 eeprom_column_trip ileak={ileak_na*1n}
+xbl1 bl1 g1 icell 0 eeprom_column_trip ileak={ileak_na*1n}
+xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
+xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .include offset_search.inc
 .end

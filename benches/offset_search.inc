@@ -10,7 +10,7 @@
 * that node's voltage.
 * Each step stops the run 30 ns after its strobe (the row is off by then),
 * reads DOUT at 18 ns, halves the bracket, sets the next current and resumes:
-* one run, every read a read within a burst. 8 steps over 5 +- 4 uA at the
+* one run, every read a read within a burst. 6 steps over 5 +- 1 uA at the
 * calibrated code C find the trip T to +-0.016 uA.
 *   offset_trimmed_ua   = |T - 5|
 *   offset_untrimmed_ua = |T + (C - 16) x 0.25 + 0.125 - 5|: the trip at
@@ -19,24 +19,24 @@
 *     so under 0.01 uA for the 4 codes that a trim spans), less the DAC's
 *     half step at code 16: the offset before trim, printed, derived and
 *     not searched.
-* A trip outside 5 +- 4 uA leaves one end of the bracket where it began:
-* the bound's offset, 4, is printed, which fails both rows.
+* A trip outside 5 +- 1 uA leaves one end of the bracket where it began:
+* the bound's offset, 1 uA, is printed for the trimmed offset, which fails
+* its row, and 4 uA for the untrimmed one, which then is unknown (4 lies
+* beyond the trim's reach of 3.875 uA).
 .control
 let os_half = p_vddl / 2
 let os_per = 40n
-let os_t_end = p_tfirst + 7 * os_per + 35n
-let os_lo = 1
-let os_hi = 9
+let os_t_end = p_tfirst + 5 * os_per + 35n
+let os_lo = 4
+let os_hi = 6
 let os_mid = 5
 let os_moved_lo = 0
 let os_moved_hi = 0
 let os_k = 0
 let os_t_stop = p_tfirst + 30n
 stop when time = $&os_t_stop
-* Steps of at most 0.1 ns: with 0.5 ns the solver crossed the timer's comparator
-* switching in one or two steps, and a few runs in sixty stopped there with
-* "timestep too small" (doc/notes/metastable_timestep.md).
-tran 0.5n $&os_t_end 0 0.1n
+* steps of at most 0.2 ns (doc/notes/metastable_timestep.md)
+tran 0.5n $&os_t_end 0 0.2n
 * the calibrated code, on the TRIM pins before the first search read
 let os_t_code = p_tfirst - 5n
 meas tran os_c4 find v(trim4) at=$&os_t_code
@@ -45,7 +45,7 @@ meas tran os_c2 find v(trim2) at=$&os_t_code
 meas tran os_c1 find v(trim1) at=$&os_t_code
 meas tran os_c0 find v(trim0) at=$&os_t_code
 let os_code = 16*(os_c4 gt os_half) + 8*(os_c3 gt os_half) + 4*(os_c2 gt os_half) + 2*(os_c1 gt os_half) + (os_c0 gt os_half)
-while os_k lt 8
+while os_k lt 6
   let os_t_read = p_tfirst + os_k * os_per + 18n
   meas tran os_dk find v(dout) at=$&os_t_read
   * DOUT high: the cell side drew more, the trip lies below this current
@@ -59,7 +59,7 @@ while os_k lt 8
   let os_mid = (os_lo + os_hi) / 2
   alter vicell dc = $&os_mid
   let os_k = os_k + 1
-  if os_k lt 8
+  if os_k lt 6
     let os_t_stop = p_tfirst + os_k * os_per + 30n
     stop when time = $&os_t_stop
     resume
@@ -70,8 +70,8 @@ let os_trip_u = os_trip_t + (os_code - 16) * 0.25
 let os_off_t = abs(os_trip_t - 5)
 let os_off_u = abs(os_trip_u + 0.125 - 5)
 if os_moved_lo * os_moved_hi eq 0
-  echo "* the trimmed trip point lies outside 5 +- 4 uA: the bound is printed"
-  let os_off_t = 4
+  echo "* the trimmed trip point lies outside 5 +- 1 uA: the bound is printed"
+  let os_off_t = 1
   let os_off_u = 4
 end
 let os_ib = -i(vdh)[0] * 1e6

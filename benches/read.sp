@@ -1,28 +1,28 @@
-read: the whole channel calibrates, then reads E P E P in a burst, two standby cycles, then E P
-* Whole-channel bench (architecture section 6). From the DC operating point
-* with both supplies up and RST_N low: reset is released at 5 ns, the
-* calibration runs from the clock edge at 10 ns, then the critical column
-* (column 0) is read on rows 0-3 in one burst (erased, programmed, erased,
-* programmed), then two standby cycles (every bit line clamped), then rows 0
-* and 1 again: the first read after standby opens the 31 other switches.
-* CLK is 25 MHz at 45 % duty (the shortest high half the specification
-* allows, so the timer's SAEN and the SAR's sampling meet CLK's fall soonest).
-*
-* Figures
-*   errors               wrong reads of the six (DOUT read 38 ns after each strobe)
+read: the whole channel calibrates, reads a burst, stands by, reads again and changes column
+* From the DC operating point with both supplies up and RST_N low: reset
+* is released at 5 ns and the calibration runs from the clock edge at 10 ns.
+* Then reads (strobes every 40 ns from 290 ns; CLK 25 MHz, 45 % duty, the
+* shortest high half allowed):
+*   290-450 ns  column 0, rows 0-4 in a burst: E P E P E
+*   490, 530    standby (RD low)
+*   570, 610    column 0: P (row 1) then E (row 0); the P is the first read
+*               after standby
+*   650, 690    P on column 1, E on column 2: column changes onto lines
+*               that sat on the hold line for the whole run
+* Every bit line leaks ileak_na. Columns 3-31 are never addressed: one
+* kv_col of cols = 29 on one select. A cell conducts only while its row and
+* its column are both addressed (the array's source lines run along the
+* columns), so each column's rows have their own decode source.
+* Figures (benches/figures.py, its post script, from read.dat; its plan of
+* strobes is the one above):
+*   errors               wrong reads of the nine (DOUT read 38 ns after each strobe)
 *   access_erased_ns     CLK rise (50 %) to DOUT (50 %), worst erased read
-*   access_programmed_ns the same, worst programmed read
+*   access_programmed_ns the same, worst programmed read (reads 2-9: each moves DOUT)
 *   vbl_erased_min_v     lowest / highest voltage at the selected erased cell
 *   vbl_erased_max_v     from its row select at 90 % to SAEN (50 %)
 *   cal_cycles           cycles from the edge that starts calibration until
-*                        READY rises with TRIM settled (99 if TRIM moves later)
+*                        READY rises with TRIM settled
 *   ibias_ua             VDDH current at t = 0 (a bias stuck at zero shows)
-* Access is judged on reads 2-6, which all move DOUT; read 1 follows the
-* calibration, whose last DOUT may already be high, and counts for errors.
-* The deck writes the waveforms to read.dat; benches/figures.py (its post
-* script, which holds the same plan of strobes) computes the figures.
-* Columns 1-31 are never addressed: they are one kv_col of cols = 31 on one
-* select, with 31 bit lines of 512 fF lumped.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -30,6 +30,7 @@ read: the whole channel calibrates, then reads E P E P in a burst, two standby c
 
 .param vddl=1.2
 .param ierased_ua=10
+.param ileak_na=10
 .param tper=40n
 
 * ---- supplies: the channel's, and the bench's own for its array and loads
@@ -41,30 +42,39 @@ vwr wren 0 0
 
 * ---- digital inputs: sources with 100 ps edges through 100 ohm into kit
 * buffers (the bench's), which drive the channel's pins; the inputs held
-* low throughout (A, TRIM_LD, TRIM_IN) share one
-vclk clks 0 pulse(0 {vddl} 10n 100p 100p {0.45*tper-100p} {tper})
-rclk clks clka 100
-xbclk clk clka vddla 0 sg13g2_buf_2
-vrst rsts 0 pwl(0 0 5n 0 5.1n {vddl})
-rrst rsts rsta 100
-xbrst rst_n rsta vddla 0 sg13g2_buf_2
-vrd rds 0 pwl(0 0 275n 0 275.1n {vddl} 435n {vddl} 435.1n 0 515n 0 515.1n {vddl} 595n {vddl} 595.1n 0)
-rrd rds rda 100
-xbrd rd rda vddla 0 sg13g2_buf_2
-vlo los 0 0
-rlo los loa 100
-xblo lo loa vddla 0 sg13g2_buf_2
+* low throughout share one
+vclk clock_source 0 pulse(0 {vddl} 10n 100p 100p {0.45*tper-100p} {tper})
+rclk clock_source clock_buffer_in 100
+xbclk clk clock_buffer_in vddla 0 sg13g2_buf_2
+vrst reset_source 0 pwl(0 0 5n 0 5.1n {vddl})
+rrst reset_source reset_buffer_in 100
+xbrst rst_n reset_buffer_in vddla 0 sg13g2_buf_2
+vrd read_source 0 pwl(0 0 275n 0 275.1n {vddl} 475n {vddl} 475.1n 0 555n 0 555.1n {vddl})
+rrd read_source read_buffer_in 100
+xbrd rd read_buffer_in vddla 0 sg13g2_buf_2
+va0 a0_source 0 pwl(0 0 635n 0 635.1n {vddl} 675n {vddl} 675.1n 0)
+ra0 a0_source a0_buffer_in 100
+xba0 a0 a0_buffer_in vddla 0 sg13g2_buf_2
+va1 a1_source 0 pwl(0 0 675n 0 675.1n {vddl})
+ra1 a1_source a1_buffer_in 100
+xba1 a1 a1_buffer_in vddla 0 sg13g2_buf_2
+vlo low_source 0 0
+rlo low_source low_buffer_in 100
+xblo lo low_buffer_in vddla 0 sg13g2_buf_2
 
-* ---- the channel: core, column 0, and columns 1-31 lumped
-xcore vddh vddl 0 clk rst_n rd lo lo lo lo lo lo lo lo lo lo lo
-+ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref
-+ seldn31 seldn30 seldn29 seldn28 seldn27 seldn26 seldn25 seldn24 seldn23 seldn22
-+ seldn21 seldn20 seldn19 seldn18 seldn17 seldn16 seldn15 seldn14 seldn13 seldn12
-+ seldn11 seldn10 seldn9 seldn8 seldn7 seldn6 seldn5 seldn4 seldn3 seldn2 seldn1 seldn0
+* ---- the channel: core, columns 0-2, and columns 3-31 lumped
+xcore vddh vddl 0 clk rst_n rd lo lo lo a1 a0 lo lo lo lo lo lo
++ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
++ seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
++ seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12
++ seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
 + kavrel_core
-xc0 seldn0 bl0 dl wren vddl vddh 0 kv_col
-xcx seldn1 blx dl wren vddl vddh 0 kv_col cols=31
-cblx blx 0 {31*512f}
+xc0 seld0 bl0 dl dlh wren vddl vddh 0 kv_col
+xc1 seld1 bl1 dl dlh wren vddl vddh 0 kv_col
+xc2 seld2 bl2 dl dlh wren vddl vddh 0 kv_col
+xcx seld3 blx dl dlh wren vddl vddh 0 kv_col cols=29
+cblx blx 0 {29*512f}
+rlkx blx 0 {0.6/(29*ileak_na*1n)}
 
 * ---- outputs' loads: DOUT into a kit flip-flop and 20 fF; the others 10 fF
 xff ffq ffqn clk dout vddla vddla 0 sg13g2_dfrbp_1
@@ -77,40 +87,45 @@ ctr1 trim1 0 10f
 ctr0 trim0 0 10f
 
 * ---- the array: the addressed row's driver (a kv_wldrv copy on WLEN) and
-* row lines; the critical column, the calibration and reference columns
+* row lines; columns 0-2, the calibration and reference columns
 xwla wlen wla vddla vddha 0 kv_wldrv
 xrla wla wlaf 0 row_line
 xrlc wlcal wlcf 0 row_line
 xrlr wlref wlrf 0 row_line
-* row decode (static address, set in the idle half before each read)
-vr0 r0 0 pwl(0 0 275n 0 275.1n 1 315n 1 315.1n 0 515n 0 515.1n 1 555n 1 555.1n 0)
-vr1 r1 0 pwl(0 0 315n 0 315.1n 1 355n 1 355.1n 0 555n 0 555.1n 1 595n 1 595.1n 0)
-vr2 r2 0 pwl(0 0 355n 0 355.1n 1 395n 1 395.1n 0)
-vr3 r3 0 pwl(0 0 395n 0 395.1n 1 435n 1 435.1n 0)
+* row and column decode (static, set in the idle half before each read)
+vr00 r00 0 pwl(0 0 275n 0 275.1n 1 315n 1 315.1n 0 595n 0 595.1n 1 635n 1 635.1n 0)
+vr01 r01 0 pwl(0 0 315n 0 315.1n 1 355n 1 355.1n 0 555n 0 555.1n 1 595n 1 595.1n 0)
+vr02 r02 0 pwl(0 0 355n 0 355.1n 1 395n 1 395.1n 0)
+vr03 r03 0 pwl(0 0 395n 0 395.1n 1 435n 1 435.1n 0)
+vr04 r04 0 pwl(0 0 435n 0 435.1n 1 475n 1 475.1n 0)
+vr10 r10 0 pwl(0 0 635n 0 635.1n 1 675n 1 675.1n 0)
+vr20 r20 0 pwl(0 0 675n 0 675.1n 1)
 vone one 0 1
-xg0 wlaf r0 g0 0 eeprom_row
-xg1 wlaf r1 g1 0 eeprom_row
-xg2 wlaf r2 g2 0 eeprom_row
-xg3 wlaf r3 g3 0 eeprom_row
+xg00 wlaf r00 g00 0 eeprom_row
+xg01 wlaf r01 g01 0 eeprom_row
+xg02 wlaf r02 g02 0 eeprom_row
+xg03 wlaf r03 g03 0 eeprom_row
+xg04 wlaf r04 g04 0 eeprom_row
+xg10 wlaf r10 g10 0 eeprom_row
+xg20 wlaf r20 g20 0 eeprom_row
 xgc wlcf one gcal 0 eeprom_row
 xgr wlrf one gref 0 eeprom_row
-* critical column: rows 0-3 erased, programmed, erased, programmed
-xbl0 bl0 g0 g1 g2 g3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eeprom_column ion0={ierased_ua*1u} ion1=1u ion2={ierased_ua*1u} ion3=1u
+* column 0: rows 0-4 erased, programmed, erased, programmed, erased
+xbl0 bl0 g00 g01 g02 g03 g04 0 0 0 0 eeprom_column ion0={ierased_ua*1u} ion1=1u
++ ion2={ierased_ua*1u} ion3=1u ion4={ierased_ua*1u} ileak={ileak_na*1n}
+* column 1: row 0 programmed; column 2: row 0 erased
+xbl1 bl1 g10 0 eeprom_column1 ion0=1u ileak={ileak_na*1n}
+xbl2 bl2 g20 0 eeprom_column1 ion0={ierased_ua*1u} ileak={ileak_na*1n}
 * calibration column: a reference cell (5 uA) on its calibration row
-xblc blcal gcal 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eeprom_column ion0=5u
+xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 * reference column: the reference cell on the reference row
-xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eeprom_column ion0=5u
+xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .control
-* Steps of at most 0.1 ns: with 0.5 ns the solver crossed the timer's comparator
-* switching in one or two steps, and a few runs in sixty stopped there with
-* "timestep too small" (doc/notes/metastable_timestep.md).
-tran 0.5n 610n 0 0.1n
+* steps of at most 0.2 ns (doc/notes/metastable_timestep.md)
+tran 0.5n 730n 0 0.2n
 set wr_vecnames
 set wr_singlescale
-wrdata read.dat v(clk) v(dout) v(wlaf) v(xcore.saen) v(xbl0.s8) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)
+wrdata read.dat v(clk) v(dout) v(wlaf) v(xcore.saen) v(xbl0.s8) v(xbl2.s8) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)
 .endc
 .end

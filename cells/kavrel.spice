@@ -6,8 +6,8 @@
 *   kavrel_core   everything but the 32 array column slices: the logic, bias,
 *                 clamp, reference branch, DAC, sense amplifier, timer, the
 *                 calibration and reference columns, the row drivers
-*   kv_col        one column slice: select inverter, level shifter, column
-*                 switch on DL
+*   kv_col        one column slice: select buffer, level shifter, read
+*                 switch to DL and hold switch to DLH
 * A bench that never addresses columns 1-31 may instantiate kavrel_core with
 * column 0 and one kv_col of cols = 31 for the rest, since those 31 share one
 * select waveform; kavrel itself has all 32.
@@ -21,33 +21,36 @@
 * runs, is the reset state. Bridges switch at VDDL/2 with 100 ps delays and edges; the
 * d_cosim output delay of 200 ps stands for the logic's clock-to-output.
 *
-* Signal flow of a read (architecture section 3): CLK rises; the logic's STB
-* starts kv_timer, WLEN raises the array's row (a kv_wldrv copy outside),
-* only the addressed column switch is closed (a burst). The selected cell's
-* current flows from SAIN through Mcc (kv_clamp) to DL and the bit line,
-* against the reference cell's current mirrored by kv_ref. kv_timer releases
-* EQ (via kv_ls) and fires SAEN; kv_sa decides and holds DOUT.
+* Signal flow of a read: CLK rises; the logic's STB starts kv_timer, WLEN
+* raises the array's row (a kv_wldrv copy outside), and the addressed
+* column's bit line moves from the hold line DLH onto DL (read switch on,
+* hold switch off) until CLK falls. The selected cell's current flows from
+* SAIN through Mcc (kv_clamp) to DL and the bit line, against the reference
+* cell's current mirrored by kv_ref. kv_timer releases EQ (via kv_ls) and
+* fires SAEN; kv_sa decides and holds DOUT. Between reads every bit line
+* sits on DLH, which kv_clamp's hold follower keeps at DL's idle level.
 
 * ---------------------------------------------------------------- kv_col
-* One column: the logic's active-low select (a dac_bridge output, SELDN)
-* through a kit inverter and kv_ls to the read switch from BL to DL.
-* cols = 1 in the IP; a bench lumps columns that share one select waveform
-* into one slice with cols = their number (ngspice's m on each part).
-.subckt kv_col SELDN BL DL WREN VDDL VDDH VSS cols=1
-xinv SELL SELDN VDDL VSS sg13g2_inv_2 m={cols}
+* one column: the logic's select (a dac_bridge output, SELD) through a kit
+* buffer and kv_ls; OUT closes the read switch to DL, OUTB the hold switch
+* to DLH. cols = 1 in the IP; a bench lumps columns that share one select
+* waveform into one slice with cols = their number (m on each part)
+.subckt kv_col SELD BL DL DLH WREN VDDL VDDH VSS cols=1
+xbuf SELL SELD VDDL VSS sg13g2_buf_2 m={cols}
 xls SELL SELH SELHB VDDL VDDH VSS kv_ls m={cols}
-xsw BL DL SELH WREN VSS VSS kv_colsw m={cols}
-* wire estimate: the select line to the switch (about 20 um)
+xsw BL DL DLH SELH SELHB WREN VSS VSS kv_colsw m={cols}
+* wire estimates: the select lines to the switches (about 20 um each)
 cwsh SELH VSS {cols*2f}
+cwsb SELHB VSS {cols*2f}
 .ends kv_col
 
 * ----------------------------------------------------------- kavrel_core
 .subckt kavrel_core VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
 + TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
-+ TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF
-+ SELDN31 SELDN30 SELDN29 SELDN28 SELDN27 SELDN26 SELDN25 SELDN24 SELDN23 SELDN22
-+ SELDN21 SELDN20 SELDN19 SELDN18 SELDN17 SELDN16 SELDN15 SELDN14 SELDN13 SELDN12
-+ SELDN11 SELDN10 SELDN9 SELDN8 SELDN7 SELDN6 SELDN5 SELDN4 SELDN3 SELDN2 SELDN1 SELDN0
++ TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF DLH
++ SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
++ SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
++ SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
 
 * ---- digital inputs: a bridge into the logic (the pins are the logic's
 * inputs; whatever drives them, a kit buffer in the benches, is outside)
@@ -75,20 +78,21 @@ actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 + [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcaln dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready] kv_ctrl_sim
++ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready] kv_ctrl_sim
 .model kv_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kv_ctrl.vvp"] delay=200p
 
 * ---- logic outputs: bridges, then kit buffers; an active-low output (the
-* selects and enables, HALF_N, and TRIM_S4, the inverted MSB of the code)
-* takes a kit inverter instead
+* reference select and row enable, HALF_N, and TRIM_S4, the inverted MSB of
+* the code) takes a kit inverter instead; the column selects' buffers are
+* in kv_col
 adac [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcaln dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready]
-+ [SELDN31 SELDN30 SELDN29 SELDN28 SELDN27 SELDN26 SELDN25 SELDN24 SELDN23 SELDN22
-+ SELDN21 SELDN20 SELDN19 SELDN18 SELDN17 SELDN16 SELDN15 SELDN14 SELDN13 SELDN12
-+ SELDN11 SELDN10 SELDN9 SELDN8 SELDN7 SELDN6 SELDN5 SELDN4 SELDN3 SELDN2 SELDN1 SELDN0
-+ SELDNCAL SELDNREF WLRDN WLCD WLED STBD HALFDN TRSD4 TRD3 TRD2 TRD1 TRD0 READYD] kv_dac_br
++ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready]
++ [SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
++ SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
++ SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
++ SELDCAL SELDNREF WLRDN WLCD WLED STBD HALFDN TRSD4 TRD3 TRD2 TRD1 TRD0 READYD] kv_dac_br
 .model kv_dac_br dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 xbsr SELREFL SELDNREF VDDL VSS sg13g2_inv_2
 xbwr WLRENL WLRDN VDDL VSS sg13g2_inv_2
@@ -107,16 +111,16 @@ xbrdy READY READYD VDDL VSS sg13g2_buf_2
 xbias VDDH VSS VREF06 IBCL IBDAC IBSA IBTIM kv_bias
 
 * ---- calibration column (a column slice on SELCAL) and reference column
-xcal SELDNCAL BLCAL DL WREN VDDL VDDH VSS kv_col
+xcal SELDCAL BLCAL DL DLH WREN VDDL VDDH VSS kv_col
 xlsr SELREFL SELREFH SELREFHB VDDL VDDH VSS kv_ls
-xswr BLREF DLREF SELREFH WREN VSS VSS kv_colsw
+xswr BLREF DLREF DLH SELREFH SELREFHB WREN VSS VSS kv_colsw
 
 * ---- reference and calibration rows (the same driver as the array's row)
 xwlr WLRENL WLREF VDDL VDDH VSS kv_wldrv
 xwlc WLCENL WLCAL VDDL VDDH VSS kv_wldrv
 
 * ---- clamp and reference branch
-xclamp VDDH VSS IBCL VREF06 VCLAMP VCLAMP DL DLREF SAIN SAREF kv_clamp
+xclamp VDDH VSS IBCL VREF06 VCLAMP VCLAMP DL DLREF DLH SAIN SAREF kv_clamp
 xref VDDH VSS SAIN SAREF EQH EQHB kv_ref
 
 * ---- trim DAC: code and HALF shifted to VDDH
@@ -126,18 +130,19 @@ xlt2 TRIM2 T2 T2B VDDL VDDH VSS kv_ls
 xlt1 TRIM1 T1 T1B VDDL VDDH VSS kv_ls
 xlt0 TRIM0 T0 T0B VDDL VDDH VSS kv_ls
 xlhf HALFL HF HFB VDDL VDDH VSS kv_ls
-xdac VDDH VSS IBDAC DL DLREF T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B HF HFB kv_dac
+xdac VDDH VSS IBDAC SAIN SAREF T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B HF HFB kv_dac
 
 * ---- timer, equaliser drive, sense amplifier
 xtim VDDL VSS IBTIM VREF06 STB EQ SAEN kv_timer
 xleq EQ EQH EQHB VDDL VDDH VSS kv_ls
 xsa VDDH VDDL VSS IBSA SAIN SAREF SAEN DOUT kv_sa
 
-* ---- wire estimates of the top: DL runs along the 33 column switches,
-* DLREF beside it (about 120 um of Metal2 each); VREF06 and the bias currents run
-* to their blocks (about 100 um)
+* ---- wire estimates of the top: DL and DLH run along the 33 column
+* switches, DLREF beside them (about 120 um of Metal2 each); VREF06 and the
+* bias currents run to their blocks (about 100 um)
 cwdl DL VSS 20f
 cwdr DLREF VSS 20f
+cwdh DLH VSS 20f
 cwvr VREF06 VSS 10f
 cwcl IBCL VSS 10f
 cwda IBDAC VSS 10f
@@ -154,41 +159,41 @@ cwtm IBTIM VSS 10f
 + BL1 BL0 BLCAL BLREF WLREF WLCAL WREN
 xcore VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
 + TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
-+ TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF
-+ SELDN31 SELDN30 SELDN29 SELDN28 SELDN27 SELDN26 SELDN25 SELDN24 SELDN23 SELDN22
-+ SELDN21 SELDN20 SELDN19 SELDN18 SELDN17 SELDN16 SELDN15 SELDN14 SELDN13 SELDN12
-+ SELDN11 SELDN10 SELDN9 SELDN8 SELDN7 SELDN6 SELDN5 SELDN4 SELDN3 SELDN2 SELDN1 SELDN0
++ TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF DLH
++ SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
++ SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
++ SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
 + kavrel_core
-xc31 SELDN31 BL31 DL WREN VDDL VDDH VSS kv_col
-xc30 SELDN30 BL30 DL WREN VDDL VDDH VSS kv_col
-xc29 SELDN29 BL29 DL WREN VDDL VDDH VSS kv_col
-xc28 SELDN28 BL28 DL WREN VDDL VDDH VSS kv_col
-xc27 SELDN27 BL27 DL WREN VDDL VDDH VSS kv_col
-xc26 SELDN26 BL26 DL WREN VDDL VDDH VSS kv_col
-xc25 SELDN25 BL25 DL WREN VDDL VDDH VSS kv_col
-xc24 SELDN24 BL24 DL WREN VDDL VDDH VSS kv_col
-xc23 SELDN23 BL23 DL WREN VDDL VDDH VSS kv_col
-xc22 SELDN22 BL22 DL WREN VDDL VDDH VSS kv_col
-xc21 SELDN21 BL21 DL WREN VDDL VDDH VSS kv_col
-xc20 SELDN20 BL20 DL WREN VDDL VDDH VSS kv_col
-xc19 SELDN19 BL19 DL WREN VDDL VDDH VSS kv_col
-xc18 SELDN18 BL18 DL WREN VDDL VDDH VSS kv_col
-xc17 SELDN17 BL17 DL WREN VDDL VDDH VSS kv_col
-xc16 SELDN16 BL16 DL WREN VDDL VDDH VSS kv_col
-xc15 SELDN15 BL15 DL WREN VDDL VDDH VSS kv_col
-xc14 SELDN14 BL14 DL WREN VDDL VDDH VSS kv_col
-xc13 SELDN13 BL13 DL WREN VDDL VDDH VSS kv_col
-xc12 SELDN12 BL12 DL WREN VDDL VDDH VSS kv_col
-xc11 SELDN11 BL11 DL WREN VDDL VDDH VSS kv_col
-xc10 SELDN10 BL10 DL WREN VDDL VDDH VSS kv_col
-xc9 SELDN9 BL9 DL WREN VDDL VDDH VSS kv_col
-xc8 SELDN8 BL8 DL WREN VDDL VDDH VSS kv_col
-xc7 SELDN7 BL7 DL WREN VDDL VDDH VSS kv_col
-xc6 SELDN6 BL6 DL WREN VDDL VDDH VSS kv_col
-xc5 SELDN5 BL5 DL WREN VDDL VDDH VSS kv_col
-xc4 SELDN4 BL4 DL WREN VDDL VDDH VSS kv_col
-xc3 SELDN3 BL3 DL WREN VDDL VDDH VSS kv_col
-xc2 SELDN2 BL2 DL WREN VDDL VDDH VSS kv_col
-xc1 SELDN1 BL1 DL WREN VDDL VDDH VSS kv_col
-xc0 SELDN0 BL0 DL WREN VDDL VDDH VSS kv_col
+xc31 SELD31 BL31 DL DLH WREN VDDL VDDH VSS kv_col
+xc30 SELD30 BL30 DL DLH WREN VDDL VDDH VSS kv_col
+xc29 SELD29 BL29 DL DLH WREN VDDL VDDH VSS kv_col
+xc28 SELD28 BL28 DL DLH WREN VDDL VDDH VSS kv_col
+xc27 SELD27 BL27 DL DLH WREN VDDL VDDH VSS kv_col
+xc26 SELD26 BL26 DL DLH WREN VDDL VDDH VSS kv_col
+xc25 SELD25 BL25 DL DLH WREN VDDL VDDH VSS kv_col
+xc24 SELD24 BL24 DL DLH WREN VDDL VDDH VSS kv_col
+xc23 SELD23 BL23 DL DLH WREN VDDL VDDH VSS kv_col
+xc22 SELD22 BL22 DL DLH WREN VDDL VDDH VSS kv_col
+xc21 SELD21 BL21 DL DLH WREN VDDL VDDH VSS kv_col
+xc20 SELD20 BL20 DL DLH WREN VDDL VDDH VSS kv_col
+xc19 SELD19 BL19 DL DLH WREN VDDL VDDH VSS kv_col
+xc18 SELD18 BL18 DL DLH WREN VDDL VDDH VSS kv_col
+xc17 SELD17 BL17 DL DLH WREN VDDL VDDH VSS kv_col
+xc16 SELD16 BL16 DL DLH WREN VDDL VDDH VSS kv_col
+xc15 SELD15 BL15 DL DLH WREN VDDL VDDH VSS kv_col
+xc14 SELD14 BL14 DL DLH WREN VDDL VDDH VSS kv_col
+xc13 SELD13 BL13 DL DLH WREN VDDL VDDH VSS kv_col
+xc12 SELD12 BL12 DL DLH WREN VDDL VDDH VSS kv_col
+xc11 SELD11 BL11 DL DLH WREN VDDL VDDH VSS kv_col
+xc10 SELD10 BL10 DL DLH WREN VDDL VDDH VSS kv_col
+xc9 SELD9 BL9 DL DLH WREN VDDL VDDH VSS kv_col
+xc8 SELD8 BL8 DL DLH WREN VDDL VDDH VSS kv_col
+xc7 SELD7 BL7 DL DLH WREN VDDL VDDH VSS kv_col
+xc6 SELD6 BL6 DL DLH WREN VDDL VDDH VSS kv_col
+xc5 SELD5 BL5 DL DLH WREN VDDL VDDH VSS kv_col
+xc4 SELD4 BL4 DL DLH WREN VDDL VDDH VSS kv_col
+xc3 SELD3 BL3 DL DLH WREN VDDL VDDH VSS kv_col
+xc2 SELD2 BL2 DL DLH WREN VDDL VDDH VSS kv_col
+xc1 SELD1 BL1 DL DLH WREN VDDL VDDH VSS kv_col
+xc0 SELD0 BL0 DL DLH WREN VDDL VDDH VSS kv_col
 .ends kavrel

@@ -1,29 +1,34 @@
 // kv_ctrl: control logic of the Kavrel read channel.
 //
 // One clock, CLK (25 MHz). Its rising edge is the read strobe; the logic
-// samples RD, A and TRIM_LD there. DOUT is sampled, and TRIM and HALF change,
-// on the falling edge, so that the trim DAC settles in the idle half.
+// samples RD and TRIM_LD there, and takes A through a latch that is open
+// while CLK is low. DOUT is sampled, and TRIM and HALF change, on the
+// falling edge, so that the trim DAC settles in the idle half.
 //
 // Modes
-//   reset (RST_N low, asynchronous): TRIM = 10000, HALF on, every column
-//     switch closed (all bit lines clamped), reference row on, no strobe.
-//   calibration: from the rising edge that samples RST_N high, a burst on the
+//   reset (RST_N low, asynchronous): TRIM = 10000, HALF on, every bit line
+//     on the hold line, reference row on, no strobe.
+//   calibration: from the rising edge that samples RST_N high, reads of the
 //     calibration column: cycle 1 settles, cycles 2-6 are the five SAR
 //     trials (MSB first, HALF on), cycle 7 settles the final code; READY
 //     rises at the end of cycle 7.
-//   run: a cycle with RD high at its rising edge is a read of column A (a
-//     burst keeps only the addressed switch closed); a cycle with RD low is
-//     standby (every switch closed).
+//   run: a cycle with RD high at its rising edge is a read of column A; a
+//     cycle with RD low is standby.
+// Every read, calibration reads included, is one switch event: the
+// addressed column's read switch closes (and its hold switch opens) for
+// the CLK-high half and reopens at CLK's fall, so between reads and in
+// standby every bit line sits on the hold line and DL carries none.
 // TRIM_LD (test port) loads TRIM_IN on each falling edge while it is high
 // and, sampled high at a rising edge, ends calibration at once.
 //
 // Strobes: STB = CLK gated by a latch that is open while CLK is low (an
 // integrated clock gate), so STB is high for the CLK-high half of a read.
-// WLEN (array row) and WLCEN (calibration row) are STB split by mode.
+// WLEN (array row), WLCEN (calibration row) and the selects are STB split
+// by mode and address.
 //
 // Every output is 0 in reset (and before the first evaluation), so the
-// channel's all-zero state is its reset state: the selects and enables
-// leave active low (SEL_N, SELCAL_N, SELREF_N, WLREN_N, HALF_N), and the
+// channel's all-zero state is its reset state: the reference select and
+// row enable and HALF leave active low (SELREF_N, WLREN_N, HALF_N), and the
 // trim code leaves as its two's-complement offset from mid-scale,
 // TRIM_S = TRIM - 16 (the reset code 10000 is TRIM_S = 00000). The top
 // (cells/kavrel.spice) restores the polarity in the kit cells after the
@@ -39,8 +44,8 @@ module kv_ctrl (
     input  logic        TRIM_LD,
     input  logic [4:0]  TRIM_IN,
     input  logic        DOUT,       // 1: the cell side draws more than the reference side
-    output logic [31:0] SEL_N,      // column switches, active low; one-hot in a read burst
-    output logic        SELCAL_N,   // calibration column switch, active low
+    output logic [31:0] SEL,        // read switches: the addressed one while a read's CLK is high
+    output logic        SELCAL,     // calibration column's read switch, in calibration reads
     output logic        SELREF_N,   // reference column switch, active low
     output logic        WLREN_N,    // reference row enable, active low
     output logic        WLCEN,      // calibration row strobe
@@ -58,8 +63,6 @@ module kv_ctrl (
   } mode_t;
 
   mode_t      mode;
-  logic [31:0] SEL;        // column switches, one-hot in a read burst
-  logic        SELCAL;     // calibration column switch
   logic [4:0]  TRIM;       // trim DAC code
   logic        HALF;       // half-step unit on during the trials
   logic [2:0] cyc;        // calibration cycle, 1..7
@@ -68,6 +71,7 @@ module kv_ctrl (
   logic       read_cal;   // the coming rising edge starts a trial or settle read
   logic       gate_run;   // clock-gate latch: array read
   logic       gate_cal;   // clock-gate latch: calibration read
+  logic [4:0] addr;       // column address, latched while CLK is low
 
   // The edge that ends cycle 7, or a load request, ends calibration.
   assign cal_done  = (mode == M_CAL) && (cyc == 3'd7 || TRIM_LD);
@@ -75,36 +79,20 @@ module kv_ctrl (
   assign read_cal  = (mode == M_RESET && !TRIM_LD) || (mode == M_CAL && cyc < 3'd6 && !TRIM_LD);
   assign read_next = read_cal || ((mode == M_RUN || cal_done || (mode == M_RESET && TRIM_LD)) && RD);
 
-  // Rising edge: mode, cycle count, column switches.
+  // Rising edge: mode and cycle count.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      mode     <= M_RESET;
-      cyc      <= 3'd0;
-      READY    <= 1'b0;
-      SEL      <= '1;
-      SELCAL   <= 1'b1;
+      mode  <= M_RESET;
+      cyc   <= 3'd0;
+      READY <= 1'b0;
+    end else if (read_cal) begin
+      mode <= M_CAL;
+      cyc  <= cyc + 3'd1;
+    end else if (mode == M_CAL && !cal_done) begin
+      cyc <= cyc + 3'd1;  // cycle 7: the final code settles, no read
     end else begin
-      if (read_cal) begin
-        // calibration burst: only the calibration column on DL
-        mode   <= M_CAL;
-        cyc    <= cyc + 3'd1;
-        SEL    <= '0;
-        SELCAL <= 1'b1;
-      end else begin
-        if (mode == M_CAL && !cal_done) begin
-          cyc <= cyc + 3'd1;  // cycle 7: settle, still a calibration burst
-        end else begin
-          mode  <= M_RUN;
-          READY <= 1'b1;
-          if (RD) begin
-            SEL    <= 32'd1 << A;  // read burst: the addressed column alone
-            SELCAL <= 1'b0;
-          end else begin
-            SEL    <= '1;          // standby: every bit line clamped
-            SELCAL <= 1'b1;
-          end
-        end
-      end
+      mode  <= M_RUN;
+      READY <= 1'b1;
     end
   end
 
@@ -139,9 +127,11 @@ module kv_ctrl (
     if (!RST_N) begin
       gate_run = 1'b0;
       gate_cal = 1'b0;
+      addr     = 5'd0;
     end else if (!CLK) begin
       gate_run = read_next && !read_cal;
       gate_cal = read_cal;
+      addr     = A;
     end
   end
 
@@ -150,8 +140,8 @@ module kv_ctrl (
   assign STB    = WLEN | WLCEN;
   assign SELREF_N = 1'b0;  // the reference column stays on DLREF
   assign WLREN_N  = 1'b0;  // the reference row stays on (also in reset)
-  assign SEL_N    = ~SEL;
-  assign SELCAL_N = ~SELCAL;
+  assign SEL      = {32{WLEN}} & (32'd1 << addr);
+  assign SELCAL   = WLCEN;
   assign HALF_N   = ~HALF;
   assign TRIM_S   = TRIM ^ 5'b10000;
 

@@ -9,8 +9,8 @@
 
 module kv_ctrl_cosim (
     input  logic [14:0] din,   // CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] DOUT
-    output logic [31:0] dsel,  // SEL_N[31:0]
-    output logic [12:0] dctl   // SELCAL_N SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S[4:0] READY
+    output logic [31:0] dsel,  // SEL[31:0]
+    output logic [12:0] dctl   // SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S[4:0] READY
 );
 
   kv_ctrl u_ctrl (
@@ -21,8 +21,8 @@ module kv_ctrl_cosim (
       .TRIM_LD (din[6]),
       .TRIM_IN (din[5:1]),
       .DOUT    (din[0]),
-      .SEL_N   (dsel),
-      .SELCAL_N(dctl[12]),
+      .SEL     (dsel),
+      .SELCAL  (dctl[12]),
       .SELREF_N(dctl[11]),
       .WLREN_N (dctl[10]),
       .WLCEN   (dctl[9]),

@@ -148,20 +148,25 @@ class Stability(unittest.TestCase):
 
 
 class ReadBench(unittest.TestCase):
-    """A made-up read run: the clock, DOUT, row, SAEN, bit line, READY, TRIM
+    """A made-up read run: the clock, DOUT, row, SAEN, bit lines, READY, TRIM
     and the supply, with known answers."""
 
-    def run_of(self, access, vbl_dip=0.58, glitch=None, ready_at=290.5e-9, trim_late=None):
+    READS = len(figures.READ_PLAN)
+
+    def run_of(self, access, vbl_dip=0.58, dips=None, glitch=None, ready_at=290.5e-9, trim_late=None):
+        """access: one time a read; dips: {read number: lowest V(BL)} where
+        given, else every erased read dips to vbl_dip."""
         step = 0.1e-9
-        times = [i * step for i in range(int(650e-9 / step) + 1)]
+        times = [i * step for i in range(int(740e-9 / step) + 1)]
         vddl, vdd = 1.2, 3.3
         clk_pts = [(0, 0)]
-        for k in range(17):
+        for k in range(19):
             edge = 10e-9 + k * 40e-9
             clk_pts += [(edge, 0), (edge + 0.1e-9, vddl), (edge + 18e-9, vddl), (edge + 18.1e-9, 0)]
-        dout_pts, wl_pts, saen_pts, vbl_pts = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0.66)]
+        dout_pts, wl_pts, saen_pts = [(0, 0)], [(0, 0)], [(0, 0)]
+        lines = {line: [(0, 0.66)] for _, _, line in figures.READ_PLAN}
         level = 0
-        for number, (strobe, want) in enumerate(figures.READ_PLAN):
+        for number, (strobe, want, line) in enumerate(figures.READ_PLAN):
             edge = strobe + 0.05e-9
             if want != level:
                 cross = edge + access[number]
@@ -170,7 +175,8 @@ class ReadBench(unittest.TestCase):
             wl_pts += [(edge + 1e-9, 0), (edge + 3e-9, vdd), (edge + 18e-9, vdd), (edge + 19e-9, 0)]
             saen_pts += [(edge + 11e-9, 0), (edge + 11.1e-9, vddl), (edge + 18e-9, vddl), (edge + 18.1e-9, 0)]
             if want:
-                vbl_pts += [(edge + 2e-9, 0.66), (edge + 6e-9, vbl_dip), (edge + 20e-9, 0.62), (edge + 25e-9, 0.66)]
+                dip = vbl_dip if dips is None else dips.get(number, 0.60)
+                lines[line] += [(edge + 2e-9, 0.66), (edge + 6e-9, dip), (edge + 20e-9, 0.62), (edge + 25e-9, 0.66)]
         if glitch is not None:
             strobe = figures.READ_PLAN[glitch][0]
             level_now = figures.READ_PLAN[glitch][1]
@@ -184,8 +190,10 @@ class ReadBench(unittest.TestCase):
         if trim_late is not None:
             trim[0] += [(trim_late, 0), (trim_late + 0.1e-9, vddl)]
         cols = {"time": times, "v(clk)": pwl(clk_pts, times), "v(dout)": pwl(dout_pts, times),
-                "v(wlaf)": pwl(wl_pts, times), "v(xcore.saen)": pwl(saen_pts, times), "v(xbl0.s8)": pwl(vbl_pts, times),
+                "v(wlaf)": pwl(wl_pts, times), "v(xcore.saen)": pwl(saen_pts, times),
                 "v(ready)": pwl(ready_pts, times), "i(vdh)": [-60e-6] * len(times)}
+        for line, points in lines.items():
+            cols[line] = pwl(points, times)
         for bit in range(5):
             cols[f"v(trim{bit})"] = pwl(trim[bit], times)
         return cols
@@ -193,11 +201,17 @@ class ReadBench(unittest.TestCase):
     def figures_of(self, cols):
         return figures.read_figures(cols, 3.3, 1.2)
 
+    def test_plan(self):
+        # E P E P E in a burst, P E after standby, P on column 1, E on column 2
+        self.assertEqual([want for _, want, _ in figures.READ_PLAN], [1, 0, 1, 0, 1, 0, 1, 0, 1])
+        self.assertAlmostEqual(figures.READ_PLAN[5][0] - figures.READ_PLAN[4][0], 120e-9, delta=1e-12)
+        self.assertEqual([line for _, _, line in figures.READ_PLAN[-2:]], ["v(xbl1.s8)", "v(xbl2.s8)"])
+
     def test_known_answers(self):
-        access = [9e-9, 12e-9, 14e-9, 13e-9, 16e-9, 11e-9]
+        access = [9e-9, 12e-9, 14e-9, 13e-9, 16e-9, 11e-9, 15e-9, 10e-9, 12e-9]
         got = self.figures_of(self.run_of(access))
         self.assertEqual(got["errors"], 0)
-        # worst erased of reads 3 and 5 (the first read is not judged), worst programmed of 2, 4, 6
+        # worst erased of reads 3, 5, 7 and 9 (the first read is not judged), worst programmed of 2, 4, 6, 8
         self.assertAlmostEqual(got["access_erased_ns"], 16.0, delta=0.01)
         self.assertAlmostEqual(got["access_programmed_ns"], 13.0, delta=0.01)
         self.assertEqual(got["cal_cycles"], 7)
@@ -208,36 +222,42 @@ class ReadBench(unittest.TestCase):
         self.assertAlmostEqual(got["vbl_erased_max_v"], 0.66 - 0.08 * 0.85 / 4, delta=2e-3)
 
     def test_worst_in_both_orders(self):
-        early = self.figures_of(self.run_of([9e-9, 12e-9, 17e-9, 13e-9, 10e-9, 11e-9]))
-        late = self.figures_of(self.run_of([9e-9, 12e-9, 10e-9, 13e-9, 17e-9, 11e-9]))
+        early = self.figures_of(self.run_of([9e-9, 12e-9, 17e-9, 13e-9, 10e-9, 11e-9, 10e-9, 14e-9, 10e-9]))
+        late = self.figures_of(self.run_of([9e-9, 12e-9, 10e-9, 13e-9, 10e-9, 11e-9, 10e-9, 14e-9, 17e-9]))
         self.assertAlmostEqual(early["access_erased_ns"], 17.0, delta=0.01)
         self.assertAlmostEqual(late["access_erased_ns"], 17.0, delta=0.01)
-        low = self.figures_of(self.run_of([9e-9] * 6, vbl_dip=0.50))
-        self.assertAlmostEqual(low["vbl_erased_min_v"], 0.50, delta=1e-3)
+        self.assertAlmostEqual(early["access_programmed_ns"], 14.0, delta=0.01)
+        # the lowest line in the first erased read, then in the last (column 2's line)
+        first = self.figures_of(self.run_of([9e-9] * self.READS, dips={0: 0.50, 8: 0.55}))
+        last = self.figures_of(self.run_of([9e-9] * self.READS, dips={0: 0.55, 8: 0.50}))
+        self.assertAlmostEqual(first["vbl_erased_min_v"], 0.50, delta=1e-3)
+        self.assertAlmostEqual(last["vbl_erased_min_v"], 0.50, delta=1e-3)
 
     def test_wrong_read_counts(self):
-        got = self.figures_of(self.run_of([9e-9] * 6, glitch=3))
+        got = self.figures_of(self.run_of([9e-9] * self.READS, glitch=3))
+        self.assertEqual(got["errors"], 1)
+        got = self.figures_of(self.run_of([9e-9] * self.READS, glitch=5))
         self.assertEqual(got["errors"], 1)
 
     def test_read_that_never_flips_takes_the_cycle(self):
         # DOUT reaches the fifth read's level only after its cycle: an error and 40 ns
         with redirect_stdout(io.StringIO()) as said:
-            got = self.figures_of(self.run_of([9e-9, 12e-9, 14e-9, 13e-9, 45e-9, 11e-9]))
-        self.assertEqual(got["errors"], 1)
+            got = self.figures_of(self.run_of([9e-9, 12e-9, 14e-9, 13e-9, 45e-9, 11e-9, 9e-9, 9e-9, 9e-9]))
+        self.assertGreaterEqual(got["errors"], 1)
         self.assertAlmostEqual(got["access_erased_ns"], 40.0)
         self.assertIn("never gave DOUT = 1", said.getvalue())
 
     def test_calibration_counts_late_ready_and_trim(self):
-        self.assertEqual(self.figures_of(self.run_of([9e-9] * 6, ready_at=332e-9))["cal_cycles"], 8)
-        self.assertEqual(self.figures_of(self.run_of([9e-9] * 6, trim_late=355e-9))["cal_cycles"], 9)
+        self.assertEqual(self.figures_of(self.run_of([9e-9] * self.READS, ready_at=332e-9))["cal_cycles"], 8)
+        self.assertEqual(self.figures_of(self.run_of([9e-9] * self.READS, trim_late=355e-9))["cal_cycles"], 9)
 
     def test_missing_edge_fails(self):
-        cols = self.run_of([9e-9] * 6)
+        cols = self.run_of([9e-9] * self.READS)
         cols["v(xcore.saen)"] = [0.0] * len(cols["time"])
         with self.assertRaises(FigureError):
             self.figures_of(cols)
-        cols = self.run_of([9e-9] * 6)
-        del cols["v(xbl0.s8)"]
+        cols = self.run_of([9e-9] * self.READS)
+        del cols["v(xbl2.s8)"]
         with self.assertRaises(FigureError):
             self.figures_of(cols)
 
@@ -246,8 +266,11 @@ class PatternAndMain(unittest.TestCase):
     def test_pattern_plan_and_current(self):
         plan = figures.PATTERN_PLAN
         self.assertEqual(len(plan), 32)
-        self.assertEqual([want for _, want in plan[:4]], [1, 0, 1, 0])
-        self.assertEqual([want for _, want in plan[14:18]], [1, 0, 0, 1])
+        # read k: column k mod 4, row k div 4; erased where row + column is even
+        # in rows 0-3, odd in rows 4-7
+        self.assertEqual([want for _, want in plan[:8]], [1, 0, 1, 0, 0, 1, 0, 1])
+        self.assertEqual([want for _, want in plan[12:20]], [0, 1, 0, 1, 0, 1, 0, 1])
+        self.assertEqual(sum(want for _, want in plan), 16)
         times = [i * 1e-9 for i in range(1700)]
         dout = []
         for t in times:

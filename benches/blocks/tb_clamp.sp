@@ -1,50 +1,97 @@
-tb_clamp: clamp, reference branch and one column, one erased and one programmed read
-* Block bench of kv_clamp with kv_ref, kv_colsw and kv_dac around it, on
-* bench cells. IB and VREF06 come from ideal sources here (the bias block
-* is simulated with it in the channel's benches). One erased read at 0-40 ns,
-* one programmed read at 40-80 ns; the row line and EQ are bench pulses.
+tb_clamp: clamp, hold line, reference branch and DAC around one read column
+* kv_clamp with kv_ref, kv_dac and the column switches; IB and VREF06 from
+* ideal sources (the bias block is simulated with it in the channel's
+* benches). Column 0 moves from DLH onto DL 1 ns after each strobe (at 0
+* and 40 ns) and back at 20 ns, through a kv_ls as in the channel; 31 more
+* bit lines sit on DLH throughout. Each line leaks ileak_na. Row 0 of
+* column 0 is erased (read at 0 ns), row 1 programmed (read at 40 ns).
+* The run is made at trim code 0 and code 31 (HALF off).
+* Figures (each at both codes, suffix _c0 and _c31):
+*   dlh_dl_mv          DLH less DL at the end of the idle half (39 ns)
+*   vbl_erased_min_v   lowest / highest V(BL) at the erased cell from the row
+*   vbl_erased_max_v   at 90 % to 11 ns (the channel's SAEN)
+*   dv_erased_mv       SAREF - SAIN at 11 ns, erased; dv_prog_mv SAIN - SAREF at 51 ns
+*   vbl_return_mv      column 0's bit line less DLH 5 ns after it returns (25 ns)
 .include ../cells/eeprom_cell.spice
 .include ../cells/eeprom_column.spice
 .param vddl=1.2
-.param ierased=10u
+.param ierased_ua=10
+.param ileak_na=10
+.param code=0
+.param b4={floor(code/16)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
 
 vh vddh 0 {vdd}
+vl vddl 0 {vddl}
 vref vref06 0 0.6
 ibcl vddh ibcl 2u
 ibdac vddh ibdac 1u
 
-xcl vddh 0 ibcl vref06 vclamp vclamp dl dlref sain saref kv_clamp
-xref vddh 0 sain saref eq eqb kv_ref
-* DAC at code 16 (T4 high) with HALF off
-xdac vddh 0 ibdac dl dlref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
+xcl vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
+xref vddh 0 sain saref eqh eqhb kv_ref
+xdac vddh 0 ibdac sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b 0 vddh kv_dac
+vt4 t4 0 {vdd*b4}
+vt3 t3 0 {vdd*b3}
+vt2 t2 0 {vdd*b2}
+vt1 t1 0 {vdd*b1}
+vt0 t0 0 {vdd*b0}
+vt4b t4b 0 {vdd*(1-b4)}
+vt3b t3b 0 {vdd*(1-b3)}
+vt2b t2b 0 {vdd*(1-b2)}
+vt1b t1b 0 {vdd*(1-b1)}
+vt0b t0b 0 {vdd*(1-b0)}
 
-* selected column and its bit line: row 0 erased, row 1 programmed
-xsw bl dl vddh 0 0 0 kv_colsw
-xcol bl g0 g1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column ion0={ierased} ion1=1u
-* reference column: its reference cell on row 0, always selected
-xswr blref dlref vddh 0 0 0 kv_colsw
-xcolr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column ion0=5u
-* row select lines: bench pulses with 1.5 ns edges, decoded rows
-vwl wl 0 pulse(0 {vdd} 1.5n 1.5n 1.5n 17n 40n)
+* column 0: select through a level shifter, read at 1-20 ns and 41-60 ns
+vsel sels 0 pulse(0 {vddl} 1n 100p 100p 19n 40n)
+rsel sels sel 1k
+xls sel selh selhb vddl vddh 0 kv_ls
+xsw bl dl dlh selh selhb 0 0 0 kv_colsw
+xcol bl g0 g1 0 0 0 0 0 0 0 eeprom_column ion0={ierased_ua*1u} ion1=1u ileak={ileak_na*1n}
+* 31 bit lines on DLH
+xswx blx dl dlh 0 vddh 0 0 0 kv_colsw m=31
+cblx blx 0 {31*512f}
+rlkx blx 0 {0.6/(31*ileak_na*1n)}
+* reference column, always on DLREF
+xswr blref dlref dlh vddh 0 0 0 0 kv_colsw
+xcolr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
+
+* rows: bench pulses with 1.5 ns edges from 1 ns, row 0 then row 1
+vwl wl 0 pulse(0 {vdd} 1n 1.5n 1.5n 17.5n 40n)
 vr0 r0 0 pwl(0 1 39n 1 39.1n 0)
 vr1 r1 0 pwl(0 0 39n 0 39.1n 1)
 xrow0 wl r0 g0 0 eeprom_row
 xrow1 wl r1 g1 0 eeprom_row
-vwlr wlr 0 {vdd}
 vrr rr 0 1
-xrowr wlr rr gref 0 eeprom_row
-* equaliser: on in the idle half, released 4 ns after the strobe
-veq eq 0 pulse({vdd} 0 4n 0.2n 0.2n 16n 40n)
-veqb eqb 0 pulse(0 {vdd} 4n 0.2n 0.2n 16n 40n)
+xrowr vddh rr gref 0 eeprom_row
+* equaliser: released at 5 ns, on again at 20 ns
+veq eqh 0 pulse({vdd} 0 5n 0.2n 0.2n 15n 40n)
+veqb eqhb 0 pulse(0 {vdd} 5n 0.2n 0.2n 15n 40n)
 
-.tran 50p 80n
-.meas tran vbl_idle_v find v(xcol.s8) at=1n
-.meas tran vbl_erased_min_v min v(xcol.s8) from=4n to=11n
-.meas tran vbl_erased_max_v max v(xcol.s8) from=4n to=11n
-.meas tran vbl_prog_max_v max v(xcol.s8) from=44n to=51n
-.meas tran vclamp_v find v(vclamp) at=1n
-.meas tran saref_v find v(saref) at=1n
-.meas tran dv_erased_mv find par('(v(saref)-v(sain))*1000') at=11n
-.meas tran dv_prog_mv find par('(v(sain)-v(saref))*1000') at=51n
-.meas tran sain_min_v min v(sain) from=4n to=11n
+.control
+set num_threads=1
+foreach c 0 31
+  alterparam code=$c
+  reset
+  tran 50p 80n
+  let dhd = (v(dlh) - v(dl))*1000
+  let dre = (v(saref) - v(sain))*1000
+  let dbr = (v(bl) - v(dlh))*1000
+  meas tran dlh_dl find dhd at=39n
+  meas tran vmin min v(xcol.s8) from=3n to=11n
+  meas tran vmax max v(xcol.s8) from=3n to=11n
+  meas tran dve find dre at=11n
+  meas tran dvp find dre at=51n
+  let dvp = -dvp
+  meas tran vret find dbr at=25n
+  echo "dlh_dl_mv_c$c = $&dlh_dl"
+  echo "vbl_erased_min_v_c$c = $&vmin"
+  echo "vbl_erased_max_v_c$c = $&vmax"
+  echo "dv_erased_mv_c$c = $&dve"
+  echo "dv_prog_mv_c$c = $&dvp"
+  echo "vbl_return_mv_c$c = $&vret"
+end
+.endc
 .end

@@ -1,33 +1,33 @@
 tb_dac -- kv_dac block bench: transfer, step, DNL, HALF unit, headroom
 * IB: 1 uA into the diode from VDDH (the bias block's PMOS source).
-* DL and DLREF are held at 0.60 V by sources whose currents are the DAC's
-* output. The code lines come from VDDH-level sources through 1 kOhm with
+* SAIN and SAREF are held at 1.8 V (mid-range of the sense nodes) by
+* sources whose currents are the DAC's output. The code lines come from VDDH-level sources through 1 kOhm with
 * 100 ps edges, each bit with its complement switching at the same
 * instant, and count up through all 32 codes, 20 ns a code (HF low, HFB
 * high); at 640 ns HF goes high for 300 ns while the code counts on.
 * Each code's current is read at the end of its 20 ns. The HALF unit is
-* read from the total I(DL) + I(DLREF), which the code does not change,
+* read from the total I(SAIN) + I(SAREF), which the code does not change,
 * 300 ns after HF rises: the 1.7 V fall of its drain kicks the mirror
 * gate by about 0.3 mV (0.2 % of all sinks), which the 1 uA diode takes
 * over 100 ns to recover. The whole
-* transient then runs again with DL and DLREF at 0.55 V, the bottom of
-* their range, where a sink that left saturation would show.
-* Figures (DL at 0.60 V): step_ua, the mean step of I(DL) - I(DLREF);
+* transient then runs again with SAIN and SAREF at 0.75 V, the lowest that
+* an erased read takes SAIN to, where a sink that left saturation would show.
+* Figures (at 1.8 V): step_ua, the mean step of I(SAIN) - I(SAREF);
 * dnl_lsb, the worst step against that mean; span_ua, code 31 minus
-* code 0; half_ua, the HALF unit's current into DLREF; itot_ua, the total
-* of all 32 units; monotonic, 1 when every step is positive. At 0.55 V:
-* step_055_ua, dnl_055_lsb, and sat_loss_pct, the span lost going from
-* 0.60 V down to 0.55 V.
+* code 0; half_ua, the HALF unit's current into SAREF; itot_ua, the total
+* of all 32 units; monotonic, 1 when every step is positive. At 0.75 V:
+* step_low_ua, dnl_low_lsb, and sat_loss_pct, the span lost going from
+* 1.8 V down to 0.75 V.
 
 .param vddl=1.2
-.param vdl=0.6
+.param vsn=1.8
 .param tc=20n
 
 VDDH vddh 0 {vdd}
 IIB vddh ib 1u
 
-VDL dl 0 {vdl}
-VDLR dlref 0 {vdl}
+VDL sain 0 {vsn}
+VDLR saref 0 {vsn}
 
 * code bits: bit k toggles every 2^k codes; 100 ps edges
 VT0 t0s 0 pulse(0 {vdd} {tc} 100p 100p {tc-100p} {2*tc})
@@ -55,15 +55,15 @@ RT4B t4bs t4b 1k
 RHF hfs hf 1k
 RHFB hfbs hfb 1k
 
-XDUT vddh 0 ib dl dlref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb kv_dac
+XDUT vddh 0 ib sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb kv_dac
 
 .tran 0.5n 940n
 
 .control
-* ---- DL and DLREF at 0.60 V
+* ---- SAIN and SAREF at 1.8 V
 run
 linearize i(VDL) i(VDLR)
-* sink currents drawn from DL and DLREF (the sources deliver them)
+* sink currents drawn from SAIN and SAREF (the sources deliver them)
 let idl = -i(VDL)
 let idr = -i(VDLR)
 * sample k at k*20 ns + 18 ns: index 40 k + 36 on the 0.5 ns grid
@@ -108,11 +108,11 @@ let code0_ua = d[0]*1e6
 let code31_ua = d[31]*1e6
 echo "code0_ua = $&code0_ua"
 echo "code31_ua = $&code31_ua"
-* keep the 0.60 V span past the next run (vectors stay with their plot)
-set span60 = $&span
+* keep the 1.8 V span past the next run (vectors stay with their plot)
+set spanmid = $&span
 
-* ---- DL and DLREF at 0.55 V, the bottom of their range
-alterparam vdl=0.55
+* ---- SAIN and SAREF at 0.75 V, the bottom of their range
+alterparam vsn=0.75
 reset
 run
 linearize i(VDL) i(VDLR)
@@ -136,11 +136,11 @@ while k < 31
   end
   let k = k + 1
 end
-let step_055_ua = stp*1e6
-let dnl_055_lsb = dnl
-let sat_loss_pct = ($span60 - span)/$span60*100
-echo "step_055_ua = $&step_055_ua"
-echo "dnl_055_lsb = $&dnl_055_lsb"
+let step_low_ua = stp*1e6
+let dnl_low_lsb = dnl
+let sat_loss_pct = ($spanmid - span)/$spanmid*100
+echo "step_low_ua = $&step_low_ua"
+echo "dnl_low_lsb = $&dnl_low_lsb"
 echo "sat_loss_pct = $&sat_loss_pct"
 .endc
 
