@@ -33,7 +33,7 @@ XMREP RD VCLAMP RDL VSS sg13_hv_nmos w=24u l=0.8u ng=6 m=1        $ matches XMCC
 + ad=4.56p as=5.76p pd=26.28u ps=34.88u
 XMRSW RDL VDDH RBL VSS sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1       $ kv_colsw's read switch, gate on VDDH: its drop is in the loop
 + ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XMRS RBL IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=16              $ 16 uA = bleed 6 + erased cell 10: an erased bit line sits at VREF06
+XMRS RBL IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=10              $ 10 uA = bleed 6 + 4: the erased line's window (idle level to settled level) centred on VREF06
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * OTA: symmetrical, PMOS pair at a 0.6 V input, output 1.4-1.8 V over the corners
