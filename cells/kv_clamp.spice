@@ -47,32 +47,18 @@ XMP1 NA VREF06 TAIL VDDH sg13_hv_pmos w=8u l=2u ng=2 m=1          $ 16 um2: offs
 + ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XMP2 NB RBL TAIL VDDH sg13_hv_pmos w=8u l=2u ng=2 m=1             $ matches XMP1
 + ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XMN1 NA NA VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMN2 NB NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMN3 NC NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1                $ RBL side, turned up into VCLO
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMP3 NC NC VDDH VDDH sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMN1 NA NA VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1              $ 16 um2, long: little gm against the pair's, so its mismatch adds under 1 mV
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMP4 VCLO NC VDDH VDDH sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMN2 NB NB VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1              $ matches XMN1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN4 VCLO NA VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1              $ VREF06 side sinks: RBL low lifts VCLO
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN3 NC NB VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1              $ RBL side, turned up into VCLO
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP3 NC NC VDDH VDDH sg13_hv_pmos w=4u l=8u ng=1 m=1            $ 32 um2, long, as XMN1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMP4 VCLO NC VDDH VDDH sg13_hv_pmos w=4u l=8u ng=1 m=1            $ matches XMP3
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMN4 VCLO NA VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1              $ VREF06 side sinks: RBL low lifts VCLO
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 XCC VCLO VSS cap_cmim w=26u l=26u m=1                             $ 1 pF dominant pole: UGB near 3 MHz; holds VCLAMP against DL's kicks
-
-* wire estimates
-CWDL DL VSS 10f
-CWDR DLREF VSS 10f
-CWDH DLH VSS 10f
-CWVC VCLAMP VSS 6f
-CWRB RBL VSS 2f
-CWNA NA VSS 1f
-CWNB NB VSS 1f
-CWNC NC VSS 1f
-CWTL TAIL VSS 1f
-CWRD RD VSS 1f
-CWRL RDL VSS 1f
-CWHD HD VSS 1f
 .ends kv_clamp
