@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kv_ctrl.sv rtl/kv_ctrl_cosim.sv
 
-.PHONY: all read rtl layout test column check signoff pending results clean
+.PHONY: all read rtl layout layout-png test column check signoff pending results clean
 
 all: read
 
@@ -28,6 +28,11 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 </dev/null; \
 	  test -f $*.gds || (tail -20 $*.log; exit 1)
+
+# small pictures of the drawn leaves, doc/NAME_layout.png (KLayout's Python module)
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py
 
 read: rtl
 	$(SIGNOFF) sim signoff/kavrel.toml read --corner tt

@@ -47,9 +47,4 @@ XMEP SAIN EQB SAREF VDDH sg13_hv_pmos w=3u l=0.45u ng=1 m=1
 XCSI SAIN VSS cap_cmim w=5.2u l=5.2u m=1
 XCSR SAREF VSS cap_cmim w=5.2u l=5.2u m=1
 
-* wire estimates: SAIN and SAREF run from the mirror to the clamp and to
-* the preamplifier, about 60 um each
-CWSI SAIN VSS 5f
-CWSR SAREF VSS 5f
-
 .ends kv_ref

@@ -67,9 +67,6 @@ XMX2 OP   ON   VSS VSS sg13_hv_nmos w=0.75u l=0.5u ng=1 ad=0.26p as=0.26p pd=2.1
 * nothing at the 0.15 V a small signal makes
 XC1  OP   OP   ON  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
 XC2  ON   ON   OP  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u m=1
-* wire estimates: the preamp outputs run from the VDDH area to the latch
-CWON ON VSS 2f
-CWOP OP VSS 2f
 
 * ---- StrongARM latch on VDDL ----
 * OP high -> XN1 wins -> XA falls -> SR latch sets -> DOUT = 1
@@ -100,20 +97,5 @@ XSR2 QB XB Q  VDDL VSS sg13g2_nand2_1
 * naming one kit cell make a repeated definition, on which ngspice drops m:
 * doc/notes/ngspice_m_repeated_subckt.md)
 XDRV DOUT Q VDDL VSS sg13g2_buf_4
-
-* ---- wire estimates: the preamp's internal nodes (a few um each), the
-* StrongARM's and the SR latch's local nets (1 fF), SAEN across the latch
-CWTA TAIL VSS 2f
-CWD1 D1   VSS 2f
-CWD2 D2   VSS 2f
-CWIB IB   VSS 2f
-CWTL TL   VSS 1f
-CWPA PA   VSS 1f
-CWPB PB   VSS 1f
-CWXA XA   VSS 1f
-CWXB XB   VSS 1f
-CWQ  Q    VSS 1f
-CWQB QB   VSS 1f
-CWSE SAEN VSS 2f
 
 .ends kv_sa

@@ -1,0 +1,42 @@
+tb_ref - kv_ref mirror: copy error at the reference side's current
+* SAREF carries the reference side's current (reference cell 5 uA, bleed
+* 6 uA, DAC leg: 11-15 uA), drawn by the clamp's Mcr, a sink of about
+* 10 MOhm output resistance. SAIN is held at SAREF's voltage, so the copy is
+* read free of the mirror's output resistance. EQ open (EQ at VSS, EQB at
+* VDDH, each from its level shifter's output through 2 kOhm); the
+* preamplifier's gates load both nodes with 15 fF.
+* Prints: err_pct, the largest magnitude of I(SAIN)/I(SAREF) - 1 over 11,
+* 13 and 15 uA, in %; saref_v, SAREF at 13 uA (the diode's operating point).
+
+VH  vh 0 {vdd}
+VEQ eqs 0 0
+VEQB eqbs 0 {vdd}
+REQ eqs eq 2k
+REQB eqbs eqb 2k
+
+XDUT vh 0 sain saref eq eqb kv_ref
+
+* reference side: Mcr's current with its output resistance; 0 V probe
+VPR saref srf 0
+IREF srf 0 13u
+RREF srf 0 10Meg
+CSR saref 0 15f
+* cell side held at SAREF's voltage; 0 V probe
+ESI sih 0 saref 0 1
+VPI sain sih 0
+CSI sain 0 15f
+
+.control
+set num_threads=1
+op
+let saref_v = v(saref)
+set s_saref = $&saref_v
+dc iref 11u 15u 2u
+let err = abs(i(vpi) / i(vpr) - 1) * 100
+let err_pct = vecmax(err)
+let saref_v = $s_saref
+echo "err_pct = $&err_pct"
+echo "saref_v = $&saref_v"
+.endc
+
+.end

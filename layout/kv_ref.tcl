@@ -1,0 +1,134 @@
+# kv_ref - reference branch layout: PMOS mirror load and equaliser (Magic, IHP SG13G2)
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_ref.tcl
+#   writes kv_ref.gds in the current folder
+
+# ---- drawing helpers (microns) ----
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
+    paint $layer
+}
+# a label of a placed device (its point, or its rectangle's centre), in this cell's coordinates
+proc pin {inst name} {
+    box values -1000um -1000um -1000um -1000um
+    findlabel $inst/$name
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 == -1000} {error "no label $inst/$name"}
+    if {$x2 - $x1 < 0.01} {return [list $x1 $y1]}
+    return [list [expr ($x1+$x2)/2.0] [expr ($y1+$y2)/2.0]]
+}
+proc place {inst dev x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$dev $inst {*}$args
+}
+# via stack centred on x y from metal lo to metal hi (1-6): metals first, then
+# cuts; TopMetal1 (6) and the Metal5 under its TopVia1 are larger
+proc vias {x y lo hi} {
+    for {set m $lo} {$m <= $hi} {incr m} {
+        set h 0.2
+        if {$m == 6} {set h 0.82}
+        if {$m == 5 && $hi == 6} {set h 0.31}
+        rect m$m [expr $x-$h] [expr $y-$h] [expr $x+$h] [expr $y+$h]
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        set h 0.1
+        if {$m == 5} {set h 0.31}
+        rect via$m [expr $x-$h] [expr $y-$h] [expr $x+$h] [expr $y+$h]
+    }
+}
+proc portlabel {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+random seed 1
+cellname rename (UNNAMED) kv_ref
+
+# ---- mirror row: dummy | AA BB BB AA | dummy, hv PMOS 2u/3u fingers ----
+# A = Mpd (diode, drain SAREF), B = Mpm (drain SAIN), gates all SAREF;
+# even diffusions are drains, odd ones sources (VDDH); own n-well ring
+place xm sg13_hv_pmos 0 0 w 2 l 3 nf 10 guard 1 conn_gates 0 botc 0 viasrc 0 viagate 0 \
+    set_y_to_guard 0.5
+lassign [instance list abutment xm] rx1 ry1 rx2 ry2
+set p [expr [lindex [pin xm S1] 0] - [lindex [pin xm D0] 0]]
+set dy [lindex [pin xm D0] 1]
+set gy [lindex [pin xm G0] 1]
+proc dx {k} {return [expr [lindex [pin xm D0] 0] + $k*$::p]}
+proc gx {k} {return [expr [lindex [pin xm G0] 0] + $k*$::p]}
+# sources down to the ring
+foreach k {1 3 5 7 9} {rect m1 [expr [dx $k]-0.13] $ry1 [expr [dx $k]+0.13] [expr $dy-0.8]}
+# dummy fingers: end diffusions to the ring's sides, gates to its top
+rect m1 $rx1 [expr $dy-0.8] [dx 0] [expr $dy+0.8]
+rect m1 [dx 10] [expr $dy-0.8] $rx2 [expr $dy+0.8]
+foreach k {0 9} {rect m1 [expr [gx $k]-0.3] $gy [expr [gx $k]+0.3] $ry2}
+# gate bar over fingers 1-8, joined to the A drains (diode)
+rect m1 [expr [gx 1]-1.4] [expr $gy-0.08] [expr [gx 8]+1.4] [expr $gy+0.08]
+foreach k {2 8} {rect m1 [expr [dx $k]-0.15] [expr $dy+0.8] [expr [dx $k]+0.15] $gy}
+# B drains joined in Metal2
+rect m2 [expr [dx 4]-0.1] [expr $dy-0.2] [expr [dx 6]+0.1] [expr $dy+0.2]
+
+# ---- equaliser: hv transmission gate SAIN-SAREF, under the B drains ----
+# Mep in the mirror's n-well (extended down to it), Men on the substrate
+set ty -3.4
+place xep sg13_hv_pmos 11.9 [expr $ty-4.24] w 3 l 0.45 guard 0 topc 0
+place xen sg13_hv_nmos 16.0 [expr $ty-2.24] w 1.5 l 0.45 guard 0 topc 0
+lassign [instance list abutment xep] x1 y1 x2 y2
+rect nwell $x1 $y2 $x2 [expr $ry1-0.77]
+
+# ---- sense-node MIM capacitors under A (SAREF) and B (SAIN) drains ----
+set cy [expr $ty-3.2]
+place xcr cap_cmim [expr [dx 2]-3.2] [expr $cy-3.2] w 5.2 l 5.2
+place xci cap_cmim [expr [dx 6]-3.2] [expr $cy-3.2] w 5.2 l 5.2
+
+# ---- SAIN and SAREF: short Metal3 runs between the mirror, the gate and the caps ----
+set yi -1.6
+set yr -2.6
+# SAREF: A drain 2 down to its cap, across to the gate's sources
+rect m2 [expr [dx 2]-0.1] $yr [expr [dx 2]+0.1] [expr $dy-0.8]
+vias [dx 2] $yr 2 6
+lassign [pin xcr C1] x y
+rect m6 [expr $x-0.82] $y [expr $x+0.82] $yr
+rect m3 [dx 2] [expr $yr-0.2] [lindex [pin xen S] 0] [expr $yr+0.2]
+# SAIN: B drain 6 down to its cap, B drain 4 down to the gate's drains
+rect m2 [expr [dx 6]-0.1] $yi [expr [dx 6]+0.1] [expr $dy-0.8]
+vias [dx 6] $yi 2 6
+lassign [pin xci C1] x y
+rect m6 [expr $x-0.82] $y [expr $x+0.82] $yi
+rect m2 [expr [dx 4]-0.1] $yi [expr [dx 4]+0.1] [expr $dy-0.8]
+vias [dx 4] $yi 2 3
+rect m3 [lindex [pin xep D] 0] [expr $yi-0.2] [lindex [pin xen D] 0] [expr $yi+0.2]
+foreach d {xep xen} {
+    lassign [pin $d D] x y
+    rect m2 [expr $x-0.1] $y [expr $x+0.1] $yi
+    vias $x $yi 2 3
+    lassign [pin $d S] x y
+    rect m2 [expr $x-0.1] $y [expr $x+0.1] $yr
+    vias $x $yr 2 3
+}
+
+# ---- VSS rail: substrate tie along the bottom, caps' bottom plates down to it ----
+set vy [expr $cy-4.2]
+set vx2 [expr [dx 6]+3.2]
+rect hvpsd 0 [expr $vy-0.22] $vx2 [expr $vy+0.22]
+rect hvpsc 0.3 [expr $vy-0.08] [expr $vx2-0.3] [expr $vy+0.08]
+rect m1 0 [expr $vy-0.2] $vx2 [expr $vy+0.2]
+foreach c {xcr xci} {
+    lassign [pin $c C1] x y
+    rect m5 [expr $x-0.5] [expr $cy-3.2] [expr $x+0.5] $vy
+    vias $x $vy 1 5
+}
+
+# ---- ports ----
+foreach {d name} {xep EQB xen EQ} {
+    lassign [pin $d G] x y
+    portlabel $name m2 [expr $x-0.15] [expr $vy+0.6] [expr $x+0.15] $y
+}
+portlabel VDDH m1 $rx1 [expr $dy-0.5] [dx 0] [expr $dy+0.5]
+portlabel VSS m1 0 [expr $vy-0.2] 2 [expr $vy+0.2]
+portlabel SAIN m3 [expr [dx 4]-0.2] [expr $yi-0.2] [expr [dx 4]+0.2] [expr $yi+0.2]
+portlabel SAREF m3 [expr [dx 2]+0.3] [expr $yr-0.2] [expr [dx 2]+1.0] [expr $yr+0.2]
+
+box values 0 0 0 0
+select top cell
+gds write kv_ref.gds
+quit -noprompt
