@@ -3,7 +3,8 @@ startup: the channel's bias, VREF06 and VCLAMP from zero supplies
 * (1 us and 100 us at every corner), with RST_N and CLK low; every node
 * starts at 0 V (the operating point with the supplies at zero). The
 * channel is the whole of kavrel_core, column 0, the other 31 columns
-* lumped, and the array's bit lines, which charge from 0 V through the clamp.
+* lumped, and the array's bit lines, which charge from 0 V through the
+* hold line's follower (every line sits on the hold line in reset).
 * Figure: settle_us, the time after the ramp's end until the VDDH current
 * (the bias block and every current mirrored from it), VREF06 and VCLAMP
 * all stay within 1 % of their final values (the values 40 us after the
@@ -17,6 +18,7 @@ startup: the channel's bias, VREF06 and VCLAMP from zero supplies
 
 .param vddl=1.2
 .param ramp_us=1
+.param ileak_na=10
 .param tend_us={ramp_us + 40}
 .csparam p_tend={tend_us*1u}
 
@@ -29,14 +31,15 @@ xblo lo loa vddl 0 sg13g2_buf_2
 vwr wren 0 0
 
 xcore vddh vddl 0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref
-+ seldn31 seldn30 seldn29 seldn28 seldn27 seldn26 seldn25 seldn24 seldn23 seldn22
-+ seldn21 seldn20 seldn19 seldn18 seldn17 seldn16 seldn15 seldn14 seldn13 seldn12
-+ seldn11 seldn10 seldn9 seldn8 seldn7 seldn6 seldn5 seldn4 seldn3 seldn2 seldn1 seldn0
++ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
++ seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
++ seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12
++ seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
 + kavrel_core
-xc0 seldn0 bl0 dl wren vddl vddh 0 kv_col
-xcx seldn1 blx dl wren vddl vddh 0 kv_col cols=31
+xc0 seld0 bl0 dl dlh wren vddl vddh 0 kv_col
+xcx seld1 blx dl dlh wren vddl vddh 0 kv_col cols=31
 cblx blx 0 {31*512f}
+rlkx blx 0 {0.6/(31*ileak_na*1n)}
 cdout dout 0 20f
 
 * the array: reference and calibration rows, three columns of bench cells
@@ -45,11 +48,9 @@ xrlr wlref wlrf 0 row_line
 vone one 0 1
 xgc wlcf one gcal 0 eeprom_row
 xgr wlrf one gref 0 eeprom_row
-xbl0 bl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column
-xblc blcal gcal 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eeprom_column ion0=5u
-xblr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ eeprom_column ion0=5u
+xbl0 bl0 0 0 eeprom_column1 ileak={ileak_na*1n}
+xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
+xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .control
 tran 10n $&p_tend 0 20n

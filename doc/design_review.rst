@@ -4,7 +4,11 @@ Design review of the Kavrel read channel
 R1-R10 are the findings of the plan's design review (architecture revision
 2, before design, from the requirements and the plan alone), each with its
 failing case, and what the circuit does about each. F1-F9 are the faults that
-building the first circuit found. Figures are from the schematic (no layout
+building the first circuit found. S1-S7 and T1-T4 are the second round
+(the first circuit's review and the review of revision 3), F10-F15 what
+building revision 3 and drawing the sense core found; their figures are in
+the section "Second round" at the end, from the extracted sense core where
+it says so. Figures are from the schematic (no layout
 is drawn yet): the whole-channel figures from the run that
 ``doc/results.rst`` names, the block benches' (tb_*) from their runs while
 designing (2026-12-20). tb_bias, tb_sa, tb_clamp and tb_dac were rerun at
@@ -182,3 +186,161 @@ Faults found while building (F1-F9)
      - none yet; access at ss_cold is 15.2 ns, within the 17 ns the SAR's
        sampling allows (doc/notes/kv_timer.md)
      - read access at ss_cold
+
+Second round (S1-S7, T1-T4)
+---------------------------
+
+The first circuit met every transistor row on the schematic. Its review,
+and a review of the revised plan (architecture revision 3) by hand from
+the kit's model cards, found the cases below. S1-S3 are also the three
+cases of a second reading of the plan (unselected lines floating through a
+burst; a signed offset against a row with only a maximum; the first read
+after standby tested only with an erased cell). Figures: "read", "pattern",
+"offset", "clamp" are the whole-channel benches with the sense core
+(kv_clamp, kv_ref, kv_sa, kv_dac) extracted from its layout, the rest of
+the channel schematic, from the runs of 2026-12-21 that ``doc/results.rst``
+and doc/cpu.rst name; "tb_*" the block benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, as built
+     - covered by
+   * - S1
+     - a long burst on column 0 leaves columns 1-31 floating; 10 pA on
+       0.55 pF lowers a line 18 mV/ms, and a later read of a programmed
+       cell on such a line must refill 0.2 pC against a 28 fC signal
+     - margin of function, unbounded with time
+     - every column has a hold switch to the hold line DLH (kv_colsw),
+       driven by its shifter's complement output; kv_clamp's hold follower
+       Mch (gate on VCLAMP, drain on a PMOS diode at Mpd's current density,
+       bleed 3 uA) holds DLH at DL's idle level; no line ever floats
+     - read: P on column 1 and E on column 2 after the whole run on DLH,
+       every line leaking 10 nA; pattern: a column change at every read;
+       errors 0 at the five corners
+   * - S2
+     - a sample tripping at 4.1 uA is printed -0.9 uA and passes a row of
+       max 0.6
+     - hides a failing sample
+     - the offset bench prints magnitudes, |T - 5| (it did already)
+     - tests/test_offset_search.py: a trip 0.9 uA below 5 uA and one 0.3 uA
+       above print 0.9 and 0.3
+   * - S3
+     - the first read after standby was an erased one, which a dip of DL
+       helps; a programmed one is harmed
+     - hides a failing read
+     - the read bench reads E P E P E, two standby cycles, then P first
+     - read: errors 0 and access_programmed_ns counts that P, five corners
+   * - S4
+     - the clamp window held at the nominal corners only: 0.649 V at
+       ff_hot plus VREF06's 3 sigma is 0.68 V
+     - clamp_high on real parts
+     - the replica carries bleed + 4 uA, centring the window (F11); the
+       OTA's mirrors are 16-32 um2 (clamp sigma 6.7 to 2.9 mV, F12);
+       VREF06's sigma from the bias block (see doc/notes/kv_bias.md)
+     - rows clamp_low_mismatch and clamp_high_mismatch (clamp bench, 30
+       samples at ss_cold and ff_hot)
+   * - S5
+     - CI used 194 core-minutes on the schematic alone
+     - landing on a 2-core machine
+     - one ngspice thread a run (F13), 0.2 ns steps, the offset search of 6
+       steps over 5 +- 1 uA from the first read after calibration, the
+       benches' idle inputs on one buffer, the bench columns' unaddressed
+       rows as capacitance
+     - doc/cpu.rst
+   * - S6
+     - only the clamp's loop had a phase margin
+     - requirement not shown
+     - the stability bench breaks the bias block's loop too
+     - stability: pm_deg, five corners
+   * - S7
+     - the pattern read one column; code running from the array changes
+       column at almost every read
+     - hides current and a read path
+     - the pattern walks columns 0-3, one column change a read,
+       checkerboard over rows and columns
+     - pattern: errors 0, iavg_ua, five corners
+   * - T1
+     - DLH's idle level against DL's: trim code, drain voltage and Mch
+       mismatch sum to +25/-19 mV against +-15 mV
+     - offset on column changes; clamp_high
+     - the DAC steers into SAIN and SAREF, so DL idles on the bleed alone at
+       every code; Mch's drain on a PMOS diode at Mpd's density
+     - tb_clamp, codes 0 and 31: DLH - DL -5.6 to -7.8 mV at ss_cold, tt,
+       ff_hot; over 30 samples -12.2 to -0.9 mV (sigma 2.4 mV), schematic
+   * - T2
+     - a column change or the first read after standby carries a switch
+       kick that burst reads and the calibration never see
+     - offset_trimmed
+     - every read, calibration reads included, moves its line from DLH
+       onto DL for the CLK-high half (kv_ctrl gates the selects with the
+       strobe), so all reads share one event and the trim removes it; the
+       hold switch is the read switch's size, so the kick itself is small
+       (F10)
+     - offset bench, reads alternating between columns 0 and 1
+   * - T3
+     - counted cycle by cycle the planned benches need 207-232 core-minutes
+     - landing on a 2-core machine
+     - as S5
+     - doc/cpu.rst
+   * - T4
+     - the clamp's idle level at code 0 and ff_hot is 14-24 mV above
+       mid-code
+     - clamp_high
+     - the DAC on the sense nodes (T1)
+     - read: clamp figures with the calibrated code; clamp rows
+
+Faults found while building revision 3 and drawing the sense core (F10-F15)
+--------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F10
+     - tb_clamp: the read switch's turn-on lifted the bit line 12 mV at the
+       window's start
+     - margin of clamp_high
+     - hold switch as large as the read switch
+       (doc/notes/switch_event_kick.md)
+     - read and clamp: vbl_erased_max_v
+   * - F11
+     - clamp bench, ff_hot: 0.657 V against 0.66 V with the replica at
+       bleed + erased cell
+     - clamp_high
+     - replica at bleed + 4 uA (doc/notes/clamp_window_centre.md)
+     - clamp rows; read: 0.568-0.623 V over the five corners (extracted)
+   * - F12
+     - tb_clamp_level over 30 samples: the clamp alone spread the erased
+       line with sigma 6.7 mV, twice the plan's share
+     - clamp rows over mismatch
+     - the OTA's mirror devices from 2-4 um2 to 16-32 um2, long
+     - tb_clamp_level (30 samples, tt): sigma 2.9 mV
+   * - F13
+     - ngspice ran two threads a run: the CPU of doc/cpu.rst was 1.8 times
+       its wall time
+     - CI budget honesty
+     - num_threads=1 in every configuration (doc/notes/ngspice_threads.md)
+     - doc/cpu.rst
+   * - F14
+     - pattern, ff_hot: "timestep too small" as the timer's comparator B
+       switched, with 0.2 ns steps and a gmin of 1e-10 S
+     - blocks a run
+     - ngspice's default gmin; the same deck then ran to the end
+       (doc/notes/metastable_timestep.md)
+     - every whole-channel run
+   * - F15
+     - tb_sa on the extracted kv_sa: two wrong decisions at fs_hot (+20 mV
+       right after -1 V) from the preamp outputs' wiring
+     - margin of the sense amplifier
+     - see doc/notes/kv_sa_layout_wiring.md
+     - tb_sa at the five corners, extracted

@@ -54,3 +54,13 @@ seeds, other corners) are new evidence. Thirty such new decks (the offset bench
 with mismatch seed 2, `signoff sim signoff/kavrel.toml offset --corner tt
 --samples 30 --seed 2`) also all ran to the end: 90 runs without a stop,
 where the rate before was about 5 in 60.
+
+**Again, with 0.2 ns steps (2026-12-21).** With one thread a run, steps of
+at most 0.2 ns and the sense core extracted, the pattern bench at ff_hot
+stopped at 1300.44 ns, "cause unrecorded", as the timer's comparator B
+switched (its output b at 0.51 V, SAEN about to rise): the failure of
+2026-12-20 at another instant. The same deck ran to the end with steps of
+at most 0.1 ns, and also with ngspice's default gmin (1e-12 S) instead of
+1e-10 S at 0.2 ns; the gmin of 1e-10 S, added among the first attempts,
+had not cured the pnp's stops either. Fix: ngspice's default gmin, 0.2 ns
+steps. Open: still not proven gone (pending: sim_robustness).
