@@ -2,12 +2,14 @@ tb_colsw -- kv_colsw block bench: on-resistance, off leakage, charge injection
 * Three copies of the cell, each in one condition:
 *  XRON : selected (SEL at VDDH), BL held at 0.60 V, 15 uA drawn from DL;
 *         Ron = (V(BL) - V(DL)) / 15 uA
-*  XOFF : deselected (SEL low), DL held at 0.60 V, BL at 0 V (an
-*         unselected bit line, no precharge): the current leaving DL
-*  XQL  : BL 512 fF and DL 150 fF at 0.60 V, selected; at 2 ns SEL falls,
-*         driven by a kv_ls whose input falls (the edges the channel gives
-*         it): the charge arriving on DL's 150 fF
-* WREN is low throughout and WBL sits at 0 V, as in the channel.
+*  XOFF : deselected (SEL low), DL held at 0.60 V, BL at 0 V (the worst
+*         drain-source voltage): the current leaving DL
+*  XQL  : BL 512 fF and DL 150 fF at 0.60 V, selected; at 2 ns SEL falls
+*         and SELB rises, driven by a kv_ls whose input falls (the edges the
+*         channel gives them), the hold switch closing onto DLH at 0.60 V:
+*         the charge arriving on DL's 150 fF
+* The hold switch is off in XRON and XOFF (SELB low), its DLH held at
+* 0.60 V. WREN is low throughout and WBL sits at 0 V, as in the channel.
 
 .param vddl=1.2
 .param vbl=0.6
@@ -18,13 +20,17 @@ VDDH vddh 0 {vdd}
 RSELR vddh selr 1k
 VBLR blr 0 {vbl}
 IDLR dlr 0 15u
-XRON blr dlr selr 0 0 0 kv_colsw
+RSELRB 0 selrb 1k
+VDLHR dlhr 0 {vbl}
+XRON blr dlr dlhr selr selrb 0 0 0 kv_colsw
 
 * ---- off leakage: SEL low, DL held, BL at 0 V
 RSELO 0 selo 1k
 VBLO blo 0 0
 VDLO dlo 0 {vbl}
-XOFF blo dlo selo 0 0 0 kv_colsw
+RSELOB 0 selob 1k
+VDLHO dlho 0 {vbl}
+XOFF blo dlo dlho selo selob 0 0 0 kv_colsw
 
 * bit line: 512 fF, biased to 0.60 V through 10 MOhm (5 us, still over
 * the 8 ns run) so that the switch opens from a settled 0.60 V
@@ -39,7 +45,8 @@ RBLL vb bll 10meg
 CBLL bll 0 512f
 CDLL dll_c 0 150f
 VQL dll dll_c 0
-XQL bll dll sell 0 0 0 kv_colsw
+VDLHQ dlhq 0 {vbl}
+XQL bll dll dlhq sell sellb 0 0 0 kv_colsw
 
 .tran 5p 8n
 

@@ -11,37 +11,44 @@ by a successive-approximation search at power-up with a reference cell on
 both sides, trims the channel's offset. Supplies: VDDH 3.0-3.6 V (sg13_hv
 devices), VDDL 1.08-1.32 V (logic); -40 to 85 C.
 
-Status: the whole channel is built on transistors (schematics with junction
-areas and estimated wire loads) with its logic; every transistor row that has
-a bench is met at all five corners on the schematic. Not built yet: the
-model, the logic's own bench and flow, the four layouts (so nothing is
-extracted yet), the planted faults and the datasheet. `signoff/pending` lists
-each open item; the sign-off ends SIGNOFF OPEN.
+Status: the whole channel is built on transistors with its logic; the sense
+core (clamp, reference branch, sense amplifier, trim DAC) is drawn in Magic
+and signs off on its own (DRC, LVS, extraction), and the whole-channel
+benches simulate it extracted from its layout, the rest of the channel as
+schematics with estimated wire loads. Not built yet: the model, the logic's
+own bench and flow, two of the four planted faults and the datasheet.
+`signoff/pending` lists each open item; the sign-off ends SIGNOFF OPEN.
 
 ## Block diagram
 
 ```
- BL0..31 ─[kv_colsw]─┐                                   VDDH
- BLCAL   ─[kv_colsw]─┤DL ─ Mcc ─ SAIN ◄─ Mpm ┐ kv_ref: PMOS mirror 1:1 ┌ Mpd ─ SAREF
- kv_dac leg A ───────┤   (kv_clamp)     │    └───── gates ────────────┘   │
- bleed 6 uA ─────────┘                  ├─ EQ (hv transmission gate) ──────┤
- BLREF   ─[kv_colsw]─┐                  │                                  │
- kv_dac leg B, bleed ┤DLREF ─ Mcr ──────┼──────────────────────────────────┘
-                     VCLAMP ◄ OTA ◄ replica: kv_colsw copy + Mrep ◄ VREF06 ◄ kv_bias
-                                        ▼
+ BL0..31, BLCAL ─[kv_colsw: hold switch]─ DLH ─ Mch (kv_clamp: follower on VCLAMP) + bleed
+                ─[kv_colsw: read switch]─┐                          VDDH
+                                         │DL ─ Mcc ─ SAIN ◄─ Mpm ┐ kv_ref: PMOS mirror 1:1 ┌ Mpd ─ SAREF
+ bleed 6 uA ─────────────────────────────┘  (kv_clamp)      ├─ EQ (hv transmission gate) ───┤
+ BLREF ─[kv_colsw: read switch, always on]─ DLREF ─ Mcr ────┼───────────────────────────────┘
+ bleed 6 uA               VCLAMP ◄ OTA ◄ replica: read-switch copy + Mrep ◄ VREF06 ◄ kv_bias
+ kv_dac: C units into SAIN, 31 - C into SAREF: (C - 15.5) x 0.25 uA on the cell side
+                                          ▼
       SAIN, SAREF ► kv_sa: preamp (VDDH) ► StrongARM (VDDL) ► SR latch ► DOUT
       CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] ► kv_ctrl (SystemVerilog)
-           ► SEL_N[31:0] SELCAL_N SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY
+           ► SEL[31:0] SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY
       STB ► kv_timer (t = R·C: VREF06/R_rppd into MIM) ► EQ release, SAEN
       1.2 V → 3.3 V: kv_ls;   WLREF, WLCAL (and the benches' array row): kv_wldrv
 ```
 
+Every bit line sits on the hold line DLH between reads, which the hold
+follower keeps at DL's idle level; a read moves the addressed line onto DL
+for the CLK-high half, calibration reads included, so every read carries
+the same switch event and the trim removes it.
+
 Leaf cells, one hand-written SPICE subcircuit each in `cells/`:
 `kv_bias` (sub-bandgap beta multiplier with start-up, VREF06 = 0.60 V and the
 blocks' bias currents), `kv_ls` (level shifter), `kv_wldrv` (row driver),
-`kv_colsw` (column and write switches), `kv_clamp` (clamp followers, replica
-leg, OTA, bleeds), `kv_ref` (mirror load and equaliser), `kv_dac` (5-bit trim
-DAC with the HALF unit), `kv_sa` (preamplifier, StrongARM, SR latch),
+`kv_colsw` (read, hold and write switches), `kv_clamp` (clamp followers,
+hold follower, replica leg, OTA, bleeds), `kv_ref` (mirror load and
+equaliser), `kv_dac` (5-bit trim DAC on the sense nodes with the HALF
+unit), `kv_sa` (preamplifier, StrongARM, SR latch),
 `kv_timer` (EQ and SAEN timing). `cells/kavrel.spice` joins them with the
 logic (`rtl/kv_ctrl.sv`), which runs in ngspice through one d_cosim
 (Icarus) instance.
