@@ -261,13 +261,29 @@ def phase_margin(freq, re, im):
     raise FigureError("the loop gain never falls to 1")
 
 
-def stability_figures(datas):
+def gain_margin(re, im):
+    """-20 log10 of a loop gain's largest magnitude over frequency (dB): the
+    margin of a loop that must stay below one at every frequency."""
+    largest = max(math.hypot(a, b) for a, b in zip(re, im))
+    if largest == 0:
+        raise FigureError("the loop gain is zero everywhere")
+    return -20 * math.log10(largest)
+
+
+def stability_figures(amplifier_loops, below_one_loops):
+    """pm_deg etc. over the amplifier loops (each must cross unity gain);
+    gain_margin_db, the worst over the loops that must stay below one."""
     worst = None
-    for data in datas:
+    for data in amplifier_loops:
         margin = phase_margin(vector(data, "frequency"), vector(data, "lgr"), vector(data, "lgi"))
         if worst is None or margin[0] < worst[0]:
             worst = margin
-    return {"pm_deg": worst[0], "ugf_mhz": worst[1] / 1e6, "dc_gain_db": worst[2]}
+    if worst is None:
+        raise FigureError("no amplifier loop")
+    figures = {"pm_deg": worst[0], "ugf_mhz": worst[1] / 1e6, "dc_gain_db": worst[2]}
+    if below_one_loops:
+        figures["gain_margin_db"] = min(gain_margin(vector(d, "lgr"), vector(d, "lgi")) for d in below_one_loops)
+    return figures
 
 
 # -------------------------------------------------------------------- main
@@ -288,7 +304,8 @@ def figures_of(bench, folder):
     if bench == "startup":
         return startup_figures(load(folder / "startup.dat"), environment("SIGNOFF_RAMP_US") * 1e-6)
     if bench == "stability":
-        return stability_figures([load(folder / "stability_read.dat"), load(folder / "stability_standby.dat")])
+        return stability_figures([load(folder / "stability_read.dat"), load(folder / "stability_standby.dat")],
+                                 [load(folder / "stability_bias.dat")])
     raise FigureError(f"no bench {bench}; the benches are read, pattern, startup, stability")
 
 

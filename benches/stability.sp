@@ -1,24 +1,32 @@
-stability: loop gain of the clamp's replica loop, broken at VCLAMP
+stability: loop gains of the clamp's replica loop, broken at VCLAMP, and of the bias block's loop
 * The OTA in kv_clamp drives VCLAMP, which sets the replica leg's bit-line
 * node RBL; the OTA compares RBL with VREF06. The loop is broken between the
 * OTA output (VCLO, with its dominant-pole MIM) and the gates on VCLAMP:
 * a 1 GH inductor carries the DC operating point, a 1 F capacitor injects
 * the test signal, and the loop gain is T = -V(VCLO)/V(VCLAMP). The gates
 * present their real load (Mcc, Mcr, Mrep), each follower on its real line.
-* Two states: a read (the column's erased cell on, one bit line on DL) and
-* standby (all 32 bit lines on DL and the cell off), by alterparam.
-* The bias block, DAC (code 16) and reference branch are the channel's.
+* Two states, by alterparam: a read (the column's erased cell on, its bit
+* line on DL) and idle (DL carries no bit line; all 32 sit on the hold line
+* DLH). The bias block, DAC (code 16) and reference branch are the channel's.
+* A third analysis breaks the bias block's own loop (PG -> P1 -> GN -> N2
+* -> PG) at the gates of P1/P1c, on a second kv_bias of its own: P1 and
+* P1c are switched off inside it and copied outside with their gates on
+* the injection node, a capacitor equal to their gate capacitance stays on
+* PG, and T = -V(PG)/V(PGI). That loop is positive feedback below one at
+* every frequency: it has no phase margin, and its figure is its gain margin.
 *
 * Figures (benches/figures.py, its post script, from the loop gain that the
-* deck writes for each state): pm_deg, the worst phase margin of the two
-* states; ugf_mhz, the unity-gain frequency there; dc_gain_db, the loop
-* gain at 1 Hz.
+* deck writes for each loop): pm_deg, the worst phase margin of the clamp's
+* two states; ugf_mhz, the unity-gain frequency there; dc_gain_db, the loop
+* gain at 1 Hz; gain_margin_db, the bias loop's -20 log10 of its largest
+* loop gain.
 
 .include cells/eeprom_cell.spice
 .include cells/eeprom_column.spice
 
 .param vddl=1.2
 .param standby=0
+.param ileak_na=10
 
 vdh vddh 0 {vdd}
 xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
@@ -26,34 +34,66 @@ xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xdsa ibsa ibsa 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 xdtm ibtim ibtim 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 
-xcl vddh 0 ibcl vref06 vclo vclamp dl dlref sain saref kv_clamp
+xcl vddh 0 ibcl vref06 vclo vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref 0 vddh kv_ref
-xdac vddh 0 ibdac dl dlref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
+xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
 
 * loop break at VCLAMP
 lbrk vclo vclamp 1g
 cinj vclamp inj 1
 vinj inj 0 dc 0 ac 1
 
-* the addressed column (erased cell on row 0 while reading) and, in
-* standby, the other 31 bit lines joined to DL
-xsw bl dl vddh 0 0 0 kv_colsw
-xcol bl g0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column
-vsel rsel 0 {1 - standby}
+* the addressed column (erased cell on row 0) on DL while reading, on DLH
+* when idle; the other 31 bit lines on DLH
+vsel sel 0 {(1 - standby) * vdd}
+vselb selb 0 {standby * vdd}
+xsw bl dl dlh sel selb 0 0 0 kv_colsw
+xcol bl g0 0 eeprom_column1 ileak={ileak_na*1n}
+vrsel rsel 0 {1 - standby}
 vwl wl 0 {vdd}
 xrow wl rsel g0 0 eeprom_row
-vsx selx 0 {standby * vdd}
-xswx blx dl selx 0 0 0 kv_colsw m=31
+xswx blx dl dlh 0 vddh 0 0 0 kv_colsw m=31
 cblx blx 0 {31*512f}
+rlkx blx 0 {0.6/(31*ileak_na*1n)}
 * reference column, its reference cell always on
-xswr blref dlref vddh 0 0 0 kv_colsw
-xcolr blref gref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eeprom_column ion0=5u
+xswr blref dlref dlh vddh 0 0 0 0 kv_colsw
+xcolr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 vone one 0 1
 xrowr wl one gref 0 eeprom_row
+
+* bias block's loop, on its own instance: outputs into the blocks' diodes
+xbl vddh 0 vrbl iblcl ibldac iblsa ibltim kv_bias
+xblg 0 vrbl 0 0 sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xblc iblcl iblcl 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbld ibldac ibldac 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbls iblsa iblsa 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xblt ibltim ibltim 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* loop break at P1's gates: xbl's XP1/XP1c copied here (same sizes), their
+* gates on pgi, drains and sources on xbl's nodes; the copies inside xbl are
+* set to mult 1e-9 before the analysis
+xp1o vddh pgi p1o vddh sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4
+xp1co p1o pgi xbl.gn vddh sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=4
+lbrkb xbl.pg pgi 1g
+cinjb pgi injb 1
+vinjb injb 0 dc 0 ac 1
+* P1/P1c's gate load left on PG (value set from their cgg at the operating point)
+cpgl xbl.pg vddh 1f
 
 .control
 set wr_vecnames
 set wr_singlescale
+* bias block's loop: P1/P1c inside xbl off, their copies take the gates on pgi
+alter @n.xbl.xp1.nsg13_hv_pmos[mult] = 1e-9
+alter @n.xbl.xp1c.nsg13_hv_pmos[mult] = 1e-9
+op
+let cg = @n.xp1o.nsg13_hv_pmos[cgg] + @n.xp1co.nsg13_hv_pmos[cgg]
+alter cpgl = $&cg
+ac dec 40 1 1g
+let lg = -v(xbl.pg) / v(pgi)
+let lgr = real(lg)
+let lgi = imag(lg)
+wrdata stability_bias.dat lgr lgi
+reset
 ac dec 40 1 1g
 let lg = -v(vclo) / v(vclamp)
 let lgr = real(lg)

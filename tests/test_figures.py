@@ -135,10 +135,31 @@ class Stability(unittest.TestCase):
 
     def test_worst_of_two_states_in_both_orders(self):
         good, poor = self.data(1000, [1e3]), self.data(1000, [1e3, 1e6])
-        one = figures.stability_figures([good, poor])
-        two = figures.stability_figures([poor, good])
+        one = figures.stability_figures([good, poor], [])
+        two = figures.stability_figures([poor, good], [])
         self.assertEqual(one, two)
         self.assertLess(one["pm_deg"], 60)
+
+    def test_gain_margin_of_a_loop_below_one(self):
+        # -0.5 / (1 + j f / 1 MHz): positive feedback, largest magnitude 0.5, 6.02 dB
+        half = self.data(-0.5, [1e6])
+        self.assertAlmostEqual(figures.gain_margin(half["lgr"], half["lgi"]), 6.02, delta=0.01)
+        # the worst of two such loops, in both orders, beside an amplifier loop
+        quarter = self.data(0.25, [1e6])
+        amp = self.data(1000, [1e3])
+        one = figures.stability_figures([amp], [half, quarter])
+        two = figures.stability_figures([amp], [quarter, half])
+        self.assertAlmostEqual(one["gain_margin_db"], 6.02, delta=0.01)
+        self.assertEqual(one, two)
+        # a loop that reaches one has no margin left: 0 dB or less
+        over = self.data(-2.0, [1e6])
+        self.assertAlmostEqual(figures.stability_figures([amp], [over])["gain_margin_db"], -6.02, delta=0.01)
+
+    def test_an_amplifier_loop_below_one_fails(self):
+        with self.assertRaises(FigureError):
+            figures.stability_figures([self.data(-0.5, [1e6])], [])
+        with self.assertRaises(FigureError):
+            figures.stability_figures([], [self.data(-0.5, [1e6])])
 
     def test_a_loop_without_gain_fails(self):
         with self.assertRaises(FigureError):

@@ -5,7 +5,8 @@ kv_bias block bench: VREF06, output currents, supply current, compliance, start-
 *   idd_ua                            total VDDH current (outputs included)
 *   icomp_pct                         worst output change, pin at 0.5 V vs 1.2 V
 *   isu_na                            start-up injector XNsu's residual current at the operating point
-*                                     (it must have switched itself off: nA against the core's 2 uA)
+*                                     (it must have switched itself off: nA against the core's 4 uA)
+*   isk_pa                            start-up kick XNk's residual current there (it must be off)
 *   settle_us                         end of the VDDH ramp (0 -> vdd in ramp_us) until VREF06 and
 *                                     all four currents stay within 1 % of their final values
 * Run ramp_us = 1 (default) and --at ramp_us=100.
@@ -49,6 +50,7 @@ let i3 = i(vmsa)*1e6
 let i4 = i(vmti)*1e6
 let idd = -i(vddh)*1e6
 let isu = @n.xdut.xnsu.nsg13_hv_nmos[ids]*1e9
+let isk = @n.xdut.xnk.nsg13_hv_nmos[ids]*1e12
 echo "vref06_v = $&vr"
 echo "ibcl_ua = $&i1"
 echo "ibdac_ua = $&i2"
@@ -56,6 +58,7 @@ echo "ibsa_ua = $&i3"
 echo "ibtim_ua = $&i4"
 echo "idd_ua = $&idd"
 echo "isu_na = $&isu"
+echo "isk_pa = $&isk"
 let tstop = (v(ru) + 20)*1e-6
 let tmax = v(ru)*5e-9
 let tend = v(ru)*1e-6
