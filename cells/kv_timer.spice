@@ -27,9 +27,9 @@
 * so each read starts from the same state (first read after idle = later reads).
 * VDDL current: tails while enabled plus logic switching, 7.5 uA at 25 MHz (tt);
 * 4.7 uA (ss_cold) to 10.7 uA (ff_hot), the VREF06-biased tails moving with Vth.
-* Corners (tb_timer): t_eq 4.7-6.6 ns, t_sa 10.1-14.1 ns.  t_sa follows R4*C, whose
-* corner spread (0.82-1.20) is wider than the 9.5-13 ns window allows
-* (doc/notes/kv_timer.md); the caps keep ff_hot above 9.5 ns.
+* Corners (tb_timer): t_eq 4.7-6.6 ns, t_sa 9.9-13.8 ns (9.8 ns at ff, 85 C,
+* 3.0 V); t_sa follows R4*C over a 1.4:1 spread, inside the 9.5-14 ns window
+* (doc/notes/kv_timer.md).
 * Port order fixed by the channel: VDDL VSS IBTIM VREF06 STB EQ SAEN
 .subckt kv_timer VDDL VSS IBTIM VREF06 STB EQ SAEN
 
@@ -42,7 +42,7 @@ XSd VSS gd IBTIM IBTIM sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.
 
 * ---- ramps
 XC1  R1 VSS cap_cmim w=2.58u l=2.58u                          $ 10.0 fF (+ ~3 fF devices and wire): t_eq ~5.2 ns
-XC2  R2 VSS cap_cmim w=2.91u l=2.91u                          $ 12.7 fF (+ ~3 fF devices and wire): t_sa - t_eq ~6 ns
+XC2  R2 VSS cap_cmim w=2.8u l=2.8u                            $ 11.8 fF (+ ~3 fF devices and wire): t_sa 13.8 ns at ss_cold, 9.9 ns at ff_hot
 XMr1 R1 stbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   $ reset: 10 fF to 0 V in ~0.2 ns; small drain cap on the ramp
 XMr2 R2 stbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   $ reset for R2
 

@@ -44,3 +44,12 @@
 
 ## Bench trap
 `eq` is an operator in ngspice expressions, so `v(eq)` does not parse. The bench names the EQ net `eqo`.
+
+## t_sa over 14 ns at ss_cold after the bias block's change
+- **Failure.** With kv_bias at an emitter ratio of 30 (doc/notes/kv_bias.md), tb_timer gave t_sa = 14.18 ns
+  at ss_cold (schematic, 2026-12-21) against the 9.5-14 ns window; the block benches at the crossings
+  (doc/crossings.rst) found the same.
+- **Cause.** IBTIM = VREF06/R4 came out 1-2 % lower at ss_cold than before, and the window's top had
+  0.1 ns left.
+- **Fix.** C2 from 12.7 to 11.8 fF (2.8 x 2.8 um): t_sa 13.80 ns at ss_cold, 9.93 ns at ff_hot, 9.82 ns
+  at ff, 85 C, 3.0 V and 1.08 V; t_eq unchanged (4.7-6.6 ns).
