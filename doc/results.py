@@ -8,8 +8,10 @@
 Reads RUN_DIR/report.json (verdict and rows), RUN_DIR/spec/table.md (each
 row's limit, worst figure and where) and each bench run's printed figures
 (post.log for read, pattern, startup and stability; run.log for offset).
-Every figure in the output is from the schematic netlists: no layout is
-extracted yet. Stops with an error on a missing file or an unread line.
+The whole-channel figures come from the sense core (kv_clamp, kv_ref, kv_sa,
+kv_dac) extracted from its layout and the other leaves' schematics, as
+signoff/kavrel.toml lists them. Stops with an error on a missing file or an
+unread line.
 """
 
 import datetime
@@ -30,11 +32,12 @@ COLUMNS = {
     "pattern": ["errors", "iavg_ua", "ibias_ua"],
     "startup": ["settle_us", "settle_ibias_us", "settle_vref06_us", "settle_vclamp_us",
                 "vref06_final_v", "vclamp_final_v", "ivddh_final_ua"],
-    "stability": ["pm_deg", "ugf_mhz", "dc_gain_db"],
+    "stability": ["pm_deg", "ugf_mhz", "dc_gain_db", "gain_margin_db"],
+    "clamp": ["vbl_erased_min_v", "vbl_erased_max_v", "vref06_v"],
     "offset": ["trim_code", "trip_trimmed_ua", "trip_untrimmed_ua", "offset_trimmed_ua",
                "offset_untrimmed_ua", "ibias_ua"],
 }
-LOGS = {"offset": "run.log"}
+LOGS = {"offset": "run.log", "clamp": "run.log"}
 
 
 def die(message):
@@ -94,11 +97,13 @@ def main():
         "",
         f"From the whole sign-off run that ended {stamp} (``signoff run "
         "signoff/kavrel.toml``, as ``make check`` calls it), verdict "
-        f"SIGNOFF {report['verdict']}. Every figure is from the schematic "
-        "netlists (junction areas and estimated wire loads; no layout is "
-        "extracted yet), with the specification's five corners and, for the "
-        "offset rows, 30 fixed-seed mismatch samples at tt. Rows that are "
-        "not measured wait for parts not built yet (signoff/pending).",
+        f"SIGNOFF {report['verdict']}. The whole-channel figures are from the "
+        "sense core (kv_clamp, kv_ref, kv_sa, kv_dac) extracted from its layout "
+        "(capacitance) and the other leaves' schematics (junction areas and "
+        "estimated wire loads), at the specification's five corners and, for "
+        "the offset rows, 30 fixed-seed mismatch samples at tt; the clamp rows "
+        "over mismatch 30 samples at ss_cold and ff_hot. Rows that are not "
+        "measured wait for parts not built yet (signoff/pending).",
         "",
         "Rows",
         "----",
