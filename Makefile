@@ -34,7 +34,7 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py
 
-read: rtl
+read: rtl layout
 	$(SIGNOFF) sim signoff/kavrel.toml read --corner tt
 
 # the bench model of a bit-line column is generated

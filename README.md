@@ -85,13 +85,15 @@ mismatch samples. `doc/results.rst` holds every row and each run's figures;
 
 Two commands, from a clone:
 
-    make          # the main job: builds the logic, runs the read bench at tt, prints its figures
+    make          # the main job: builds the logic and the layouts, runs the read bench at tt, prints its figures
     make check    # the tests: the project's own tests, then `signoff run` on each configuration, then the open items
 
 `make check` is what `.ci/run` calls. Other targets: `make rtl` (the logic for
-d_cosim), `make test` (only the project's own tests), `make column`
-(regenerates the bench's bit-line column model), `make results` (writes
-`doc/results.rst` from the last sign-off run).
+d_cosim), `make layout` (the four drawn leaves, build/layout/NAME.gds, from
+their Magic scripts), `make layout-png` (their pictures in `doc/`, with
+KLayout's Python module), `make test` (only the project's own tests), `make
+column` (regenerates the bench's bit-line column model), `make results`
+(writes `doc/results.rst` from the last sign-off run).
 
 The project needs the `signoff` command, the project's sign-off tool, which
 this machine has: `signoff run signoff/kavrel.toml` runs every check and
@@ -101,23 +103,28 @@ signoff/kavrel.toml BENCH --corner tt` runs one bench while designing. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. While rows and
 parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-It also needs ngspice 45 with d_cosim and Icarus (`ivlng`), Icarus Verilog, the
-IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 (standard library
-only).
+It also needs ngspice 45 with d_cosim and Icarus (`ivlng`), Icarus Verilog,
+Magic, Netgen and KLayout (layout, extraction, LVS and DRC), the IHP SG13G2
+kit under `$PDK_ROOT`, GNU make and Python 3 (standard library only).
 
 ## Files
 
 - `cells/` the nine leaf cells and `kavrel.spice`, the top
 - `rtl/` the control logic (`kv_ctrl.sv`) and its d_cosim wrapper
-- `benches/` whole-channel decks (read, pattern, offset, startup, stability),
+- `layout/` Magic Tcl scripts of the drawn leaves (kv_clamp, kv_ref, kv_sa,
+  kv_dac), on the kit's device generators
+- `benches/` whole-channel decks (read, pattern, offset, startup, stability,
+  clamp),
   `figures.py` (their figures, from the waveforms they write),
   `offset_search.inc` (the offset bench's trip search), `blocks/` (each leaf's
   own bench), `cells/` (the bench's array model)
 - `signoff/` `kavrel.toml` (cells, benches), `kavrel.limits.toml` (locked),
-  `pending`
-- `tests/` the project's own tests and their cases
-- `doc/` `design_review.rst`, `cpu.rst`, `results.rst` (written by `results.py`), `notes/` (design failures,
-  each with its cause and fix)
+  each drawn leaf's `NAME.toml` with its locked `NAME.limits.toml`, `pending`
+- `tests/` the project's own tests, their cases and the planted faults
+  (`faults/`)
+- `doc/` `design_review.rst`, `cpu.rst`, `crossings.rst`, `results.rst`
+  (written by `results.py`), the layouts' pictures (written by
+  `layout_png.py`), `notes/` (design failures, each with its cause and fix)
 
 ## Interface
 
