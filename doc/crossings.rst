@@ -316,64 +316,64 @@ Results
      - monotonic; 0.0012 LSB; 0.0003 uA; 4.03 uA
      -
      - met
-   * - kv_sa (tb_sa, tb_sa_gain, extracted)
+   * - kv_sa (tb_sa, extracted; second layout, tb_sa with its latch check)
      - A
-     - wrong decisions 0 of 17; gain 7.22; SAEN to DOUT 1.08 ns
+     - wrong decisions 0 of 17; gain 7.22; SAEN to DOUT 0.78 ns
      - every decision right; gain >= 5
      - met
    * -
      - B
-     - 2 wrong (reads 7, 13); gain 8.55; 0.61 ns
+     - 0; 8.55; 0.54 ns
      -
-     - missed
+     - met
    * -
      - C1
-     - 0; 7.33; 0.78 ns
+     - 0; 7.33; 0.64 ns
      -
      - met
    * -
      - C2
-     - 3 wrong (reads 5, 7, 13); gain 8.55; 0.80 ns
+     - 0; 8.55; 0.69 ns
      -
-     - missed
+     - met
    * -
      - C3
-     - 0; 7.46; 0.55 ns
+     - 0; 7.46; 0.47 ns
      -
      - met
    * -
      - C4
-     - 2 wrong (reads 7, 13); gain 8.66; 0.55 ns
+     - 0; 8.66; 0.48 ns
      -
-     - missed
-   * - kv_timer (tb_timer, schematic, with kv_bias)
+     - met
+   * - kv_timer (tb_timer, schematic, with kv_bias; C2 11.8 fF)
      - A
-     - t_sa 14.18 ns; t_eq 6.61 ns
+     - t_sa 13.80 ns; t_eq 6.61 ns
      - t_sa 9.5-14 ns
-     - missed
+     - met
    * -
      - B
-     - 10.07 ns; 4.73 ns
+     - 9.82 ns; 4.73 ns
      -
      - met
    * -
      - C1
-     - 10.60 ns; 4.98 ns
+     - 10.35 ns; 4.98 ns
      -
      - met
    * -
      - C2
-     - 10.92 ns; 5.14 ns
+     - 10.66 ns; 5.14 ns
      -
      - met
    * -
      - C3
-     - 13.09 ns; 6.07 ns
+     - 12.72 ns; 6.07 ns
      -
      - met
    * -
      - C4
-     - 13.58 ns; 6.32 ns
+     - 13.21 ns; 6.32 ns
      -
      - met
 
@@ -382,30 +382,24 @@ figures (0.5 ns CLK to STB from the plan, t_sa, tb_sa's SAEN to DOUT at the
 same crossing) it comes to 15.8 ns at A and at most 14.6 ns elsewhere: an
 estimate.
 
-Misses
-------
+Misses, and what was done
+-------------------------
+
+The first pass (2026-12-21, layouts of commit 5a14c15) missed three cases;
+each was mended and its bench run again at every crossing, as the table
+above shows:
 
 - **kv_sa, B, C2, C4 (extracted).** A 20 mV read right after a 1 V read of
-  the other sign is decided as the 1 V read was: reads 7 and 13 (after -1 V),
-  and read 5 (after +1 V) at C2. The preamp has not recovered from full
-  steering by SAEN at 85 C on the drawn cell; the schematic makes no wrong
-  decision at the same three crossings (``--schematic``, run as a check).
-  Fix: more recovery margin in the drawn preamp: less wiring capacitance on
-  its outputs and diode nodes, larger drain bleeds, or a switch across the
-  preamp outputs while EQ is on; then keep tb_sa's errors as a row at B
-  (ff_hot with ``at = {vdd = 3.0, vddl = 1.08}``).
-- **kv_timer, A.** t_sa 14.18 ns against 14 ns; 14.13 ns with kv_bias of
-  commit 5a14c15 (B: 10.03 ns). A is the locked ss_cold corner, so this miss
-  is not new to the crossings (the review's F9 has 14.1 ns there). t_sa
-  follows R4 x C (ss with wcs resistor and capacitor at A). The crossings span
-  10.07-14.18 ns, a ratio of 1.41 against the window's 1.47. Fix: once
-  kv_bias's R4 is settled, scale the timer's ramp capacitors by about 0.975
-  (t_sa about 9.8-13.8 ns), and run tb_timer again at A, B and the five
-  corners.
-- **kv_colsw, bench.** tb_colsw has not run since the cell gained its hold
-  switch (DLH, SELB). Fix: give its three instances the eight nodes, as the
-  scratch copy did (hold switch off for Ron, on for the off-leakage case,
-  driven by the shifter's complement for the charge case).
+  the other sign was decided as the 1 V read was (reads 7 and 13, and read 5
+  at C2); the schematic made no wrong decision. Fix: the sense amplifier's
+  layout drawn again with its PMOS loads over the input pair and its outputs
+  short and apart (doc/notes/kv_sa_layout_wiring.md); tb_sa now also checks
+  the StrongARM's own decision in every read, so a read that keeps DOUT is
+  judged too.
+- **kv_timer, A.** t_sa 14.18 ns against 14 ns. Fix: C2 from 12.7 to
+  11.8 fF (doc/notes/kv_timer.md).
+- **kv_colsw, bench.** tb_colsw had not run since the cell gained its hold
+  switch. Fix: its instances have the cell's eight nodes.
 
 Not run: the whole-channel benches; tb_bias with ``ramp_us = 100``;
 mismatch samples (the VREF06 and DLH budgets are 3 sigma figures; these are

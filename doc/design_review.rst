@@ -5,7 +5,7 @@ R1-R10 are the findings of the plan's design review (architecture revision
 2, before design, from the requirements and the plan alone), each with its
 failing case, and what the circuit does about each. F1-F9 are the faults that
 building the first circuit found. S1-S7 and T1-T4 are the second round
-(the first circuit's review and the review of revision 3), F10-F15 what
+(the first circuit's review and the review of revision 3), F10-F16 what
 building revision 3 and drawing the sense core found; their figures are in
 the section "Second round" at the end, from the extracted sense core where
 it says so. Figures are from the schematic (no layout
@@ -294,7 +294,7 @@ and doc/cpu.rst name; "tb_*" the block benches.
      - the DAC on the sense nodes (T1)
      - read: clamp figures with the calibrated code; clamp rows
 
-Faults found while building revision 3 and drawing the sense core (F10-F15)
+Faults found while building revision 3 and drawing the sense core (F10-F16)
 --------------------------------------------------------------------------
 
 .. list-table::
@@ -342,5 +342,14 @@ Faults found while building revision 3 and drawing the sense core (F10-F15)
      - tb_sa on the extracted kv_sa: two wrong decisions at fs_hot (+20 mV
        right after -1 V) from the preamp outputs' wiring
      - margin of the sense amplifier
-     - see doc/notes/kv_sa_layout_wiring.md
-     - tb_sa at the five corners, extracted
+     - the layout drawn again, PMOS loads over the input pair, outputs
+       short and apart (doc/notes/kv_sa_layout_wiring.md); tb_sa checks the
+       StrongARM's decision in every read
+     - tb_sa at the five corners and the crossings, extracted: no wrong
+       decision (doc/crossings.rst)
+   * - F16
+     - tb_timer at ss_cold with the new bias block: t_sa 14.18 ns against
+       the plan's 9.5-14 ns
+     - margin of access and of the SAR's sampling
+     - C2 11.8 fF (doc/notes/kv_timer.md)
+     - tb_timer: 9.8-13.8 ns over the corners and crossings

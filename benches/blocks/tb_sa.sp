@@ -6,7 +6,9 @@ tb_sa - kv_sa sense amplifier: decisions, delay, preamp gain, current
 * dv: +-20 mV, +-200 mV, +-1 V (towards VDDH: up to VDDH) at two input
 * common modes, vdd-1.7 and vdd-0.7 (1.6 V and 2.6 V at 3.3 V).
 * DOUT = 1 expected when dv < 0.
-* Prints: errors (wrong decisions and DOUT glitches), t_dec_ns (worst SAEN
+* Prints: errors (wrong decisions, DOUT glitches, and reads whose StrongARM
+* has not decided, or decided the wrong way, 2 ns after SAEN: XA low for a 1,
+* XB low for a 0, so a read that keeps DOUT is checked too), t_dec_ns (worst SAEN
 * 50% to DOUT 50%), gain (preamp differential gain, lower of the two common
 * modes), vout_cm_v (preamp output common mode at the lower input common
 * mode), vout_max_v (highest preamp output over the run, must stay below
@@ -107,11 +109,13 @@ if vecmax(v(xdut.on)) > vout_max
 end
 set s_vmax = $&vout_max
 * the decisions, on a uniform 5 ps grid
-linearize v(dout) v(saen)
+linearize v(dout) v(saen) v(xdut.xa) v(xdut.xb)
 let vth = vddl / 2
 let tt = time
 let dq = v(dout) gt vth
 let en = v(saen) gt vth
+let xa = v(xdut.xa)
+let xb = v(xdut.xb)
 compose expd values 0 1 0 1 0 1 1 0 1 0 1 0 1 0 0 1 1
 let nerr = 0
 let tdmax = 0
@@ -125,6 +129,15 @@ while k < 17
     let tend = 680n
   end
   let e = expd[k]
+  * the StrongARM's own decision 2 ns after SAEN: XA low for a 1, XB low for a 0
+  let at2 = (tt ge tse + 2n) * (tt lt tse + 2n + 5p)
+  let xak = vecmax(at2 * xa)
+  let xbk = vecmax(at2 * xb)
+  let right = (e * (xak lt vth) * (xbk gt vth)) + ((1 - e) * (xbk lt vth) * (xak gt vth))
+  if right = 0
+    let nerr = nerr + 1
+    echo "read $&k: the latch has not decided for $&e 2 ns after SAEN"
+  end
   * DOUT as the read starts (what the last decision left, right or wrong)
   let pre = vecmax(dq * (tt ge tse) * (tt lt tse + 5p))
   * wrong-side points of DOUT from SAEN to the next read's SAEN
