@@ -7,7 +7,7 @@ startup: the channel's bias, VREF06 and VCLAMP from zero supplies
 * hold line's follower (every line sits on the hold line in reset).
 * Figure: settle_us, the time after the ramp's end until the VDDH current
 * (the bias block and every current mirrored from it), VREF06 and VCLAMP
-* all stay within 1 % of their final values (the values 40 us after the
+* all stay within 1 % of their final values (the values 20 us after the
 * ramp); 0 if they are already there when the ramp ends. Also printed:
 * each one's own time, and the final values. The deck writes the waveforms
 * to startup.dat; benches/figures.py, its post script, computes the figures.
@@ -19,7 +19,7 @@ startup: the channel's bias, VREF06 and VCLAMP from zero supplies
 .param vddl=1.2
 .param ramp_us=1
 .param ileak_na=10
-.param tend_us={ramp_us + 40}
+.param tend_us={ramp_us + 20}
 .csparam p_tend={tend_us*1u}
 
 vdh vddh 0 pwl(0 0 {ramp_us*1u} {vdd})
