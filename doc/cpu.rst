@@ -1,32 +1,28 @@
 CPU time of the benches
 =======================
 
-Measured in the whole sign-off run that ended 2026-12-21 00:00 UTC
-(``make check``, that is ``signoff run signoff/kavrel.toml``; schematic
-netlists; one ngspice thread a run, eight runs at once on eight cores of an
-AMD EPYC), from each run folder's first and last file: wall time of a
-single-threaded process on a core of its own, so CPU time. The sign-off's
-spec check took 25.1 minutes of wall time (1507 s) and the runs 192
-CPU-minutes in all, against the budget of 200 core-minutes (25 minutes on
-eight cores; on two cores 96 minutes, under CI's 120-minute stop). The
-budget has 8 core-minutes left for the benches still to come (model, logic,
-extracted core): they need either the whole-channel benches made cheaper or
-short benches of their own.
+The whole of CI (``.ci/run`` in a clean clone with an empty HOME: the
+layouts, the project's tests, ``signoff run`` on the five configurations)
+is held to 180 core-minutes, since a CI machine may have two cores and CI
+stops at 120 minutes. One ngspice thread a run (``num_threads=1`` in every
+configuration; before that ngspice took two threads a run and used 1.8 times
+the CPU that the earlier tables of this page, read from wall times, showed:
+doc/notes/ngspice_threads.md).
 
-The clean-clone CI run of the same sources (``.ci/run`` with an empty HOME,
-2026-12-21, started 00:20 UTC) took 27.7 minutes of wall time on eight
-cores, the project's tests and the whole sign-off included.
+Measured
+--------
 
-The whole-channel benches step at most 0.1 ns (they stepped at most 0.5 ns
-before; doc/notes/metastable_timestep.md). That raised their CPU by 40 %
-over the run before (137 CPU-minutes with the 0.5 ns step).
+The clean-clone CI run of 2026-12-21, started 07:32 UTC, on eight cores
+(sign-off running eight simulations at once): 27.0 minutes (1622 s) of wall time;
+207.0 (12,340 s user, 81 s system) core-minutes of CPU (user and system time of every process of the run,
+from ``/usr/bin/time`` around ``.ci/run``): 27 core-minutes (15 %) over the budget of 180. On two cores the same
+work takes about 104 minutes, under CI's 120. The run before it (07:00 UTC,
+the same circuits and figures; the startup bench then simulated 20 us more)
+used 196.6 core-minutes: two runs of the same decks differ by about 5 %.
 
-Seconds a simulated cycle (40 ns of the whole channel with its logic in
-d_cosim: 364 MOS instances in the read bench, 284 of them in kavrel_core,
-20 in the two column slices, 60 in the bench's input buffers, DOUT's
-flip-flop and the array's row driver; and the 96 selected-row cells of
-the bench's array): 13 in the read bench, 13.4 in the pattern bench, 13.2 in
-the offset bench (its operating point and search included).
+Bench by bench, from each run folder's first and last file (one single-thread
+process on a core of its own, so wall time is CPU time), the whole-channel
+benches with the sense core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -38,54 +34,75 @@ the offset bench (its operating point and search included).
      - CPU in all (min)
    * - read
      - 10: five corners at 10 uA and at 6 uA (weak_erased)
-     - 610 ns, 15.3 cycles
-     - 175-206 (tt 201, ss_cold 199, ff_hot 206, sf_cold 199, fs_hot 205;
-       at 6 uA 175-183)
-     - 31.9
+     - 730 ns, 18.25 cycles
+     - 222-268
+     - 41.2
    * - pattern
      - 5: five corners
      - 1580 ns, 39.5 cycles
-     - 505-537 (tt 529, ss_cold 505, ff_hot 537, sf_cold 513, fs_hot 516)
-     - 43.3
+     - 592-631
+     - 50.8
    * - offset
      - 30: tt, mismatch samples 1-30
-     - 645 ns, 16.1 cycles
-     - 181-234
-     - 106.0
+     - 525 ns, 13.1 cycles
+     - 154-199
+     - 86.4
    * - startup
      - 10: five corners, ramps of 1 us and 100 us
-     - 41 us and 140 us, quiet
-     - 32-39 (1 us ramp), 86-102 (100 us ramp)
-     - 10.8
+     - 21 us and 120 us, quiet
+     - 30-138
+     - 13.3
+   * - clamp
+     - 60: ss_cold and ff_hot, 30 mismatch samples each
+     - operating point and 18 ns
+     - 5-10
+     - 7.9
    * - stability
-     - 5: five corners, two AC analyses each
+     - 5: five corners, three AC analyses each
      - 1 Hz-1 GHz
-     - 3-4
-     - 0.3
-   * - all
-     - 60
+     - 15-18
+     - 1.4
+   * - tb_sa, tb_timer
+     - 12: five corners and ff, 85 C, 3.0 V, 1.08 V
+     - the sense amplifier's 17 reads; the timer's reads
+     - 16-24
+     - 4.1
+   * - all benches
+     - 132
      -
      -
-     - 192.3
+     - 205.1
 
-Earlier measurements that set the benches' form
------------------------------------------------
+Seconds a simulated cycle (40 ns of the whole channel with its logic in
+d_cosim, steps of at most 0.2 ns): read 13.5, pattern 15.4 (a
+column change at every read: two shifters and four switches more a cycle),
+offset 13.2.
 
-- 250 ns of the read bench (tt), one run alone: gear at reltol 1e-4 141 s;
-  gear at the default reltol 85 s; gear with abstol 1e-11 and vntol 1e-5
-  79 s; trapezoidal 67 s (doc/notes/metastable_timestep.md).
-- The same 250 ns with the array's 1,536 cells all written as behavioural
-  sources: 71 s; with the cells of unselected rows as their capacitance
-  alone (96 sources): about 34 s. A cell's behavioural source cost about
-  2 us of CPU a Newton iteration, half of the whole run.
-- The first read bench (16 cycles, 404 PSP devices, all cells as sources,
-  gear at reltol 1e-4) took 5.7 CPU-minutes a run, 21 s a cycle.
-- The offset bench as first planned (a Python driver starting ngspice for
-  each bisection step, two cycles a step) took 7.5 minutes a sample; it
-  now searches within one run (one cycle a step).
+Where the time goes
+-------------------
 
-Block benches (``signoff sim signoff/kavrel.toml BENCH --corner tt``, one
-run; user CPU with the tool's own start): tb_ls 2.1 s, tb_wldrv 3.1 s,
-tb_colsw 2.6 s (2026-12-20); tb_dac 3.7 s, tb_bias 6.8 s (npn13G2),
-tb_timer 18.2 s, tb_sa 16.6 s, tb_clamp 4.2 s (2026-12-21, with the last
-wire estimates). None runs in CI.
+- Switching, not idle time: at tt the read bench takes about 10 time points
+  a nanosecond at each clock edge (the bridges' and kit cells' 100 ps edges,
+  the shifters, the row driver, the timer and the latch), and few between
+  them. A maximum step of 0.2 ns instead of 0.1 ns cut the CPU of the first
+  210 ns by 16 % (74.1 to 62.0 s); no maximum at all (2 ns) only 8 % more.
+- The offset bench is 30 mismatch samples of 13.1 cycles each: the
+  calibration (7 cycles) and a search of 6 reads from the first read after
+  calibration (5 +- 1 uA to 0.03 uA).
+- The read bench runs twice at each corner: the locked stretch row
+  weak_erased reads again with a 6 uA erased cell.
+- Over the budget by 27 core-minutes: the levers left are the
+  pattern bench's cost a cycle, the offset search's length (5 steps would
+  save about 6 core-minutes at 0.06 uA of resolution) and the benches' own
+  devices (the DOUT flip-flop, input buffers and row driver are about an
+  eighth of the devices evaluated).
+
+Block benches
+-------------
+
+Run while designing (``signoff sim signoff/kavrel.toml BENCH --corner tt``),
+and in CI only where a row uses them (tb_sa and tb_timer): tb_clamp about
+10 s (two transients), tb_dac 4 s, tb_bias 6 s, tb_sa 15 s, tb_timer 17 s,
+tb_colsw, tb_ls and tb_wldrv 2-3 s each. The drawn leaves' configurations
+(signoff/kv_*.toml: DRC, LVS, extraction, their row at five corners, and the
+planted faults of kv_clamp and kv_dac) take 15-40 s of wall time each.

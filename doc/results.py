@@ -23,7 +23,8 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "doc", "results.rst")
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+# "name = value" (echo, print) or "name    =  value at=  time" (meas)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) +=  ?(\S+)(?: +at= +\S+)?$")
 
 # per bench: the figures shown in the per-run table, in order
 COLUMNS = {

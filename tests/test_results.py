@@ -66,6 +66,18 @@ class Results(unittest.TestCase):
             self.assertIn("     - 3.5\n", read)
             self.assertIn("     - 6.5\n", read)
 
+    def test_measure_lines_read(self):
+        # the clamp bench prints its window with meas: "name    =  value at=  time"
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "run.log")
+            with open(path, "w") as handle:
+                handle.write("vbl_erased_min_v    =  5.815089e-01 at=  1.557328e-08\n"
+                             "vbl_erased_max_v = 0.6194\nvref06_v = garbled words\n")
+            found = results.figures_of(path, ["vbl_erased_min_v", "vbl_erased_max_v"])
+            self.assertEqual(found, {"vbl_erased_min_v": "5.815089e-01", "vbl_erased_max_v": "0.6194"})
+            with self.assertRaises(SystemExit):
+                results.figures_of(path, ["vref06_v"])
+
     def test_samples_sort_by_number(self):
         self.assertLess(results.run_key("tt_sample_2"), results.run_key("tt_sample_10"))
         self.assertLess(results.run_key("tt"), results.run_key("fs_hot"))

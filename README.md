@@ -55,31 +55,45 @@ logic (`rtl/kv_ctrl.sv`), which runs in ngspice through one d_cosim
 
 ## Results
 
-Schematic (no layout yet), from the whole sign-off run of 2026-12-21
-(`make check`, that is `signoff run signoff/kavrel.toml`: SIGNOFF OPEN) at
+From the whole sign-off run that ended 2026-12-21 07:58 UTC in a clean-clone
+CI run (`make check`, that is `signoff run` on each configuration in
+`signoff/`; kavrel: SIGNOFF OPEN, the four drawn leaves: SIGNOFF PASS), at
 the five corners of the specification (tt; ss_cold: ss, wcs, 3.0 V, 1.08 V,
 -40 C; ff_hot: ff, bcs, 3.6 V, 1.32 V, 85 C; sf_cold: 3.6 V, 1.08 V, -40 C;
-fs_hot: 3.0 V, 1.32 V, 85 C). The offset rows are at tt over 30 fixed-seed
-mismatch samples. `doc/results.rst` holds every row and each run's figures;
-`make results` writes it from the last run's report.
+fs_hot: 3.0 V, 1.32 V, 85 C). "Extracted core" means the whole channel with
+kv_clamp, kv_ref, kv_sa and kv_dac extracted from their layouts
+(capacitance) and the other leaves' schematics with estimated wire loads.
+The offset rows are at tt over 30 fixed-seed mismatch samples.
+`doc/results.rst` holds every row and each run's figures; `make results`
+writes it from the last run's report.
 
 | row | limit | figure (worst) | where | source |
 |---|---|---|---|---|
-| access_erased | ≤ 30 ns | 15.08 ns | ss_cold | read bench, schematic |
-| access_programmed | ≤ 30 ns | 15.18 ns | ss_cold | read bench, schematic |
-| clamp_low | ≥ 0.54 V | 0.594 V | ss_cold | read bench, schematic |
-| clamp_high | ≤ 0.66 V | 0.649 V | ff_hot | read bench, schematic |
-| calibration_cycles | ≤ 8 | 7 | all | read bench, schematic |
-| function_typical, function | 0 errors | 0 | all | read bench, schematic |
-| checkerboard | 0 errors | 0 | all | pattern bench, schematic |
-| supply_current | ≤ 200 uA | 88.7 uA | tt | pattern bench, schematic |
-| offset_trimmed | ≤ 0.6 uA | 0.109 uA | tt, sample 4 of 30 | offset bench, schematic |
-| startup | ≤ 10 us | 4.41 us | fs_hot, 1 us ramp | startup bench, schematic |
-| stability | ≥ 60° | 86.3° | ff_hot | stability bench, schematic |
-| access_*_20ns (stretch) | ≤ 20 ns | 15.18 ns | ss_cold | read bench, schematic |
-| weak_erased (stretch) | 0 errors at 6 uA | 0 | all | read bench, schematic |
-| offset_untrimmed (stretch) | ≤ 3.875 uA | 0.92 uA | tt, sample 1 of 30 | offset bench, schematic |
+| access_erased | ≤ 30 ns | 14.85 ns | ss_cold | read bench, extracted core |
+| access_programmed | ≤ 30 ns | 14.95 ns | ss_cold | read bench, extracted core |
+| clamp_low | ≥ 0.54 V | 0.571 V | fs_hot | read bench, extracted core |
+| clamp_high | ≤ 0.66 V | 0.621 V | ff_hot | read bench, extracted core |
+| calibration_cycles | ≤ 8 | 7 | all | read bench, extracted core |
+| function_typical, function | 0 errors | 0 | all | read bench (9 reads: burst, first read after standby, two column changes), extracted core |
+| checkerboard | 0 errors | 0 | all | pattern bench (column change every read), extracted core |
+| supply_current | ≤ 200 uA | 91.5 uA | tt | pattern bench, extracted core |
+| offset_trimmed | ≤ 0.6 uA | 0.109 uA | tt, sample 2 of 30 | offset bench, extracted core |
+| startup | ≤ 10 us | 3.93 us | fs_hot, 1 us ramp | startup bench, extracted core |
+| stability | ≥ 60° | 66.8° | ff_hot | stability bench (clamp loop), extracted clamp, reference branch and DAC |
+| access_*_20ns (stretch) | ≤ 20 ns | 14.95 ns | ss_cold | read bench, extracted core |
+| weak_erased (stretch) | 0 errors at 6 uA | 0 | all | read bench, extracted core |
+| offset_untrimmed (stretch) | ≤ 3.875 uA | 1.02 uA | tt, sample 5 of 30 | offset bench, extracted core |
 | model_access, logic_*, slack_*, routed | | not built | | pending |
+
+The project's own rows (signoff/kavrel.toml), same run: the clamp window
+over 30 mismatch samples at ss_cold and ff_hot 0.565-0.638 V (clamp bench,
+extracted clamp path); the bias loop's gain margin 7.3 dB (at least 6 dB);
+the sense amplifier's decisions 0 wrong at the five corners and at ff, 85 C,
+3.0 V, 1.08 V (tb_sa, extracted); SAEN 9.8-13.8 ns after STB (tb_timer,
+schematic); the bias at each whole-channel bench's operating point
+67-79 uA. The drawn leaves (their configurations, extracted): kv_clamp
+erased line 0.575-0.581 V, kv_dac DNL under 0.001 uA, kv_ref mirror copy
+error under 0.001 %, kv_sa preamp gain 7.2-8.7.
 
 ## Use
 
