@@ -18,7 +18,10 @@ The clean-clone CI run of 2026-12-21, started 07:32 UTC, on eight cores
 from ``/usr/bin/time`` around ``.ci/run``): 27 core-minutes (15 %) over the budget of 180. On two cores the same
 work takes about 104 minutes, under CI's 120. The run before it (07:00 UTC,
 the same circuits and figures; the startup bench then simulated 20 us more)
-used 196.6 core-minutes: two runs of the same decks differ by about 5 %.
+used 196.6 core-minutes, and the run after it (08:01 UTC, the same decks
+and figures) 187.1 (24.4 minutes of wall time): runs of the same decks
+differ by about 5 %, so the whole of CI is 7-27 core-minutes over its
+budget.
 
 Bench by bench, from each run folder's first and last file (one single-thread
 process on a core of its own, so wall time is CPU time), the whole-channel
