@@ -58,8 +58,8 @@ Findings of the review (R1-R10)
        after CLK falls
      - blocks access, calibration, checkerboard at ss_cold
      - IBTIM = VREF06 / R_rppd charges MIM ramps to VREF06: t = R x C;
-       t_sa 10.1-14.1 ns over the corners (tb_timer); the plan's 9.5-13 ns
-       window is missed at ss_cold (F9)
+       t_sa 10.1-14.1 ns over the corners at first (F9); with C2 at 11.8 fF
+       9.8-13.8 ns over the corners and crossings (F16)
      - read access at ss_cold 15.1-15.2 ns, ff_hot 10.8 ns: DOUT before
        the 17 ns that the SAR's sampling needs
    * - R4
@@ -175,7 +175,8 @@ Faults found while building (F1-F9)
      - the kit's pnpMPA base-resistance model (IRB) stalls Newton; kv_bias now
        uses diode-connected npn13G2 units (doc/notes/kv_bias_pnp_model.md).
        One stop remained, at the timer's comparator after 0.5 ns steps; the
-       whole-channel benches step at most 0.1 ns (+40 % CPU). Not proven
+       whole-channel benches stepped at most 0.1 ns (+40 % CPU; now 0.2 ns
+       with ngspice's default gmin, F14). Not proven
        gone: listed (pending: sim_robustness;
        doc/notes/metastable_timestep.md)
      - all whole-channel benches
@@ -241,7 +242,8 @@ and doc/cpu.rst name; "tb_*" the block benches.
      - clamp_high on real parts
      - the replica carries bleed + 4 uA, centring the window (F11); the
        OTA's mirrors are 16-32 um2 (clamp sigma 6.7 to 2.9 mV, F12);
-       VREF06's sigma from the bias block (see doc/notes/kv_bias.md)
+       VREF06's sigma from 10 to 4.5 mV over 30 samples at tt (tb_bias,
+       schematic; doc/notes/kv_bias.md)
      - rows clamp_low_mismatch and clamp_high_mismatch (clamp bench, 30
        samples at ss_cold and ff_hot)
    * - S5
