@@ -1,0 +1,121 @@
+`timescale 1ns / 1ps
+
+// kavrel_model: real-number model of the Kavrel read channel's analog part
+// (everything but rtl/kv_ctrl.sv), driven by the logic's outputs.
+//
+//   dI      = Icell - Iref - Ios + Itrim                 signed, cell side
+//   Itrim   = STEP (TRIM_S + 1/2) - HALF IHALF           5-bit DAC, half unit
+//   dV      = A_PRE dI R (1 - exp(-(t_sa - t_eq) / (R C)))
+//   t_latch = t_0 + tau ln(V_1 / |dV|)
+//   t_acc   = t_stb + t_sa + t_latch                     from STB's rise
+//   DOUT    = (dV > 0) once t_acc has passed; wrong where the sign of dV is
+//
+// The parameters are one corner's, fitted by the model bench from the block
+// benches at that corner. Cell currents are the addressed cells' (the bench
+// sets them for each read); the offset Ios is the channel's input-referred
+// offset, a sample's draw. A decision that comes after the timer has reset
+// the latch is lost, and DOUT keeps its last value.
+
+module kavrel_model #(
+    parameter real T_STB_NS   = 0.35,   // CLK rise to STB at the timer
+    parameter real T_EQ_NS    = 2.0,    // STB rise to EQ release
+    parameter real T_SA_NS    = 11.5,   // STB rise to SAEN
+    parameter real T_SAF_NS   = 1.0,    // STB fall to SAEN fall (latch reset)
+    parameter real C_SAIN_FF  = 100.0,  // sense node capacitance
+    parameter real R_SAIN_KOHM = 100.0, // sense node transresistance
+    parameter real A_PRE      = 5.0,    // preamplifier gain
+    parameter real T0_NS      = 0.5,    // latch delay at |A dV| = V_1
+    parameter real TAU_NS     = 0.15,   // latch regeneration time constant
+    parameter real STEP_UA    = 0.25,   // trim step, cell side minus reference side
+    parameter real HALF_UA    = 0.125,  // half-step unit on the reference side
+    parameter real V1_V       = 1.0     // latch output swing that ends t_latch
+) (
+    // from the logic
+    input  logic        STB,
+    input  logic        WLEN,
+    input  logic        WLCEN,
+    input  logic [31:0] SEL,
+    input  logic        SELCAL,
+    input  logic        SELREF_N,
+    input  logic        WLREN_N,
+    input  logic        HALF_N,
+    input  logic [4:0]  TRIM_S,
+    // the array and the channel's own draw
+    input  real         icell_ua,   // the addressed array cell
+    input  real         ical_ua,    // the calibration cell
+    input  real         iref_ua,    // the reference cell
+    input  real         ios_ua,     // input-referred offset, cell side
+    // to the logic
+    output logic        DOUT,
+    // bit lines: on DL (read switch) or on the hold line DLH (hold switch)
+    output logic [31:0] BL_ON_DL,
+    output logic [31:0] BL_ON_DLH,
+    // the last read
+    output real         di_ua,      // dI at SAEN
+    output real         dv_v,       // dV at the latch
+    output real         t_acc_ns    // STB rise to DOUT
+);
+
+  // column switches: kv_ls drives each read switch and its hold switch in
+  // opposite phase, so a line is always on exactly one of DL and DLH
+  assign BL_ON_DL  = SEL;
+  assign BL_ON_DLH = ~SEL;
+
+  function automatic real itrim_ua(input logic [4:0] code, input logic half);
+    return STEP_UA * ($itor($signed(code)) + 0.5) - (half ? HALF_UA : 0.0);
+  endfunction
+
+  // current on DL at SAEN: every array line on DL whose row is up, and the
+  // calibration line with its row
+  function automatic real idl_ua();
+    real i;
+    i = 0.0;
+    for (int k = 0; k < 32; k++) if (SEL[k] && WLEN) i += icell_ua;
+    if (SELCAL && WLCEN) i += ical_ua;
+    return i;
+  endfunction
+
+  function automatic real t_latch_ns(input real dv);
+    return T0_NS + TAU_NS * $ln(V1_V / (dv < 0.0 ? -dv : dv));
+  endfunction
+
+  real  tau_sain_ns;
+  real  t_dec;
+  logic dout_next;
+
+  initial begin
+    DOUT     = 1'b0;
+    di_ua    = 0.0;
+    dv_v     = 0.0;
+    t_acc_ns = 0.0;
+    tau_sain_ns = R_SAIN_KOHM * C_SAIN_FF * 1e-3;  // kOhm fF -> ns
+  end
+
+  // a read: SAEN at t_stb + t_sa after STB's rise, if STB is still high;
+  // the decision lands t_latch later unless SAEN falls first (t_saf after
+  // STB's fall), which resets the latch and leaves DOUT as it was
+  always @(posedge STB) begin
+    #(T_STB_NS + T_SA_NS);
+    if (STB === 1'b1) begin
+      di_ua = idl_ua() - ((!SELREF_N && !WLREN_N) ? iref_ua : 0.0) - ios_ua
+              + itrim_ua(TRIM_S, !HALF_N);
+      dv_v  = A_PRE * di_ua * 1e-6 * R_SAIN_KOHM * 1e3
+              * (1.0 - $exp(-(T_SA_NS - T_EQ_NS) / tau_sain_ns));
+      dout_next = (dv_v > 0.0);
+      t_dec     = (dv_v == 0.0) ? 1.0e6 : t_latch_ns(dv_v);
+      t_acc_ns  = T_STB_NS + T_SA_NS + t_dec;
+      fork
+        begin
+          #(t_dec);
+          DOUT = dout_next;
+        end
+        begin
+          wait (STB !== 1'b1);
+          #(T_SAF_NS);
+        end
+      join_any
+      disable fork;
+    end
+  end
+
+endmodule
