@@ -9,7 +9,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kv_ctrl.sv rtl/kv_ctrl_cosim.sv
 
-.PHONY: all read rtl layout layout-png test column check signoff pending results clean
+.PHONY: all read rtl layout layout-png test column check signoff pending results datasheet clean logic flow
 
 all: read
 
@@ -37,9 +37,33 @@ layout-png: layout
 read: rtl layout
 	$(SIGNOFF) sim signoff/kavrel.toml read --corner tt
 
+# the logic's self-checking bench around the channel model, and its reset test (Icarus)
+logic:
+	bash benches/logic/run.sh
+
+# the logic through ORFS to route, its slack, violations and current
+flow:
+	bash flow/run.sh
+
 # the bench model of a bit-line column is generated
 column:
 	$(PYTHON) benches/cells/gen_column.py
+
+# access time against cell current, 0.5-12 uA (doc/sweep.csv, doc/sweep.png):
+# the model at the five corners, its parameters from the model bench's fits
+# there, and the transistors at tt; matplotlib from the registry into
+# build/pylib when Python has none
+PYLIB   := build/pylib
+PLOTLIB  = PYTHONPATH=$(PYLIB) $(PYTHON) -c "import matplotlib" 2>/dev/null || \
+           $(PYTHON) -m pip install --quiet --target $(PYLIB) matplotlib
+SWEEP_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+.PHONY: sweep
+sweep: rtl layout
+	@$(PLOTLIB)
+	rm -rf build/runs/sweep_model build/runs/sweep_tran
+	$(SIGNOFF) sim signoff/kavrel.toml sweep_model --corner $(SWEEP_CORNERS) -j 2 --out build/runs/sweep_model
+	$(SIGNOFF) sim signoff/kavrel.toml sweep_tran --corner tt --out build/runs/sweep_tran
+	PYTHONPATH=$(PYLIB) $(PYTHON) benches/model/sweep_record.py build/runs/sweep_model build/runs/sweep_tran
 
 # the project's own tests (measurement code, generated files)
 test:
@@ -56,6 +80,13 @@ signoff: rtl layout
 # doc/results.rst, generated from the last whole sign-off run's report
 results:
 	$(PYTHON) doc/results.py
+
+# the datasheet's tables and curves (doc/datasheet.rst between its markers,
+# doc/*.png) from the last whole sign-off run, named by LABEL
+LABEL ?= the last sign-off run in build/signoff
+datasheet:
+	@$(PLOTLIB)
+	PYTHONPATH=$(PYLIB) $(PYTHON) doc/datasheet.py build/signoff/kavrel "$(LABEL)"
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

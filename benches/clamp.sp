@@ -1,13 +1,10 @@
 clamp: one erased read through the clamp path, from the operating point
-* The channel's clamp path alone: bias, clamp with its hold line, reference
-* branch, DAC at code 16, timer, the column slice of the addressed line
-* (kit buffer, kv_ls, switches), the array's row driver and row line, and
-* the reference column; 31 more bit lines on the hold line. STB, WLEN and
-* the column select come from bench sources through kit buffers at 2 ns,
-* as the logic gives them after CLK rises. Every line leaks ileak_na.
-* Figures: vbl_erased_min_v and vbl_erased_max_v, the lowest and highest
-* voltage at the erased cell from its row select at 90 % to SAEN (50 %);
-* vref06_v at the operating point.
+* vbl_erased_min_v  lowest voltage at the erased cell, its row at 90 % to SAEN (50 %)
+* vbl_erased_max_v  highest, the same window
+* vref06_v          VREF06 at the operating point
+* The clamp path alone, one erased read from the operating point: bias, clamp, reference branch,
+* DAC at code 16, timer, the addressed column slice, the row driver and line, the reference column;
+* 31 more lines on DLH; STB, WLEN and the select rise at 2 ns. Every line leaks ileak_na.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -19,8 +16,7 @@ clamp: one erased read through the clamp path, from the operating point
 vdh vddh 0 {vdd}
 vdl vddl 0 {vddl}
 
-* strobe, row and column select: one source with a 100 ps edge at 2 ns
-* through 100 ohm into three kit buffers
+* strobe, row and column select: one source, 100 ps edge at 2 ns, 100 ohm into three kit buffers
 vstb strobe_source 0 pwl(0 0 2n 0 2.1n {vddl})
 rstb strobe_source strobe_buffer_in 100
 xbst stb strobe_buffer_in vddl 0 sg13g2_buf_2
@@ -47,8 +43,7 @@ rlkx blx 0 {0.6/(31*ileak_na*1n)}
 * reference column, its select on
 xswr blref dlref dlh vddh 0 0 0 0 kv_colsw
 
-* the array: the row driver on WLEN, the erased cell on row 0, the
-* reference cell on its row (on throughout)
+* the array: the row driver on WLEN, the erased cell on row 0, the reference cell always on
 xwla wlen wla vddl vddh 0 kv_wldrv
 xrla wla wlaf 0 row_line
 vone one 0 1

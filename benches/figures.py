@@ -23,7 +23,7 @@ class FigureError(Exception):
     """The waveforms do not hold what a figure needs."""
 
 
-# ---------------------------------------------------------------- waveforms
+# waveforms
 def load(path):
     """{name: [floats]} of a wrdata file with one scale column and a header."""
     path = pathlib.Path(path)
@@ -118,7 +118,7 @@ def settle_time(t, y, band, t_from):
     return (later[0] if later else t[-1]) - t_from
 
 
-# ------------------------------------------------------------------- plans
+# plans
 # read (benches/read.sp): calibration from the edge at 10 ns; strobes at
 # these times, 1 = erased (DOUT high), 0 = programmed, and the far end of
 # the addressed bit line.
@@ -286,7 +286,7 @@ def stability_figures(amplifier_loops, below_one_loops):
     return figures
 
 
-# -------------------------------------------------------------------- main
+# main
 def environment(name):
     try:
         return float(os.environ[name])

@@ -1,15 +1,9 @@
 offset: the power-up trim search, then the trimmed and untrimmed trip points of a read
-* Whole-channel bench on one mismatch sample (the row's samples = 30 draw
-* them). From the DC operating point with both supplies up and RST_N low:
-* reset is released at 5 ns and the calibration runs on BLCAL from the clock
-* edge at 10 ns (CLK 25 MHz, 50 % duty); RD is high throughout, so the
-* calibration is followed at 290 ns by a burst of reads that alternate
-* between columns 0 and 1 (A0 toggles every read), row 0 of each, whose cell
-* currents are equal and set by the search between reads
-* (benches/offset_search.inc): bisection of the trip point at the
-* calibrated code (6 steps over 5 +- 1 uA, 0.03 uA). Every bit line leaks
-* ileak_na. Figures: offset_trimmed_ua; offset_untrimmed_ua (the trip at
-* code 16 by the DAC's nominal step, less its half step), trim_code.
+* offset_trimmed_ua    |trip - 5 uA| at the calibrated code, from the search of offset_search.inc
+* offset_untrimmed_ua  the trip at code 16 by the DAC's nominal step, less its half step
+* trim_code            the code the calibration chose
+* One mismatch sample a run. Reset released at 5 ns, calibration on BLCAL from 10 ns (CLK 50 % duty),
+* then reads from 290 ns alternating between columns 0 and 1, whose cell currents the search sets.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -28,9 +22,7 @@ vdha vddha 0 {vdd}
 vdla vddla 0 {vddl}
 vwr wren 0 0
 
-* ---- digital inputs: sources with 100 ps edges through 100 ohm into kit
-* buffers (the bench's), which drive the channel's pins; the inputs held
-* low throughout (A4-A1, TRIM_LD, TRIM_IN) share one
+* digital inputs: 100 ps edges through 100 ohm into the bench's kit buffers; A4-A1, TRIM_LD, TRIM_IN held low
 vclk clock_source 0 pulse(0 {vddl} 10n 100p 100p {0.5*tper-100p} {tper})
 rclk clock_source clock_buffer_in 100
 xbclk clk clock_buffer_in vddla 0 sg13g2_buf_2
@@ -68,9 +60,7 @@ ctr2 trim2 0 10f
 ctr1 trim1 0 10f
 ctr0 trim0 0 10f
 
-* the array: row 0 of columns 0 and 1 (their Ion set by vicell, 1 V = 1 uA),
-* each conducting while its column is addressed; the calibration and
-* reference columns
+* the array: row 0 of columns 0 and 1, Ion set by vicell (1 V = 1 uA); every line leaks ileak_na
 xwla wlen wla vddla vddha 0 kv_wldrv
 xrla wla wlaf 0 row_line
 xrlc wlcal wlcf 0 row_line

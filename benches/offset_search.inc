@@ -15,7 +15,7 @@
 *   offset_trimmed_ua   = |T - 5|
 *   offset_untrimmed_ua = |T + (C - 16) x 0.25 + 0.125 - 5|: the trip at
 *     code 16, reached by the DAC's nominal step (each code adds 0.25 uA to
-*     the cell side; tb_dac: 0.2485-0.2492 uA over the corners, sigma 0.9 %,
+*     the cell side; tb_dac at the five corners: 0.249-0.252 uA, sigma 0.9 %,
 *     so under 0.01 uA for the 4 codes that a trim spans), less the DAC's
 *     half step at code 16: the offset before trim, printed, derived and
 *     not searched.

@@ -1,19 +1,10 @@
 pattern: the whole channel calibrates, then reads a checkerboard and its inverse on a column walk
-* From the DC operating point with both supplies up and RST_N low: reset is
-* released at 5 ns, the calibration runs from the clock edge at 10 ns, then
-* one burst of 32 reads at 25 MHz (CLK 50 % duty) from tfirst. Read k
-* addresses column k mod 4, row k div 4, so the column changes at every
-* read: rows 0-3 of columns 0-3 hold a checkerboard (erased where row +
-* column is even), rows 4-7 its inverse. Every bit line leaks ileak_na.
-* A cell conducts only while its row and its column are both addressed
-* (source lines run along the columns): each cell read has its own decode
-* source. Columns 4-31 are never addressed: one kv_col of cols = 28.
-* Figures (benches/figures.py, its post script, from pattern.dat):
-*   errors     wrong reads of the 32 (DOUT read 38 ns after each strobe)
-*   iavg_ua    average current from VDDH and VDDL together over the 32
-*              reads (the channel's own supplies; the array's row driver,
-*              the DOUT load and the input sources have their own)
-*   ibias_ua   VDDH current at t = 0 (a bias stuck at zero shows)
+* errors    wrong reads of the 32, DOUT taken 38 ns after each strobe
+* iavg_ua   average current from VDDH and VDDL together over the 32 reads (the channel's own supplies)
+* ibias_ua  VDDH current at t = 0 (a bias stuck at zero shows)
+* The figures come from pattern.dat through benches/figures.py. Reset released at 5 ns, calibration
+* from 10 ns, then 32 reads at 25 MHz (CLK 50 % duty) from tfirst: read k addresses column k mod 4,
+* row k div 4, so the column changes at every read; rows 0-3 hold a checkerboard, rows 4-7 its inverse.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -25,17 +16,15 @@ pattern: the whole channel calibrates, then reads a checkerboard and its inverse
 .param tper=40n
 .param tfirst=290n
 
-* ---- supplies: the channel's, and the bench's own for its array and loads
+* supplies: the channel's, and the bench's own for its array and loads
 vdh vddh 0 {vdd}
 vdl vddl 0 {vddl}
 vdha vddha 0 {vdd}
 vdla vddla 0 {vddl}
 vwr wren 0 0
 
-* ---- digital inputs: sources with 100 ps edges through 100 ohm into kit
-* buffers (the bench's), which drive the channel's pins; the inputs held
-* low throughout share one. A1 A0 count the column, set 15 ns before each
-* strobe
+* digital inputs: 100 ps edges through 100 ohm into the bench's kit buffers; the inputs held low share one
+* A1 A0 count the column, set 15 ns before each strobe
 vclk clock_source 0 pulse(0 {vddl} 10n 100p 100p {0.5*tper-100p} {tper})
 rclk clock_source clock_buffer_in 100
 xbclk clk clock_buffer_in vddla 0 sg13g2_buf_2
@@ -55,7 +44,7 @@ vlo low_source 0 0
 rlo low_source low_buffer_in 100
 xblo lo low_buffer_in vddla 0 sg13g2_buf_2
 
-* ---- the channel: core, columns 0-3, and columns 4-31 lumped
+* the channel: core, columns 0-3, and columns 4-31 lumped on one select
 xcore vddh vddl 0 clk rst_n rd lo lo lo a1 a0 lo lo lo lo lo lo
 + dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
@@ -70,7 +59,7 @@ xcx seld4 blx dl dlh wren vddl vddh 0 kv_col cols=28
 cblx blx 0 {28*512f}
 rlkx blx 0 {0.6/(28*ileak_na*1n)}
 
-* ---- outputs' loads: DOUT into a kit flip-flop and 20 fF; the others 10 fF
+* outputs' loads: DOUT into a kit flip-flop and 20 fF, the others 10 fF
 xff ffq ffqn clk dout vddla vddla 0 sg13g2_dfrbp_1
 cdout dout 0 20f
 crdy ready 0 10f
@@ -80,13 +69,12 @@ ctr2 trim2 0 10f
 ctr1 trim1 0 10f
 ctr0 trim0 0 10f
 
-* ---- the array: the addressed row's driver (a kv_wldrv copy on WLEN) and
-* row lines; columns 0-3, the calibration and reference columns
+* the array: the row's driver (a kv_wldrv on WLEN), row lines, the columns; every line leaks ileak_na
 xwla wlen wla vddla vddha 0 kv_wldrv
 xrla wla wlaf 0 row_line
 xrlc wlcal wlcf 0 row_line
 xrlr wlref wlrf 0 row_line
-* decode of cell (column c, row r), read k = 4 r + c at tfirst + k tper
+* decode of cell (column c, row r), read k = 4 r + c at tfirst + k tper; source lines run along the columns
 vd00 d00 0 pulse(0 1 {tfirst+0*tper-15n} 100p 100p {tper-200p} 100u)
 vd10 d10 0 pulse(0 1 {tfirst+1*tper-15n} 100p 100p {tper-200p} 100u)
 vd20 d20 0 pulse(0 1 {tfirst+2*tper-15n} 100p 100p {tper-200p} 100u)

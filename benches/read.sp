@@ -1,28 +1,17 @@
 read: the whole channel calibrates, reads a burst, stands by, reads again and changes column
-* From the DC operating point with both supplies up and RST_N low: reset
-* is released at 5 ns and the calibration runs from the clock edge at 10 ns.
-* Then reads (strobes every 40 ns from 290 ns; CLK 25 MHz, 45 % duty, the
-* shortest high half allowed):
-*   290-450 ns  column 0, rows 0-4 in a burst: E P E P E
+* errors                wrong reads of the nine, DOUT taken 38 ns after each strobe
+* access_erased_ns      CLK rise (50 %) to DOUT (50 %), worst erased read
+* access_programmed_ns  the same, worst programmed read
+* vbl_erased_min_v      lowest voltage at the selected erased cell, row at 90 % to SAEN (50 %)
+* vbl_erased_max_v      highest, the same window
+* cal_cycles            cycles from the edge that starts calibration until READY rises with TRIM settled
+* ibias_ua              VDDH current at t = 0 (a bias stuck at zero shows)
+* The figures come from read.dat through benches/figures.py, whose plan of strobes is this deck's:
+* reset released at 5 ns, calibration from 10 ns; reads every 40 ns from 290 ns (CLK 45 % duty):
+*   290-450 ns  column 0, rows 0-4: E P E P E
 *   490, 530    standby (RD low)
-*   570, 610    column 0: P (row 1) then E (row 0); the P is the first read
-*               after standby
-*   650, 690    P on column 1, E on column 2: column changes onto lines
-*               that sat on the hold line for the whole run
-* Every bit line leaks ileak_na. Columns 3-31 are never addressed: one
-* kv_col of cols = 29 on one select. A cell conducts only while its row and
-* its column are both addressed (the array's source lines run along the
-* columns), so each column's rows have their own decode source.
-* Figures (benches/figures.py, its post script, from read.dat; its plan of
-* strobes is the one above):
-*   errors               wrong reads of the nine (DOUT read 38 ns after each strobe)
-*   access_erased_ns     CLK rise (50 %) to DOUT (50 %), worst erased read
-*   access_programmed_ns the same, worst programmed read (reads 2-9: each moves DOUT)
-*   vbl_erased_min_v     lowest / highest voltage at the selected erased cell
-*   vbl_erased_max_v     from its row select at 90 % to SAEN (50 %)
-*   cal_cycles           cycles from the edge that starts calibration until
-*                        READY rises with TRIM settled
-*   ibias_ua             VDDH current at t = 0 (a bias stuck at zero shows)
+*   570, 610    column 0: P (row 1), the first read after standby, then E (row 0)
+*   650, 690    P on column 1, E on column 2, lines that sat on the hold line until then
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -33,16 +22,14 @@ read: the whole channel calibrates, reads a burst, stands by, reads again and ch
 .param ileak_na=10
 .param tper=40n
 
-* ---- supplies: the channel's, and the bench's own for its array and loads
+* supplies: the channel's, and the bench's own for its array and loads
 vdh vddh 0 {vdd}
 vdl vddl 0 {vddl}
 vdha vddha 0 {vdd}
 vdla vddla 0 {vddl}
 vwr wren 0 0
 
-* ---- digital inputs: sources with 100 ps edges through 100 ohm into kit
-* buffers (the bench's), which drive the channel's pins; the inputs held
-* low throughout share one
+* digital inputs: 100 ps edges through 100 ohm into the bench's kit buffers; the inputs held low share one
 vclk clock_source 0 pulse(0 {vddl} 10n 100p 100p {0.45*tper-100p} {tper})
 rclk clock_source clock_buffer_in 100
 xbclk clk clock_buffer_in vddla 0 sg13g2_buf_2
@@ -62,7 +49,7 @@ vlo low_source 0 0
 rlo low_source low_buffer_in 100
 xblo lo low_buffer_in vddla 0 sg13g2_buf_2
 
-* ---- the channel: core, columns 0-2, and columns 3-31 lumped
+* the channel: core, columns 0-2, and columns 3-31 lumped on one select
 xcore vddh vddl 0 clk rst_n rd lo lo lo a1 a0 lo lo lo lo lo lo
 + dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
@@ -76,7 +63,7 @@ xcx seld3 blx dl dlh wren vddl vddh 0 kv_col cols=29
 cblx blx 0 {29*512f}
 rlkx blx 0 {0.6/(29*ileak_na*1n)}
 
-* ---- outputs' loads: DOUT into a kit flip-flop and 20 fF; the others 10 fF
+* outputs' loads: DOUT into a kit flip-flop and 20 fF, the others 10 fF
 xff ffq ffqn clk dout vddla vddla 0 sg13g2_dfrbp_1
 cdout dout 0 20f
 crdy ready 0 10f
@@ -86,13 +73,12 @@ ctr2 trim2 0 10f
 ctr1 trim1 0 10f
 ctr0 trim0 0 10f
 
-* ---- the array: the addressed row's driver (a kv_wldrv copy on WLEN) and
-* row lines; columns 0-2, the calibration and reference columns
+* the array: the row's driver (a kv_wldrv on WLEN), row lines, the columns; every line leaks ileak_na
 xwla wlen wla vddla vddha 0 kv_wldrv
 xrla wla wlaf 0 row_line
 xrlc wlcal wlcf 0 row_line
 xrlr wlref wlrf 0 row_line
-* row and column decode (static, set in the idle half before each read)
+* decode: a cell conducts only while its row and its column are addressed, set in the idle half
 vr00 r00 0 pwl(0 0 275n 0 275.1n 1 315n 1 315.1n 0 595n 0 595.1n 1 635n 1 635.1n 0)
 vr01 r01 0 pwl(0 0 315n 0 315.1n 1 355n 1 355.1n 0 555n 0 555.1n 1 595n 1 595.1n 0)
 vr02 r02 0 pwl(0 0 355n 0 355.1n 1 395n 1 395.1n 0)

@@ -1,25 +1,11 @@
 stability: loop gains of the clamp's replica loop, broken at VCLAMP, and of the bias block's loop
-* The OTA in kv_clamp drives VCLAMP, which sets the replica leg's bit-line
-* node RBL; the OTA compares RBL with VREF06. The loop is broken between the
-* OTA output (VCLO, with its dominant-pole MIM) and the gates on VCLAMP:
-* a 1 GH inductor carries the DC operating point, a 1 F capacitor injects
-* the test signal, and the loop gain is T = -V(VCLO)/V(VCLAMP). The gates
-* present their real load (Mcc, Mcr, Mrep), each follower on its real line.
-* Two states, by alterparam: a read (the column's erased cell on, its bit
-* line on DL) and idle (DL carries no bit line; all 32 sit on the hold line
-* DLH). The bias block, DAC (code 16) and reference branch are the channel's.
-* A third analysis breaks the bias block's own loop (PG -> P1 -> GN -> N2
-* -> PG) at the gates of P1/P1c, on a second kv_bias of its own: P1 and
-* P1c are switched off inside it and copied outside with their gates on
-* the injection node, a capacitor equal to their gate capacitance stays on
-* PG, and T = -V(PG)/V(PGI). That loop is positive feedback below one at
-* every frequency: it has no phase margin, and its figure is its gain margin.
-*
-* Figures (benches/figures.py, its post script, from the loop gain that the
-* deck writes for each loop): pm_deg, the worst phase margin of the clamp's
-* two states; ugf_mhz, the unity-gain frequency there; dc_gain_db, the loop
-* gain at 1 Hz; gain_margin_db, the bias loop's -20 log10 of its largest
-* loop gain.
+* pm_deg          worst phase margin of the clamp loop's two states, read and idle
+* ugf_mhz         its unity-gain frequency
+* dc_gain_db      its loop gain at 1 Hz
+* gain_margin_db  the bias loop's -20 log10 of its largest loop gain (below one everywhere: no phase margin)
+* Clamp loop: broken between VCLO and the gates on VCLAMP (1 GH carries DC, 1 F injects),
+* T = -V(VCLO)/V(VCLAMP). Bias loop: broken at P1/P1c's gates on a second kv_bias, T = -V(PG)/V(PGI).
+* The figures come from the loop gains the deck writes, through benches/figures.py.
 
 .include cells/eeprom_cell.spice
 .include cells/eeprom_column.spice
@@ -43,8 +29,7 @@ lbrk vclo vclamp 1g
 cinj vclamp inj 1
 vinj inj 0 dc 0 ac 1
 
-* the addressed column (erased cell on row 0) on DL while reading, on DLH
-* when idle; the other 31 bit lines on DLH
+* the addressed column (erased cell) on DL while reading, on DLH when idle; 31 more lines on DLH
 vsel sel 0 {(1 - standby) * vdd}
 vselb selb 0 {standby * vdd}
 xsw bl dl dlh sel selb 0 0 0 kv_colsw
@@ -68,9 +53,7 @@ xblc iblcl iblcl 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbld ibldac ibldac 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbls iblsa iblsa 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xblt ibltim ibltim 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* loop break at P1's gates: xbl's XP1/XP1c copied here (same sizes), their
-* gates on pgi, drains and sources on xbl's nodes; the copies inside xbl are
-* set to mult 1e-9 before the analysis
+* loop break at P1's gates: copies of XP1/XP1c with their gates on pgi; the originals go to mult 1e-9
 xp1o vddh pgi p1o vddh sg13_hv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4
 xp1co p1o pgi xbl.gn vddh sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=4
 lbrkb xbl.pg pgi 1g

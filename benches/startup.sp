@@ -1,16 +1,10 @@
 startup: the channel's bias, VREF06 and VCLAMP from zero supplies
-* Both supplies ramp together from 0 V to their corner values in ramp_us
-* (1 us and 100 us at every corner), with RST_N and CLK low; every node
-* starts at 0 V (the operating point with the supplies at zero). The
-* channel is the whole of kavrel_core, column 0, the other 31 columns
-* lumped, and the array's bit lines, which charge from 0 V through the
-* hold line's follower (every line sits on the hold line in reset).
-* Figure: settle_us, the time after the ramp's end until the VDDH current
-* (the bias block and every current mirrored from it), VREF06 and VCLAMP
-* all stay within 1 % of their final values (the values 20 us after the
-* ramp); 0 if they are already there when the ramp ends. Also printed:
-* each one's own time, and the final values. The deck writes the waveforms
-* to startup.dat; benches/figures.py, its post script, computes the figures.
+* settle_us         end of the supply ramp until the VDDH current, VREF06 and VCLAMP all stay within 1 %
+*                   of their values 20 us after the ramp; 0 if they are there when the ramp ends
+* settle_ibias_us settle_vref06_us settle_vclamp_us  each one's own time
+* vref06_final_v vclamp_final_v ivddh_final_ua     the final values
+* Both supplies ramp from 0 V in ramp_us (1 and 100 us) with RST_N and CLK low; every node starts at 0 V.
+* The figures come from startup.dat through benches/figures.py.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -24,7 +18,7 @@ startup: the channel's bias, VREF06 and VCLAMP from zero supplies
 
 vdh vddh 0 pwl(0 0 {ramp_us*1u} {vdd})
 vdl vddl 0 pwl(0 0 {ramp_us*1u} {vddl})
-* every input held low, through one kit buffer (the bench's, on VDDL)
+* every input held low through one kit buffer
 vlo los 0 0
 rlo los loa 100
 xblo lo loa vddl 0 sg13g2_buf_2
@@ -53,7 +47,7 @@ xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .control
-tran 10n $&p_tend 0 20n
+tran 10n $&p_tend 0 50n
 set wr_vecnames
 set wr_singlescale
 wrdata startup.dat i(vdh) v(xcore.vref06) v(xcore.vclamp)

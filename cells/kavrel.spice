@@ -1,50 +1,18 @@
-* kavrel -- top of the Kavrel read channel: joins the nine leaf cells and the
-* control logic. Not a leaf: benches .include it after the leaves.
-*
-* Hierarchy
-*   kavrel        the IP: kavrel_core and 32 column slices (kv_col)
-*   kavrel_core   everything but the 32 array column slices: the logic, bias,
-*                 clamp, reference branch, DAC, sense amplifier, timer, the
-*                 calibration and reference columns, the row drivers
-*   kv_col        one column slice: select buffer, level shifter, read
-*                 switch to DL and hold switch to DLH
-* A bench that never addresses columns 1-31 may instantiate kavrel_core with
-* column 0 and one kv_col of cols = 31 for the rest, since those 31 share one
-* select waveform; kavrel itself has all 32.
-*
-* The logic (rtl/kv_ctrl.sv, built by make into build/rtl/kv_ctrl.vvp) runs
-* in one d_cosim instance (Icarus) with one input and one output vector.
-* Every digital input enters the logic through an adc_bridge (the benches
-* drive each pin through a kit buffer, sg13g2_buf_2); every logic output
-* leaves through a dac_bridge into a kit buffer, or a kit inverter for the active-low ones: the logic's outputs
-* are all 0 in reset, so the operating point, taken before the logic first
-* runs, is the reset state. Bridges switch at VDDL/2 with 100 ps delays and edges; the
-* d_cosim output delay of 200 ps stands for the logic's clock-to-output.
-*
-* Signal flow of a read: CLK rises; the logic's STB starts kv_timer, WLEN
-* raises the array's row (a kv_wldrv copy outside), and the addressed
-* column's bit line moves from the hold line DLH onto DL (read switch on,
-* hold switch off) until CLK falls. The selected cell's current flows from
-* SAIN through Mcc (kv_clamp) to DL and the bit line, against the reference
-* cell's current mirrored by kv_ref. kv_timer releases EQ (via kv_ls) and
-* fires SAEN; kv_sa decides and holds DOUT. Between reads every bit line
-* sits on DLH, which kv_clamp's hold follower keeps at DL's idle level.
+* kavrel -- top of the read channel: the nine leaf cells, the logic and 32 column slices
+* Not a leaf: benches .include it after the leaves.
 
-* ---------------------------------------------------------------- kv_col
-* one column: the logic's select (a dac_bridge output, SELD) through a kit
-* buffer and kv_ls; OUT closes the read switch to DL, OUTB the hold switch
-* to DLH. cols = 1 in the IP; a bench lumps columns that share one select
-* waveform into one slice with cols = their number (m on each part)
+* kv_col: one column slice, its select through a kit buffer and kv_ls to the switches
+* cols = 1 in the IP; a bench lumps columns that share one select waveform (m on each part)
 .subckt kv_col SELD BL DL DLH WREN VDDL VDDH VSS cols=1
 xbuf SELL SELD VDDL VSS sg13g2_buf_2 m={cols}
 xls SELL SELH SELHB VDDL VDDH VSS kv_ls m={cols}
 xsw BL DL DLH SELH SELHB WREN VSS VSS kv_colsw m={cols}
-* wire estimates: the select lines to the switches (about 20 um each)
+* wire estimates: select lines, about 20 um each
 cwsh SELH VSS {cols*2f}
 cwsb SELHB VSS {cols*2f}
 .ends kv_col
 
-* ----------------------------------------------------------- kavrel_core
+* kavrel_core: everything but the 32 column slices
 .subckt kavrel_core VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
 + TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF DLH
@@ -52,8 +20,7 @@ cwsb SELHB VSS {cols*2f}
 + SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
 + SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
 
-* ---- digital inputs: a bridge into the logic (the pins are the logic's
-* inputs; whatever drives them, a kit buffer in the benches, is outside)
+* digital inputs: one bridge into the logic
 aadc [CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT]
 + [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout] kv_adc
 .model kv_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
@@ -73,7 +40,7 @@ ct2i TRIM_IN2 VSS 3f
 ct1i TRIM_IN1 VSS 3f
 ct0i TRIM_IN0 VSS 3f
 
-* ---- the logic: one d_cosim instance, one input and one output vector
+* the logic: one d_cosim instance, one input and one output vector
 actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 + [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
@@ -81,10 +48,8 @@ actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 + dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready] kv_ctrl_sim
 .model kv_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kv_ctrl.vvp"] delay=200p
 
-* ---- logic outputs: bridges, then kit buffers; an active-low output (the
-* reference select and row enable, HALF_N, and TRIM_S4, the inverted MSB of
-* the code) takes a kit inverter instead; the column selects' buffers are
-* in kv_col
+* logic outputs: bridges, then kit buffers, or inverters for the active-low ones, so that
+* all zeros, the operating point before the logic first runs, is the reset state
 adac [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
@@ -107,23 +72,23 @@ xbr1 TRIM1 TRD1 VDDL VSS sg13g2_buf_2
 xbr0 TRIM0 TRD0 VDDL VSS sg13g2_buf_2
 xbrdy READY READYD VDDL VSS sg13g2_buf_2
 
-* ---- bias: beta multiplier, VREF06, one current for each block
+* bias
 xbias VDDH VSS VREF06 IBCL IBDAC IBSA IBTIM kv_bias
 
-* ---- calibration column (a column slice on SELCAL) and reference column
+* calibration column (a column slice on SELCAL) and reference column
 xcal SELDCAL BLCAL DL DLH WREN VDDL VDDH VSS kv_col
 xlsr SELREFL SELREFH SELREFHB VDDL VDDH VSS kv_ls
 xswr BLREF DLREF DLH SELREFH SELREFHB WREN VSS VSS kv_colsw
 
-* ---- reference and calibration rows (the same driver as the array's row)
+* reference and calibration rows: kv_wldrv, the array's row driver
 xwlr WLRENL WLREF VDDL VDDH VSS kv_wldrv
 xwlc WLCENL WLCAL VDDL VDDH VSS kv_wldrv
 
-* ---- clamp and reference branch
+* clamp and reference branch
 xclamp VDDH VSS IBCL VREF06 VCLAMP VCLAMP DL DLREF DLH SAIN SAREF kv_clamp
 xref VDDH VSS SAIN SAREF EQH EQHB kv_ref
 
-* ---- trim DAC: code and HALF shifted to VDDH
+* trim DAC, its code and HALF shifted to VDDH
 xlt4 TRIM4 T4 T4B VDDL VDDH VSS kv_ls
 xlt3 TRIM3 T3 T3B VDDL VDDH VSS kv_ls
 xlt2 TRIM2 T2 T2B VDDL VDDH VSS kv_ls
@@ -132,14 +97,13 @@ xlt0 TRIM0 T0 T0B VDDL VDDH VSS kv_ls
 xlhf HALFL HF HFB VDDL VDDH VSS kv_ls
 xdac VDDH VSS IBDAC SAIN SAREF T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B HF HFB kv_dac
 
-* ---- timer, equaliser drive, sense amplifier
+* timer, equaliser drive, sense amplifier
 xtim VDDL VSS IBTIM VREF06 STB EQ SAEN kv_timer
 xleq EQ EQH EQHB VDDL VDDH VSS kv_ls
 xsa VDDH VDDL VSS IBSA SAIN SAREF SAEN DOUT kv_sa
 
-* ---- wire estimates of the top: DL and DLH run along the 33 column
-* switches, DLREF beside them (about 120 um of Metal2 each); VREF06 and the
-* bias currents run to their blocks (about 100 um)
+* wire estimates: DL, DLH and DLREF along the 33 column switches, about 120 um of Metal2;
+* VREF06 and the bias currents, about 100 um
 cwdl DL VSS 20f
 cwdr DLREF VSS 20f
 cwdh DLH VSS 20f
@@ -150,7 +114,7 @@ cwsa IBSA VSS 10f
 cwtm IBTIM VSS 10f
 .ends kavrel_core
 
-* ---------------------------------------------------------------- kavrel
+* kavrel: the IP, kavrel_core and the 32 column slices
 .subckt kavrel VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
 + TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN

@@ -1,6 +1,10 @@
 CPU time of the benches
 =======================
 
+A whole sign-off simulates the channel on transistors at five corners and
+over 30 mismatch samples; this page holds what that costs in CPU time,
+bench by bench, against CI's budget, and where the time goes.
+
 The whole of CI (``.ci/run`` in a clean clone with an empty HOME: the
 layouts, the project's tests, ``signoff run`` on the five configurations)
 is held to 180 core-minutes, since a CI machine may have two cores and CI

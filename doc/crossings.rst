@@ -1,6 +1,13 @@
 Block benches at the crossings
 ==============================
 
+The channel's specification allows its process, passive, supply and
+temperature corners to combine beyond the five corners that sign-off runs.
+This page holds each leaf's block bench at those crossings: slow and cold,
+fast and hot at low supplies, and passives against transistors; the
+figures, the budget they are held to, and what was mended where a block
+missed.
+
 Each leaf's block bench was run once, outside CI, on 2026-12-21, at the
 crossings that the specification's ranges allow beyond its five corners. No
 mismatch (one run, seed 1); one ngspice thread a run. kv_clamp, kv_ref, kv_sa

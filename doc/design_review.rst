@@ -1,6 +1,13 @@
 Design review of the Kavrel read channel
 =========================================
 
+The channel holds the selected bit line at 0.6 V with a replica-biased
+clamp, weighs its current against a reference cell's through a PMOS mirror,
+and trims its offset by a 5-bit successive-approximation search at
+power-up. This page keeps the ways this could fail that the reviews and the
+building found, each with its failing case, its severity, the fix as built
+and the run that covers it.
+
 R1-R10 are the findings of the plan's design review (architecture revision
 2, before design, from the requirements and the plan alone), each with its
 failing case, and what the circuit does about each. F1-F9 are the faults that

@@ -1,11 +1,10 @@
 # kv_clamp - bit-line clamp layout: followers, sinks, replica leg, OTA, MIM (Magic, IHP SG13G2)
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_clamp.tcl
 #   writes kv_clamp.mag, its device cells and kv_clamp.gds in the current folder
-# rows from the bottom: sink array, NMOS row (followers, switch copy, OTA loads),
-# PMOS row (diodes, tail, input pair, output mirror); Metal3 tracks between them
-# (C0 under the sinks, C1 and C2 under and over the NMOS row); the MIM over the sinks
+# rows from the bottom: sink array, NMOS row, PMOS row; Metal3 channels C0 (under the sinks),
+# C1 and C2 (under and over the NMOS row); the MIM over the sinks
 
-# ---- drawing helpers (microns) ----
+# drawing helpers (microns)
 proc rect {layer x1 y1 x2 y2} {
     box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
     paint $layer
@@ -34,9 +33,7 @@ proc vias {x y lo hi} {
         rect via$m [expr $x-$h] [expr $y-$h] [expr $x+$h] [expr $y+$h]
     }
 }
-# a guard ring on the box's centre line, its diffusion widened to 0.34 um so
-# that the thick-oxide layer round it is 0.86 um wide (TGO.f); an n-well
-# ring's well grown to keep 0.62 um round that diffusion (NW.e1)
+# guard ring on the box's centre line: diffusion 0.34 um wide for TGO.f, n-well 0.80 um out for NW.e1
 proc ring {kind dtype x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     sg13g2::$kind
@@ -64,7 +61,7 @@ proc cx {inst k} {
 proc cy {inst} {return [lindex [pin $inst D0] 1]}
 proc gy {inst} {return [lindex [pin $inst G] 1]}
 
-# ---- channels: one Metal3 track a net, 0.8 um apart ----
+# channels: one Metal3 track a net, 0.8 um apart
 proc channel {ch y0 nets} {
     set i 0
     foreach n $nets {
@@ -111,15 +108,12 @@ set x0 5.5      ;# left end of the device rows; the side lines run left of it
 proc top {inst} {return [lindex [instance list abutment $inst] 3]}
 proc right {inst} {return [lindex [instance list abutment $inst] 2]}
 
-# ==== placement, from the bottom ====
+# placement, from the bottom
 set yN1 -1.0                    ;# substrate ring, bottom
 channel C0 0.0 {IB TD DLH DLREF DL RBL}
 
-# sink array: 4 rows x 7 hv NMOS 2/4 units (1 uA each from IB), end dummies;
-# one letter a unit, as many as the schematic's m: R = RBL (replica sink, 10),
-# L = DL bleed (6), F = DLREF bleed (6), H = DLH bleed (3), T = the OTA tail's
-# bias (1), B = the diode on IB (2), x = dummy; point-symmetric about the
-# centre, so DL's and DLREF's bleeds share the diode's centroid
+# sink array: 4 rows x 7 hv NMOS 2/4 units, end dummies; point-symmetric, so the bleeds share the diode's centroid
+# R RBL (10), L DL bleed (6), F DLREF bleed (6), H DLH bleed (3), T tail bias (1), B diode on IB (2), x dummy
 set plan {
     {R L F T F L R}
     {R F R B R L H}
@@ -137,11 +131,8 @@ for {set j 0} {$j < $nrow} {incr j} {
 }
 channel C1 [expr [top xs[expr $nrow-1]] + 0.95] {RDL RBL DLH DLREF DL}
 
-# NMOS row: followers Mcc, Mcr, Mrep as 2-finger units (source | drain | source),
-# a = Mcc (DL -> SAIN), b = Mcr (DLREF -> SAREF), c = Mrep (RDL -> RD), three
-# units each (24 um); the row a b c c a b b c a puts the three at one centroid,
-# dummy units (d) at its ends; then the hold follower Mch (4 um fingers, 12 um)
-# and a dummy unit, the read-switch copy, the OTA's NMOS loads
+# NMOS row: followers in 2-finger units, a Mcc, b Mcr, c Mrep, three each on one centroid, d dummy;
+# then Mch, a dummy unit, the read-switch copy, the OTA's NMOS loads
 set yn [expr $ty(C1,DL) + 0.8]
 set urow {d a b c c a b b c a d}
 array set usrc {a DL b DLREF c RDL}
@@ -169,8 +160,7 @@ set ysw $yN2                    ;# Metal2 to Metal4 over the ring
 set xN1 -1.2
 set xN2 [expr max([right xnb], [right xs0]) + 1.2]
 
-# PMOS row (VDDH): Mpd's copy on RD, Mch's load on HD, the tail, the input
-# pair, the output mirror
+# PMOS row: Mpd's copy on RD, Mch's load on HD, the tail, the input pair, the output mirror
 channel C2 [expr $yN2 + 1.0] {VCLAMP SAIN SAREF RD HD VCLO NA NB NC TD RBL VREF06 TAIL VDDH}
 set yP1 [expr $ty(C2,VDDH) + 1.0]   ;# n-well ring, bottom
 set yp [expr $yP1 + 0.7]
@@ -192,11 +182,11 @@ set yP2 [expr $prowtop + 1.6]       ;# n-well ring, top
 set xP1 [expr $x0 - 1.2]
 set xP2 [expr $xp + 0.2]
 
-# ---- rings: substrate (VSS) round the sinks, C0, C1 and the NMOS row; n-well (VDDH) round the PMOS row
+# rings: substrate (VSS) round the sinks, C0, C1 and the NMOS row; n-well (VDDH) round the PMOS row
 ring hvsubconn_guard_draw hvpsd $xN1 $yN1 $xN2 $yN2
 ring hvnwell_draw hvnsd $xP1 $yP1 $xP2 $yP2
 
-# ==== sink array wiring ====
+# sink array wiring
 # in a row (from its origin): contacts at y 1.37, gate pads at y 0.15;
 # finger k: drain on the left for even k, on the right for odd k
 set sdy 1.37
@@ -278,7 +268,7 @@ foreach key [array names lx] {
     m2to C0 $n $lx($key) $lyt($key)
 }
 
-# ==== NMOS row wiring: sources down to C1, drains up to C2 ====
+# NMOS row wiring: sources down to C1, drains up to C2
 set ucy [cy xu0]
 set ugy [gy xu0]
 # a dummy unit: its three diffusions and its gate joined (VSS)
@@ -342,7 +332,7 @@ foreach inst {xna xnb} nets {{NA VCLO} {NB NC}} {
     up $g $xg [gvia $xg [gy $inst] 1]
 }
 
-# ==== PMOS row wiring: drains and gates down to C2, sources up to the n-well ring ====
+# PMOS row wiring: drains and gates down to C2, sources up to the n-well ring
 # a PMOS gate, from its pad down to a C2 track
 proc pgate {n x y} {
     set yc [gvia $x $y 1]
@@ -401,7 +391,7 @@ vdd [cx xp34 1] $y
 m2to C2 VCLO [cx xp34 2] $y
 pgate NC [expr ([cx xp34 0] + [cx xp34 1])/2.0] [gy xp34]
 
-# ==== lines on the left: sink nets up to C1 and C2, VDDH down from the n-well ring ====
+# lines on the left: sink nets up to C1 and C2, VDDH down from the n-well ring
 set xl 0.3
 foreach {n chs} {DL {C0 C1} DLREF {C0 C1} DLH {C0 C1} RBL {C0 C1 C2} TD {C0 C2}} {
     set y1 $ty([lindex $chs 0],$n)
@@ -415,7 +405,7 @@ vias $xP1 $ty(C2,VDDH) 2 3
 vias $xP1 $yP1 1 2
 reach C2 VDDH $xP1
 
-# ==== MIM 1 pF (26 x 26 um) over the sinks: top plate VCLO, bottom plate (Metal5) VSS ====
+# MIM 1 pF (26 x 26 um) over the sinks: top plate VCLO, bottom plate (Metal5) VSS
 set xc 14.0
 place xcc cap_cmim $xc [expr $yN1 + 0.4] w 26 l 26
 lassign [pin xcc C1] x y
@@ -425,7 +415,7 @@ vias $x $ty(C2,VCLO) 3 6
 rect m5 [expr $xc+0.7] [expr $yN1-0.2] [expr $xc+1.3] [expr $yN1+1.0]
 vias [expr $xc+1.0] $yN1 1 5
 
-# ==== tracks, and the ports on the left edge ====
+# tracks, and the ports on the left edge
 set xe [expr $xN1 - 0.8]
 foreach {ch n} {C0 IB C1 DL C1 DLREF C1 DLH C2 VCLAMP C2 SAIN C2 SAREF C2 VCLO C2 VREF06} {
     reach $ch $n $xe

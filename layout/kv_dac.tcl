@@ -2,7 +2,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_dac.tcl
 #   writes kv_dac.mag, its device cells and kv_dac.gds in the current folder
 
-# ---- drawing helpers (microns) ----
+# drawing helpers (microns)
 proc rect {layer x1 y1 x2 y2} {
     box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
     paint $layer
@@ -34,7 +34,7 @@ proc portlabel {name layer x1 y1 x2 y2} {
 random seed 1
 cellname rename (UNNAMED) kv_dac
 
-# ---- unit array: 10 rows x 4 columns of 0.5/16 hv NMOS units, common centroid ----
+# unit array: 10 rows x 4 columns of 0.5/16 hv NMOS units, common centroid
 # groups: 4 3 2 1 0 = the binary groups (16 8 4 2 1 units), h = HALF, d = the
 # 8-unit diode on IB; each row is point-symmetric to its mirror row about the
 # centre, the 1-unit groups 0 and h sit on the two centre places
@@ -71,7 +71,7 @@ proc sx {k} {return [lindex [pin xr0 S$k] 0]}
 proc gx {k} {return [lindex [pin xr0 G$k] 0]}
 set gh 7.98    ;# half the length of a gate pad's Metal1
 
-# ---- substrate ring round the array (VSS) ----
+# substrate ring round the array (VSS)
 set rx1 -1.2
 set rx2 [expr $ax2+1.2]
 set ry1 -0.9
@@ -79,7 +79,7 @@ set ry2 [expr ($nrow-1)*$rp + $ay2 + 0.9]
 box values ${rx1}um ${ry1}um ${rx2}um ${ry2}um
 sg13g2::hvsubconn_guard_draw
 
-# ---- VSS: source pairs bridged, Metal2 lines down to the ring ----
+# VSS: source pairs bridged, Metal2 lines down to the ring
 set vx {}
 foreach k {0 2 4} {lappend vx [expr ([sx $k] + [sx [expr $k+1]])/2.0]}
 for {set j 0} {$j < $nrow} {incr j} {
@@ -114,7 +114,7 @@ foreach j [list 0 [expr $nrow-1]] {
     }
 }
 
-# ---- unit drains: Metal2 stub over the gate to a Metal3 line of the group ----
+# unit drains: Metal2 stub over the gate to a Metal3 line of the group
 # the lines of column c run over its gate, from the drain side: its groups in
 # order of first use, IB last
 for {set c 0} {$c < 4} {incr c} {
@@ -151,7 +151,7 @@ for {set r 0} {$r < [llength $plan]} {incr r} {
     }
 }
 
-# ---- channel above the array: one Metal2 track a net ----
+# channel above the array: one Metal2 track a net
 # Metal3 lines come up from the array, Metal1 drops come down from the switches
 set ty0 [expr $ry2 + 1.1]
 set tracks {IB NH N0 N1 N2 N3 N4 SAREF VDDH SAIN}
@@ -169,7 +169,7 @@ foreach key [array names sxp] {
     reach $n $x
 }
 
-# ---- steering switches: one row of 12 hv NMOS 0.5/0.45 fingers ----
+# steering switches: one row of 12 hv NMOS 0.5/0.45 fingers
 # diffusions alternate sense node / group drain; each gate its own code line
 set sdiff {SAIN N0 SAREF N1 SAIN N2 SAREF N3 SAIN N4 SAREF NH VDDH}
 set sgate {T0 T0B T1B T1 T2 T2B T3B T3 T4 T4B HF HFB}
@@ -213,7 +213,7 @@ foreach n $tracks {
     rect m2 [expr $tx1($n)-0.2] [expr $ty($n)-0.15] [expr $tx2($n)+0.2] [expr $ty($n)+0.15]
 }
 
-# ---- ports ----
+# ports
 set gx0 [lindex [pin xs G0] 0]
 set gy0 [lindex [pin xs G0] 1]
 set k 0

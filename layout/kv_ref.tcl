@@ -2,7 +2,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_ref.tcl
 #   writes kv_ref.gds in the current folder
 
-# ---- drawing helpers (microns) ----
+# drawing helpers (microns)
 proc rect {layer x1 y1 x2 y2} {
     box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
     paint $layer
@@ -44,7 +44,7 @@ proc portlabel {name layer x1 y1 x2 y2} {
 random seed 1
 cellname rename (UNNAMED) kv_ref
 
-# ---- mirror row: dummy | AA BB BB AA | dummy, hv PMOS 2u/3u fingers ----
+# mirror row: dummy | AA BB BB AA | dummy, hv PMOS 2u/3u fingers
 # A = Mpd (diode, drain SAREF), B = Mpm (drain SAIN), gates all SAREF;
 # even diffusions are drains, odd ones sources (VDDH); own n-well ring
 place xm sg13_hv_pmos 0 0 w 2 l 3 nf 10 guard 1 conn_gates 0 botc 0 viasrc 0 viagate 0 \
@@ -67,7 +67,7 @@ foreach k {2 8} {rect m1 [expr [dx $k]-0.15] [expr $dy+0.8] [expr [dx $k]+0.15] 
 # B drains joined in Metal2
 rect m2 [expr [dx 4]-0.1] [expr $dy-0.2] [expr [dx 6]+0.1] [expr $dy+0.2]
 
-# ---- equaliser: hv transmission gate SAIN-SAREF, under the B drains ----
+# equaliser: hv transmission gate SAIN-SAREF, under the B drains
 # Mep in the mirror's n-well (extended down to it), Men on the substrate
 set ty -3.4
 place xep sg13_hv_pmos 11.9 [expr $ty-4.24] w 3 l 0.45 guard 0 topc 0
@@ -75,12 +75,12 @@ place xen sg13_hv_nmos 16.0 [expr $ty-2.24] w 1.5 l 0.45 guard 0 topc 0
 lassign [instance list abutment xep] x1 y1 x2 y2
 rect nwell $x1 $y2 $x2 [expr $ry1-0.77]
 
-# ---- sense-node MIM capacitors under A (SAREF) and B (SAIN) drains ----
+# sense-node MIM capacitors under A (SAREF) and B (SAIN) drains
 set cy [expr $ty-3.2]
 place xcr cap_cmim [expr [dx 2]-3.2] [expr $cy-3.2] w 5.2 l 5.2
 place xci cap_cmim [expr [dx 6]-3.2] [expr $cy-3.2] w 5.2 l 5.2
 
-# ---- SAIN and SAREF: short Metal3 runs between the mirror, the gate and the caps ----
+# SAIN and SAREF: short Metal3 runs between the mirror, the gate and the caps
 set yi -1.6
 set yr -2.6
 # SAREF: A drain 2 down to its cap, across to the gate's sources
@@ -106,7 +106,7 @@ foreach d {xep xen} {
     vias $x $yr 2 3
 }
 
-# ---- VSS rail: substrate tie along the bottom, caps' bottom plates down to it ----
+# VSS rail: substrate tie along the bottom, caps' bottom plates down to it
 set vy [expr $cy-4.2]
 set vx2 [expr [dx 6]+3.2]
 rect hvpsd 0 [expr $vy-0.22] $vx2 [expr $vy+0.22]
@@ -118,7 +118,7 @@ foreach c {xcr xci} {
     vias $x $vy 1 5
 }
 
-# ---- ports ----
+# ports
 foreach {d name} {xep EQB xen EQ} {
     lassign [pin $d G] x y
     portlabel $name m2 [expr $x-0.15] [expr $vy+0.6] [expr $x+0.15] $y

@@ -2,7 +2,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_sa.tcl
 #   writes kv_sa.gds in the current folder
 
-# ---- drawing helpers (microns) ----
+# drawing helpers (microns)
 proc rect {layer x1 y1 x2 y2} {
     box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
     paint $layer
@@ -21,10 +21,8 @@ proc place {inst dev x y args} {
     magic::gencell sg13g2::$dev $inst {*}$args
     return [instance list abutment $inst]
 }
-# diffusion k (dk: even ones drains, odd ones sources) or gate k (gk) of a
-# generated device, from its first drain's and first gate's labels and the
-# finger pitch (the generator names them D S G for one finger, else D0 S1
-# and G0, or G when the gates are joined)
+# diffusion k (dk; even ones drains) or gate k (gk) of a generated device, from its
+# first labels and the finger pitch (one finger: D S G; more: D0 S1 and G0, or G if joined)
 proc at {inst what} {
     set par [cellname list property [instance list celldef $inst] parameters]
     if {[dict get $par nf] == 1} {
@@ -56,12 +54,9 @@ proc portlabel {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-# rows of generated devices, each in its own guard ring; Metal3 tracks
-# between and below the rows, reached by Metal2 stubs, by via stacks on a
-# device's own diffusions or pads, and by Metal4 verticals
-# a terminal's Metal2 stub to the track of net at height y (Metal3)
-# (via 1: the terminal has Metal1 only, and gets its Via1 there; a number
-# other than 1 or 2: its Via1 that far above or below, on a Metal1 strip)
+# wiring: Metal3 tracks between and below the rows, reached by Metal2 stubs, via stacks and Metal4
+# a terminal's Metal2 stub to the track of net at height y; via 1: the terminal has Metal1
+# only and gets its Via1 there; another number: the Via1 that far off, on a Metal1 strip
 proc stub {net inst what y {via 2}} {
     if {[regexp {^[dg][0-9]+$} $what]} {
         lassign [at $inst $what] x y0
@@ -151,16 +146,13 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.
 cellname rename (UNNAMED) kv_sa
 load kv_sa
 
-# ---- track heights (Metal3), 0.8 um apart; the preamplifier's nets (left)
-# and the latch's (right) share heights where their spans part ----
-# below the NMOS row: the preamplifier's gates, the latch's drains, the SR
-# latch's and the driver's nets
+# track heights (Metal3), 0.8 um apart; preamplifier (left) and latch (right) share where they part
+# below the NMOS row: the preamplifier's gates, the latch's drains, the SR latch and driver
 set yIB -1.0;    set yPA -1.0;  set yQ -1.0
 set ySAIN -1.8;  set yTL -1.8;  set yQB -1.8
 set ySAREF -2.6; set yPB -2.6;  set yDOUT -2.6
-# across the NMOS row's diffusions: OP along the loads, clamp and latch
-# pair; D1 to the bleed, TAIL, D1 and D2 over the input pair. Above the
-# loads: ON, 1.8 um over OP, then D1 and D2 up to the hv PMOS
+# across the NMOS row: OP along the loads, clamp and latch pair; D1, TAIL, D1 and D2 over the
+# input pair; above the loads ON, 1.8 um over OP, then D1 and D2 up to the hv PMOS
 set yOP 1.3
 set yD1b 1.4
 set yTAIL 2.3
@@ -178,14 +170,11 @@ set yP 6.3
 set ySAENt 9.4
 set gap 0.6
 
-# ==== preamplifier (VDDH, hv devices) ====
-# NMOS row, gates down: bias mirror (Mb diode | Mt Mt), bleeds, input pair
-# (common centroid A B B A: A = M1 on SAIN, B = M2 on SAREF), then the
-# diode loads and the cross-coupled loads, each straight under the drain of
-# its PMOS. PMOS row over the pair's end and the loads, gates up, two equal
-# devices: D1 | ON ON (P1 P3 P3, gates D1) and D2 | OP OP (P2 P4 P4, gates
-# D2), P1's drain over the pair's last drain. The cross-coupled loads have
-# MX2 (drain OP) first. No Metal2 on the diffusions but where a stub leaves.
+# preamplifier (VDDH, hv devices)
+# NMOS row, gates down: bias mirror (Mb | Mt Mt), bleeds, input pair A B B A (A = M1 on SAIN),
+# diode loads, cross-coupled loads (MX2 first), each under its PMOS's drain
+# PMOS row, gates up: P1 P3 P3 (gates D1) and P2 P4 P4 (gates D2), P1 over the pair's last drain
+# no Metal2 on the diffusions but where a stub leaves
 set ng {guard 1 topc 0 set_y_to_guard 0.5}
 set pg {guard 1 botc 0 set_y_to_guard 0.5 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
 set x 0
@@ -213,8 +202,7 @@ stub IB xbl g0 $yIB 1
 foreach {g net y} [list g0 SAIN $ySAIN g3 SAIN $ySAIN g1 SAREF $ySAREF g2 SAREF $ySAREF] {
     stub $net xin $g $y
 }
-# the pair's drains and sources, the tail's and a bleed's drain: via
-# stacks on the diffusions
+# via stacks on the pair's diffusions, the tail's and a bleed's drain
 foreach {d net y} [list d0 D1 $yD1b d0 D1 $yD1 d1 TAIL $yTAIL d2 D2 $yD2 d3 TAIL $yTAIL d4 D1 $yD1] {
     tap $net xin $d $y
 }
@@ -231,13 +219,10 @@ tap OP xmx d0 $yOP
 tap OP xmd d2 $yOP
 stub ON xmx d2 $yON 1
 
-# ==== StrongARM latch, clamp, SR latch and driver (VDDL, lv devices) ====
-# NMOS row: the output clamp (two lv diodes, each gate joined to its drain)
-# with its gates down like the loads'; the rest with gates up: input pair
-# (common centroid A B B A: A = N1 on OP, B = N2 on ON; separate diffusions,
-# as shared ones put its pads 0.08 um apart), tail N0, N3, N4. The clamp's
-# pads sit 0.04 um further from its gates than the generator's rule, which
-# leaves 0.177 um of Metal1 across the corner at w = 0.3 um.
+# StrongARM latch, clamp, SR latch and driver (VDDL, lv devices)
+# NMOS row: the output clamp, gates down; gates up: input pair A B B A (A = N1 on OP), tail N0, N3, N4
+# the pair on separate diffusions: shared ones put its gate pads 0.08 um apart (M1.b)
+# the clamp's pads 0.26 um from its gates: the generator's 0.22 um leaves 0.177 um of Metal1 (M1.b)
 set nu {guard 1 botc 0 set_y_to_guard 0.5}
 set x [expr $xhv + 1.5]
 lassign [place xcl sg13_lv_nmos $x 0 w 0.3 l 0.5 nf 2 {*}$ng conn_gates 0 gate_to_polycont 0.26 \
@@ -255,8 +240,7 @@ foreach d {d0 d1 d2} {
 }
 joint xcl d0 g0
 joint xcl d1 g1
-# the cross-coupled loads' gates (MX2's on ON in Metal4 over OP) and the
-# clamp's diodes
+# the cross-coupled loads' gates (MX2's on ON in Metal4 over OP), the clamp's diodes
 rise ON xmx g0 $yON
 pad OP xmx g1 $yOP
 pad OP xcl g0 $yOP 1
@@ -344,7 +328,7 @@ jump PA [expr $x-0.5] $yPA $yPAu
 set x [lindex [pin xn12 D3] 0]
 jump PB [expr $x+0.5] $yPB $yPBu
 
-# ==== supplies and ports ====
+# supplies and ports
 # VSS: every NMOS ring's bottom and the cells' rail on one Metal1 line
 rect m1 0 -0.08 $xc 0.08
 # VDDH: the hv PMOS rings' bottoms; VDDL: the lv PMOS rings' bottoms, down

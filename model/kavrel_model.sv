@@ -6,29 +6,34 @@
 //   dI      = Icell - Iref - Ios + Itrim                 signed, cell side
 //   Itrim   = STEP (TRIM_S + 1/2) - HALF IHALF           5-bit DAC, half unit
 //   dV      = A_PRE dI R (1 - exp(-(t_sa - t_eq) / (R C)))
-//   t_latch = t_0 + tau ln(V_1 / |dV|)
-//   t_acc   = t_stb + t_sa + t_latch                     from STB's rise
+//   t_latch = t_0 + tau ln(V_1 / min(|dV|, V_1))         the preamp limits at V_1
+//   t_acc   = t_stb + t_sa + t_latch                     from CLK's rise
 //   DOUT    = (dV > 0) once t_acc has passed; wrong where the sign of dV is
 //
+// t_stb is CLK's rise at the pin to STB at the timer (the logic's bridges
+// and kit buffer); here the logic's STB rises with CLK, and the timer's
+// strobe is that STB t_stb later. SAEN fires t_sa after the timer's strobe
+// rises if the strobe is still high, and falls t_saf after it falls.
 // The parameters are one corner's, fitted by the model bench from the block
-// benches at that corner. Cell currents are the addressed cells' (the bench
-// sets them for each read); the offset Ios is the channel's input-referred
-// offset, a sample's draw. A decision that comes after the timer has reset
-// the latch is lost, and DOUT keeps its last value.
+// benches at that corner (benches/model/; the defaults are tt's). Cell
+// currents are the addressed cells' (the bench sets them for each read);
+// the offset Ios is the channel's input-referred offset, a sample's draw.
+// A decision that comes after the timer has reset the latch is lost, and
+// DOUT keeps its last value.
 
 module kavrel_model #(
-    parameter real T_STB_NS   = 0.35,   // CLK rise to STB at the timer
-    parameter real T_EQ_NS    = 2.0,    // STB rise to EQ release
-    parameter real T_SA_NS    = 11.5,   // STB rise to SAEN
-    parameter real T_SAF_NS   = 1.0,    // STB fall to SAEN fall (latch reset)
-    parameter real C_SAIN_FF  = 100.0,  // sense node capacitance
-    parameter real R_SAIN_KOHM = 100.0, // sense node transresistance
-    parameter real A_PRE      = 5.0,    // preamplifier gain
-    parameter real T0_NS      = 0.5,    // latch delay at |A dV| = V_1
-    parameter real TAU_NS     = 0.15,   // latch regeneration time constant
-    parameter real STEP_UA    = 0.25,   // trim step, cell side minus reference side
-    parameter real HALF_UA    = 0.125,  // half-step unit on the reference side
-    parameter real V1_V       = 1.0     // latch output swing that ends t_latch
+    parameter real T_STB_NS   = 0.45,   // CLK rise to STB at the timer
+    parameter real T_EQ_NS    = 5.74,   // STB rise to EQ release (at the equaliser's gate)
+    parameter real T_SA_NS    = 11.56,  // STB rise to SAEN
+    parameter real T_SAF_NS   = 0.09,   // STB fall to SAEN fall (latch reset)
+    parameter real C_SAIN_FF  = 144.0,  // sense node capacitance
+    parameter real R_SAIN_KOHM = 1090.0, // sense node transresistance
+    parameter real A_PRE      = 8.27,   // preamplifier gain
+    parameter real T0_NS      = 0.457,  // latch delay at |dV| >= V_1
+    parameter real TAU_NS     = 0.051,  // latch regeneration time constant
+    parameter real STEP_UA    = 0.253,  // trim step, cell side minus reference side
+    parameter real HALF_UA    = 0.126,  // half-step unit on the reference side
+    parameter real V1_V       = 0.48    // preamp output beyond which the latch is no faster
 ) (
     // from the logic
     input  logic        STB,
@@ -76,7 +81,9 @@ module kavrel_model #(
   endfunction
 
   function automatic real t_latch_ns(input real dv);
-    return T0_NS + TAU_NS * $ln(V1_V / (dv < 0.0 ? -dv : dv));
+    real mag;
+    mag = (dv < 0.0) ? -dv : dv;
+    return T0_NS + TAU_NS * $ln(V1_V / (mag < V1_V ? mag : V1_V));
   endfunction
 
   real  tau_sain_ns;
@@ -91,12 +98,16 @@ module kavrel_model #(
     tau_sain_ns = R_SAIN_KOHM * C_SAIN_FF * 1e-3;  // kOhm fF -> ns
   end
 
-  // a read: SAEN at t_stb + t_sa after STB's rise, if STB is still high;
+  // the timer's strobe: the logic's STB, t_stb later
+  logic stb_t = 1'b0;
+  always @(STB) stb_t <= #(T_STB_NS) STB;
+
+  // a read: SAEN t_sa after the timer's strobe rises, if it is still high;
   // the decision lands t_latch later unless SAEN falls first (t_saf after
-  // STB's fall), which resets the latch and leaves DOUT as it was
-  always @(posedge STB) begin
-    #(T_STB_NS + T_SA_NS);
-    if (STB === 1'b1) begin
+  // the strobe falls), which resets the latch and leaves DOUT as it was
+  always @(posedge stb_t) begin
+    #(T_SA_NS);
+    if (stb_t === 1'b1) begin
       di_ua = idl_ua() - ((!SELREF_N && !WLREN_N) ? iref_ua : 0.0) - ios_ua
               + itrim_ua(TRIM_S, !HALF_N);
       dv_v  = A_PRE * di_ua * 1e-6 * R_SAIN_KOHM * 1e3
@@ -110,7 +121,7 @@ module kavrel_model #(
           DOUT = dout_next;
         end
         begin
-          wait (STB !== 1'b1);
+          wait (stb_t !== 1'b1);
           #(T_SAF_NS);
         end
       join_any

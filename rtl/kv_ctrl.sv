@@ -26,6 +26,12 @@
 // WLEN (array row), WLCEN (calibration row) and the selects are STB split
 // by mode and address.
 //
+// Registers: a 4-bit sequence (0 reset, 1-7 the calibration cycle, 8 run;
+// READY is its top bit), the trim code and HALF. Their clocks are gated in
+// the same way: the sequence's stops once it reaches run, and the trim
+// registers' falling edge passes only in the trials and under TRIM_LD, so
+// in run mode CLK reaches only the latches (doc/notes/logic_current.md).
+//
 // Every output is 0 in reset (and before the first evaluation), so the
 // channel's all-zero state is its reset state: the reference select and
 // row enable and HALF leave active low (SELREF_N, WLREN_N, HALF_N), and the
@@ -56,62 +62,53 @@ module kv_ctrl (
     output logic        READY       // calibration done
 );
 
-  typedef enum logic [1:0] {
-    M_RESET = 2'd0,
-    M_CAL   = 2'd1,
-    M_RUN   = 2'd2
-  } mode_t;
-
-  mode_t      mode;
-  logic [4:0]  TRIM;       // trim DAC code
-  logic        HALF;       // half-step unit on during the trials
-  logic [2:0] cyc;        // calibration cycle, 1..7
-  logic       cal_done;   // this rising edge ends calibration
+  logic [3:0] st;         // sequence: 0 reset, 1-7 calibration cycle, 8 run
+  logic [4:0] TRIM;       // trim DAC code
+  logic       HALF;       // half-step unit on during the trials
+  logic       run;        // run mode (READY)
+  logic       to_run;     // the coming state is run
+  logic       read_cal;   // the coming rising edge starts a settle or trial read
   logic       read_next;  // the coming rising edge starts a strobed cycle
-  logic       read_cal;   // the coming rising edge starts a trial or settle read
+  logic       trial;      // cycles 2-6: the SAR decides at the falling edge
   logic       gate_run;   // clock-gate latch: array read
   logic       gate_cal;   // clock-gate latch: calibration read
+  logic       gate_st;    // clock-gate latch: the sequence counter
+  logic       gate_trim;  // clock-gate latch: trim code and half unit
+  logic       clk_st;     // gated CLK of the sequence counter
+  logic       clk_trim;   // gated inverted CLK of the trim registers
   logic [4:0] addr;       // column address, latched while CLK is low
 
-  // The edge that ends cycle 7, or a load request, ends calibration.
-  assign cal_done  = (mode == M_CAL) && (cyc == 3'd7 || TRIM_LD);
+  // Run follows cycle 7, or any cycle with a load request, and stays.
+  assign run       = st[3];
+  assign to_run    = run || st == 4'd7 || TRIM_LD;
   // Calibration reads: cycles 1-6 (the settle cycle and five trials).
-  assign read_cal  = (mode == M_RESET && !TRIM_LD) || (mode == M_CAL && cyc < 3'd6 && !TRIM_LD);
-  assign read_next = read_cal || ((mode == M_RUN || cal_done || (mode == M_RESET && TRIM_LD)) && RD);
+  assign read_cal  = st <= 4'd5 && !TRIM_LD;
+  assign read_next = read_cal || (to_run && RD);
+  assign trial     = st >= 4'd2 && st <= 4'd6;
 
-  // Rising edge: mode and cycle count.
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
-      mode  <= M_RESET;
-      cyc   <= 3'd0;
-      READY <= 1'b0;
-    end else if (read_cal) begin
-      mode <= M_CAL;
-      cyc  <= cyc + 3'd1;
-    end else if (mode == M_CAL && !cal_done) begin
-      cyc <= cyc + 3'd1;  // cycle 7: the final code settles, no read
-    end else begin
-      mode  <= M_RUN;
-      READY <= 1'b1;
-    end
+  // Rising edge: the sequence counts 1-7 through calibration and stops at 8.
+  always_ff @(posedge clk_st or negedge RST_N) begin
+    if (!RST_N) st <= 4'd0;
+    else        st <= to_run ? 4'd8 : st + 4'd1;
   end
+  assign READY = run;
 
   // Falling edge: SAR decision and trim update.
-  always_ff @(negedge CLK or negedge RST_N) begin
+  always_ff @(posedge clk_trim or negedge RST_N) begin
     if (!RST_N) begin
       TRIM <= 5'b10000;
       HALF <= 1'b1;
     end else if (TRIM_LD) begin
       TRIM <= TRIM_IN;
       HALF <= 1'b0;
-    end else if (mode == M_CAL && cyc >= 3'd2 && cyc <= 3'd6) begin
-      // trial of bit (6 - cyc): keep it only if the cell side stayed below
+    end else if (trial) begin
+      // trial of bit (6 - st): keep it only if the cell side stayed below
       // the reference side (DOUT low); then try the next lower bit.
-      case (cyc)
-        3'd2: TRIM <= {~DOUT & TRIM[4], 1'b1, TRIM[2:0]};
-        3'd3: TRIM <= {TRIM[4], ~DOUT & TRIM[3], 1'b1, TRIM[1:0]};
-        3'd4: TRIM <= {TRIM[4:3], ~DOUT & TRIM[2], 1'b1, TRIM[0]};
-        3'd5: TRIM <= {TRIM[4:2], ~DOUT & TRIM[1], 1'b1};
+      case (st)
+        4'd2: TRIM <= {~DOUT & TRIM[4], 1'b1, TRIM[2:0]};
+        4'd3: TRIM <= {TRIM[4], ~DOUT & TRIM[3], 1'b1, TRIM[1:0]};
+        4'd4: TRIM <= {TRIM[4:3], ~DOUT & TRIM[2], 1'b1, TRIM[0]};
+        4'd5: TRIM <= {TRIM[4:2], ~DOUT & TRIM[1], 1'b1};
         default: begin
           TRIM <= {TRIM[4:1], ~DOUT & TRIM[0]};
           HALF <= 1'b0;  // the final code stands without the half unit
@@ -120,21 +117,39 @@ module kv_ctrl (
     end
   end
 
-  // Integrated clock gates: each enable passes while CLK is low and holds
-  // through the CLK-high half, so the strobes have no glitch.
-  // Reset clears them, so that no strobe is unknown in reset.
+  // Integrated clock gates: each enable passes while its clock is low and
+  // holds through the half that clocks, so the strobes and gated clocks have
+  // no glitch. Reset clears the strobes' gates, so that no strobe is unknown
+  // in reset, and opens the registers' gates, so that a reset that began
+  // with no edge of RST_N (simulation from time 0) still clears the
+  // registers at the first clock edge, as ungated registers would be.
+  // CLK low: the strobes' and the sequence counter's gates.
   always_latch begin
     if (!RST_N) begin
       gate_run = 1'b0;
       gate_cal = 1'b0;
-      addr     = 5'd0;
+      gate_st  = 1'b1;
     end else if (!CLK) begin
       gate_run = read_next && !read_cal;
       gate_cal = read_cal;
-      addr     = A;
+      gate_st  = !run;
     end
   end
 
+  // CLK low: the address. No reset: a reset in a read's CLK-high half then
+  // ends the read's select, and cannot move it to column 0 on the way.
+  always_latch begin
+    if (!CLK) addr = A;
+  end
+
+  // CLK high: the trim registers' gate, for the falling edge.
+  always_latch begin
+    if (!RST_N)   gate_trim = 1'b1;
+    else if (CLK) gate_trim = TRIM_LD || trial;
+  end
+
+  assign clk_st   = CLK & gate_st;
+  assign clk_trim = ~CLK & gate_trim;
   assign WLEN   = CLK & gate_run;
   assign WLCEN  = CLK & gate_cal;
   assign STB    = WLEN | WLCEN;

@@ -1,20 +1,17 @@
-kv_bias block bench: VREF06, output currents, supply current, compliance, start-up from zero
-* Figures:
-*   vref06_v                          VREF06 at the operating point
-*   ibcl_ua ibdac_ua ibsa_ua ibtim_ua output currents into NMOS diode loads
-*   idd_ua                            total VDDH current (outputs included)
-*   icomp_pct                         worst output change, pin at 0.5 V vs 1.2 V
-*   isu_na                            start-up injector XNsu's residual current at the operating point
-*                                     (it must have switched itself off: nA against the core's 4 uA)
-*   isk_pa                            start-up kick XNk's residual current there (it must be off)
-*   settle_us                         end of the VDDH ramp (0 -> vdd in ramp_us) until VREF06 and
-*                                     all four currents stay within 1 % of their final values
-* Run ramp_us = 1 (default) and --at ramp_us=100.
+tb_bias -- kv_bias block bench: VREF06, output currents, supply current, compliance, start-up from zero
+* vref06_v                           VREF06 at the operating point
+* ibcl_ua ibdac_ua ibsa_ua ibtim_ua  output currents into NMOS diode loads
+* idd_ua                             VDDH current, outputs included
+* icomp_pct                          worst output change, pin at 0.5 V against 1.2 V
+* isu_na                             start-up injector's residual current at the operating point
+* isk_pa                             start-up kick's residual current there
+* settle_us                          end of the VDDH ramp until VREF06 and the four currents stay within 1 %
+* ramp_us is 1, or 100 with --at ramp_us=100.
 
 .param vdd=3.3
 .param ramp_us=1
 
-* VDDH: dc value for the operating point; the transient (uic) starts at 0 V and ramps
+* VDDH: dc for the operating point; the transient (uic) ramps it from 0 V
 VDDH vddh 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 Vru  ru 0 {ramp_us}
 
@@ -41,7 +38,7 @@ Cwsa ibsa 0 10f
 Cwti ibtim 0 10f
 
 .control
-* plots change with each analysis, so values carried across analyses are kept in variables
+* values carried across analyses are kept in variables: each analysis makes a new plot
 op
 let vr = v(vref06)
 let i1 = i(vmcl)*1e6
@@ -66,7 +63,7 @@ set tstop = $&tstop
 set tmax = $&tmax
 set tend = $&tend
 
-* compliance: the ammeter in series with each diode moves its pin to 0.5 V, then to 1.2 V
+* compliance: each pin moved to 0.5 V, then to 1.2 V, by its ammeter
 set worst = 0
 foreach k cl da sa ti
   op
@@ -90,7 +87,7 @@ foreach k cl da sa ti
 end
 echo "icomp_pct = $worst"
 
-* start-up from the zero state (uic: every node at 0 V, VDDH ramps from 0)
+* start-up from the zero state
 tran 5n $tstop 0 $tmax uic
 let n = length(time) - 1
 let bad = abs(v(vref06)/v(vref06)[n] - 1) gt 0.01

@@ -1,17 +1,12 @@
-tb_clamp: clamp, hold line, reference branch and DAC around one read column
-* kv_clamp with kv_ref, kv_dac and the column switches; IB and VREF06 from
-* ideal sources (the bias block is simulated with it in the channel's
-* benches). Column 0 moves from DLH onto DL 1 ns after each strobe (at 0
-* and 40 ns) and back at 20 ns, through a kv_ls as in the channel; 31 more
-* bit lines sit on DLH throughout. Each line leaks ileak_na. Row 0 of
-* column 0 is erased (read at 0 ns), row 1 programmed (read at 40 ns).
-* The run is made at trim code 0 and code 31 (HALF off).
-* Figures (each at both codes, suffix _c0 and _c31):
-*   dlh_dl_mv          DLH less DL at the end of the idle half (39 ns)
-*   vbl_erased_min_v   lowest / highest V(BL) at the erased cell from the row
-*   vbl_erased_max_v   at 90 % to 11 ns (the channel's SAEN)
-*   dv_erased_mv       SAREF - SAIN at 11 ns, erased; dv_prog_mv SAIN - SAREF at 51 ns
-*   vbl_return_mv      column 0's bit line less DLH 5 ns after it returns (25 ns)
+tb_clamp -- kv_clamp with kv_ref, kv_dac and the column switches around one read column
+* dlh_dl_mv          DLH less DL at the end of the idle half (39 ns)
+* vbl_erased_min_v   lowest V(BL) at the erased cell, from the row at 90 % to 11 ns (the channel's SAEN)
+* vbl_erased_max_v   highest, the same window
+* dv_erased_mv       SAREF - SAIN at 11 ns, erased
+* dv_prog_mv         SAIN - SAREF at 51 ns, programmed
+* vbl_return_mv      column 0's bit line less DLH 5 ns after it returns (25 ns)
+* Each at trim code 0 and 31 (suffix _c0, _c31), HALF off. IB and VREF06 are ideal here;
+* column 0 reads row 0 (erased) at 0 ns and row 1 (programmed) at 40 ns, 31 more lines sit on DLH.
 .include ../cells/eeprom_cell.spice
 .include ../cells/eeprom_column.spice
 .param vddl=1.2
@@ -44,7 +39,7 @@ vt2b t2b 0 {vdd*(1-b2)}
 vt1b t1b 0 {vdd*(1-b1)}
 vt0b t0b 0 {vdd*(1-b0)}
 
-* column 0: select through a level shifter, read at 1-20 ns and 41-60 ns
+* column 0: select through a kv_ls, on DL at 1-20 ns and 41-60 ns
 vsel sels 0 pulse(0 {vddl} 1n 100p 100p 19n 40n)
 rsel sels sel 1k
 xls sel selh selhb vddl vddh 0 kv_ls
@@ -58,7 +53,7 @@ rlkx blx 0 {0.6/(31*ileak_na*1n)}
 xswr blref dlref dlh vddh 0 0 0 0 kv_colsw
 xcolr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
-* rows: bench pulses with 1.5 ns edges from 1 ns, row 0 then row 1
+* rows: 1.5 ns edges from 1 ns, row 0 then row 1
 vwl wl 0 pulse(0 {vdd} 1n 1.5n 1.5n 17.5n 40n)
 vr0 r0 0 pwl(0 1 39n 1 39.1n 0)
 vr1 r1 0 pwl(0 0 39n 0 39.1n 1)

@@ -1,19 +1,21 @@
 tb_clamp_level -- kv_clamp: the level at which it holds an erased bit line
-* vbl_erased_v: the line of an erased cell (10 uA) through a read-switch copy, settled (10-12 us),
-* with VCLAMP released from VSS at t = 0; vclamp_v and idd_ua there show the working point
+* vbl_erased_v  an erased cell's line (10 uA) through a read-switch copy, settled (10-12 us)
+* vclamp_v      VCLAMP there
+* idd_ua        VDDH current there
+* VCLAMP starts at VSS.
 
 VH vddh 0 {vdd}
-* bias block's outputs: ib 2 uA from a pmos source (50 MOhm), vref06 through its 20 kOhm
+* the bias block's outputs: IB 2 uA (50 MOhm), VREF06 through 20 kOhm
 IIB vddh ib 2u
 RIB vddh ib 50Meg
 VREF vr 0 0.6
 RREF vr vref06 20k
 
-* the loop closed as at the top (vclo on vclamp), from VSS
+* the loop closed as at the top (VCLO on VCLAMP)
 XDUT vddh 0 ib vref06 vcl vcl dl dlref dlh sain saref kv_clamp
 .ic v(vcl)=0
 
-* sense nodes: the reference branch's pmos diode (Mpd) on each
+* sense nodes: the reference branch's PMOS diode on each
 XPI sain sain vddh vddh sg13_hv_pmos w=8u l=3u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XPR saref saref vddh vddh sg13_hv_pmos w=8u l=3u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 

@@ -1,22 +1,15 @@
 tb_colsw -- kv_colsw block bench: on-resistance, off leakage, charge injection
-* Three copies of the cell, each in one condition:
-*  XRON : selected (SEL at VDDH), BL held at 0.60 V, 15 uA drawn from DL;
-*         Ron = (V(BL) - V(DL)) / 15 uA
-*  XOFF : deselected (SEL low), DL held at 0.60 V, BL at 0 V (the worst
-*         drain-source voltage): the current leaving DL
-*  XQL  : BL 512 fF and DL 150 fF at 0.60 V, selected; at 2 ns SEL falls
-*         and SELB rises, driven by a kv_ls whose input falls (the edges the
-*         channel gives them), the hold switch closing onto DLH at 0.60 V:
-*         the charge arriving on DL's 150 fF
-* The hold switch is off in XRON and XOFF (SELB low), its DLH held at
-* 0.60 V. WREN is low throughout and WBL sits at 0 V, as in the channel.
+* ron_ohm     read switch on, SEL at VDDH: (V(BL) - V(DL)) / 15 uA with BL at 0.60 V
+* ileak_pa    read switch off, DL at 0.60 V, BL at 0 V: the current leaving DL
+* q_lsdrv_fc  charge onto DL's 150 fF as a kv_ls turns the read switch off and the hold switch on
+* WREN is low throughout and WBL at 0 V, as in the channel.
 
 .param vddl=1.2
 .param vbl=0.6
 
 VDDH vddh 0 {vdd}
 
-* ---- Ron: gate at VDDH through the select driver's 1 kOhm
+* Ron: gate at VDDH through the select driver's 1 kOhm
 RSELR vddh selr 1k
 VBLR blr 0 {vbl}
 IDLR dlr 0 15u
@@ -24,7 +17,7 @@ RSELRB 0 selrb 1k
 VDLHR dlhr 0 {vbl}
 XRON blr dlr dlhr selr selrb 0 0 0 kv_colsw
 
-* ---- off leakage: SEL low, DL held, BL at 0 V
+* off leakage
 RSELO 0 selo 1k
 VBLO blo 0 0
 VDLO dlo 0 {vbl}
@@ -32,11 +25,10 @@ RSELOB 0 selob 1k
 VDLHO dlho 0 {vbl}
 XOFF blo dlo dlho selo selob 0 0 0 kv_colsw
 
-* bit line: 512 fF, biased to 0.60 V through 10 MOhm (5 us, still over
-* the 8 ns run) so that the switch opens from a settled 0.60 V
+* bit line 512 fF, held at 0.60 V through 10 MOhm (5 us, still over 8 ns)
 VBIAS vb 0 {vbl}
 
-* ---- charge injection, the switch driven by a level shifter as in the channel
+* charge injection, the switches driven by a kv_ls
 VDDL vddl 0 {vddl}
 VIN in_s 0 pwl(0 {vddl} 2n {vddl} 2.1n 0)
 RIN in_s in 1k

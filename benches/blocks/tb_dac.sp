@@ -1,23 +1,14 @@
 tb_dac -- kv_dac block bench: transfer, step, DNL, HALF unit, headroom
-* IB: 1 uA into the diode from VDDH (the bias block's PMOS source).
-* SAIN and SAREF are held at 1.8 V (mid-range of the sense nodes) by
-* sources whose currents are the DAC's output. The code lines come from VDDH-level sources through 1 kOhm with
-* 100 ps edges, each bit with its complement switching at the same
-* instant, and count up through all 32 codes, 20 ns a code (HF low, HFB
-* high); at 640 ns HF goes high for 300 ns while the code counts on.
-* Each code's current is read at the end of its 20 ns. The HALF unit is
-* read from the total I(SAIN) + I(SAREF), which the code does not change,
-* 300 ns after HF rises: the 1.7 V fall of its drain kicks the mirror
-* gate by about 0.3 mV (0.2 % of all sinks), which the 1 uA diode takes
-* over 100 ns to recover. The whole
-* transient then runs again with SAIN and SAREF at 0.75 V, the lowest that
-* an erased read takes SAIN to, where a sink that left saturation would show.
-* Figures (at 1.8 V): step_ua, the mean step of I(SAIN) - I(SAREF);
-* dnl_lsb, the worst step against that mean; span_ua, code 31 minus
-* code 0; half_ua, the HALF unit's current into SAREF; itot_ua, the total
-* of all 32 units; monotonic, 1 when every step is positive. At 0.75 V:
-* step_low_ua, dnl_low_lsb, and sat_loss_pct, the span lost going from
-* 1.8 V down to 0.75 V.
+* step_ua       mean step of I(SAIN) - I(SAREF), sense nodes at 1.8 V
+* dnl_lsb       worst step against that mean
+* span_ua       code 31 less code 0
+* half_ua       the HALF unit's current into SAREF, from the total, 300 ns after HF rises
+* itot_ua       total of all 32 units
+* monotonic     1 when every step is positive
+* code0_ua code31_ua  I(SAIN) - I(SAREF) at the end codes
+* step_low_ua dnl_low_lsb  the same with the sense nodes at 0.75 V, an erased read's lowest
+* sat_loss_pct  span lost from 1.8 V down to 0.75 V
+* The code counts up, 20 ns a code, from sources through 1 kOhm with 100 ps edges; HF rises at 640 ns.
 
 .param vddl=1.2
 .param vsn=1.8
@@ -60,7 +51,7 @@ XDUT vddh 0 ib sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb kv_dac
 .tran 0.5n 940n
 
 .control
-* ---- SAIN and SAREF at 1.8 V
+* sense nodes at 1.8 V
 run
 linearize i(VDL) i(VDLR)
 * sink currents drawn from SAIN and SAREF (the sources deliver them)
@@ -111,7 +102,7 @@ echo "code31_ua = $&code31_ua"
 * keep the 1.8 V span past the next run (vectors stay with their plot)
 set spanmid = $&span
 
-* ---- SAIN and SAREF at 0.75 V, the bottom of their range
+* sense nodes at 0.75 V
 alterparam vsn=0.75
 reset
 run

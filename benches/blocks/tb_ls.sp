@@ -1,10 +1,9 @@
 tb_ls -- kv_ls block bench: delay, charge per transition, static current
-* IN is driven at VDDL levels through 1 kOhm with 100 ps edges (a kit
-* standard-cell output is about that stiff); OUT and OUTB each carry
-* 10 fF, the gate and wire load of one steering or select input.
-* Figures: OUT and OUTB delays from IN (50% to 50%), the charge drawn from
-* VDDH and VDDL together per transition, and the supply current settled in
-* each state.
+* out_rise_ns out_fall_ns    IN to OUT, 50 % to 50 %
+* outb_fall_ns outb_rise_ns  IN to OUTB
+* delay_max_ns               the worst of the four
+* q_rise_fc q_fall_fc        charge from VDDH and VDDL together for each transition; q_max_fc the larger
+* istat_na                   settled supply current, the larger of IN high and IN low
 
 .param vddl=1.2
 * copies for the .control block (a bare 'vddl' there is the node)
@@ -14,12 +13,13 @@ tb_ls -- kv_ls block bench: delay, charge per transition, static current
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
 
-* input: low until 2 ns, high 2.1-7 ns, low again from 7.1 ns
+* IN: VDDL levels through 1 kOhm (a kit cell's output), 100 ps edges; high 2.1-7 ns
 VSRC src 0 pwl(0 0 2n 0 2.1n {vddl} 7n {vddl} 7.1n 0)
 RSRC src in 1k
 
 XDUT in out outb vddl vddh 0 kv_ls
 
+* loads: one steering or select input each
 COUT out 0 10f
 COUTB outb 0 10f
 

@@ -1,12 +1,7 @@
-tb_ref - kv_ref mirror: copy error at the reference side's current
-* SAREF carries the reference side's current (reference cell 5 uA, bleed
-* 6 uA, DAC leg: 11-15 uA), drawn by the clamp's Mcr, a sink of about
-* 10 MOhm output resistance. SAIN is held at SAREF's voltage, so the copy is
-* read free of the mirror's output resistance. EQ open (EQ at VSS, EQB at
-* VDDH, each from its level shifter's output through 2 kOhm); the
-* preamplifier's gates load both nodes with 15 fF.
-* Prints: err_pct, the largest magnitude of I(SAIN)/I(SAREF) - 1 over 11,
-* 13 and 15 uA, in %; saref_v, SAREF at 13 uA (the diode's operating point).
+tb_ref -- kv_ref mirror: copy error at the reference side's current
+* err_pct   largest |I(SAIN)/I(SAREF) - 1| over 11, 13 and 15 uA, in %, with SAIN held at SAREF's voltage
+* saref_v   SAREF at 13 uA, the diode's operating point
+* EQ is open; the preamplifier's gates load each node with 15 fF.
 
 VH  vh 0 {vdd}
 VEQ eqs 0 0
@@ -16,12 +11,12 @@ REQB eqbs eqb 2k
 
 XDUT vh 0 sain saref eq eqb kv_ref
 
-* reference side: Mcr's current with its output resistance; 0 V probe
+* reference side: Mcr's current and its 10 MOhm output resistance
 VPR saref srf 0
 IREF srf 0 13u
 RREF srf 0 10Meg
 CSR saref 0 15f
-* cell side held at SAREF's voltage; 0 V probe
+* cell side held at SAREF's voltage
 ESI sih 0 saref 0 1
 VPI sain sih 0
 CSI sain 0 15f

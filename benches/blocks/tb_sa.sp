@@ -1,35 +1,30 @@
-tb_sa - kv_sa sense amplifier: decisions, delay, preamp gain, current
-* Seventeen reads of 40 ns at 25 MHz. Each read: SAIN and SAREF equal
-* (equalised) until 4 ns, SAIN ramps to SAREF+dv by 10 ns (the integrating
-* sense node), SAEN high 11-20 ns; dv stays until the next read's
-* equalisation, so the preamp recovers from the last read as it would.
-* dv: +-20 mV, +-200 mV, +-1 V (towards VDDH: up to VDDH) at two input
-* common modes, vdd-1.7 and vdd-0.7 (1.6 V and 2.6 V at 3.3 V).
-* DOUT = 1 expected when dv < 0.
-* Prints: errors (wrong decisions, DOUT glitches, and reads whose StrongARM
-* has not decided, or decided the wrong way, 2 ns after SAEN: XA low for a 1,
-* XB low for a 0, so a read that keeps DOUT is checked too), t_dec_ns (worst SAEN
-* 50% to DOUT 50%), gain (preamp differential gain, lower of the two common
-* modes), vout_cm_v (preamp output common mode at the lower input common
-* mode), vout_max_v (highest preamp output over the run, must stay below
-* VDDL), cin_ff (SAIN input capacitance at 10 MHz), i_avg_ua (average current
-* of VDDH and VDDL of the cell, IB included), vos_mv (the size of the
-* preamp's input-referred offset, to 0.01 mV; non-zero only in a mismatch run).
+tb_sa -- kv_sa sense amplifier: decisions, delay, preamp gain, current
+* errors      wrong decisions, DOUT glitches, and reads whose StrongARM has not decided right 2 ns after SAEN
+* t_dec_ns    worst SAEN 50 % to DOUT 50 %
+* gain        preamp differential gain, the lower of the two input common modes
+* vout_cm_v   preamp output common mode at the lower input common mode
+* vout_max_v  highest preamp output over the run, below VDDL
+* cin_ff      SAIN input capacitance at 10 MHz
+* i_avg_ua    average current from VDDH and VDDL, IB included
+* vos_mv      preamp input-referred offset to 0.01 mV, non-zero only in a mismatch run
+* Seventeen 40 ns reads: inputs equal until 4 ns, SAIN at SAREF + dv by 10 ns, SAEN 11-20 ns;
+* dv of +-20 mV, +-200 mV and +-1 V stays until the next read, at input common modes
+* vdd-1.7 and vdd-0.7. DOUT = 1 expected when dv < 0.
 
 .param vddl=1.2
 .param cmlo={vdd-1.7} cmhi={vdd-0.7}
 .csparam vddl={vddl}
 
-* ---- supplies: the cell's own, so that its current is measured alone ----
+* supplies: the cell's own, so that its current is measured alone
 VH  vh  0 {vdd}
 VL  vl  0 {vddl}
 * logic around the cell (SAEN driver, DOUT flip-flop)
 VLB vlb 0 {vddl}
 
-* ---- bias: the bias block's 2 uA PMOS source on VDDH ----
+* bias: the bias block's 2 uA source
 IIB vh ib 2u
 
-* ---- inputs: SAREF level, SAIN = SAREF + dv ----
+* inputs: SAREF level, SAIN = SAREF + dv
 * VOFS moves both inputs for the AC analysis at the upper common mode
 VOFS acm 0 0
 VREF aref acm PWL(0 {cmlo} 320n {cmlo} 322n {cmhi})
@@ -58,20 +53,18 @@ CRF  srf  0    60f
 * 0 V probe: the current into the SAIN pin (input capacitance)
 VPRB sin sinp 0
 
-* ---- SAEN: 100 ps pulse, high 11-20 ns of each read, through a buf_2 ----
+* SAEN: high 11-20 ns of each read, 100 ps edges, through a buf_2
 VEN  en 0 PULSE(0 {vddl} 10.95n 100p 100p 8.9n 40n)
 XEN  saen en vlb 0 sg13g2_buf_2
 
-* ---- device under test ----
 XDUT vh vl 0 ib sinp srf saen dout kv_sa
 
-* ---- DOUT load: a flip-flop D input and 20 fF ----
+* DOUT load: a flip-flop D input and 20 fF
 XFF  q qn 0 dout vlb vlb 0 sg13g2_dfrbp_1
 CDO  dout 0 20f
 
 .control
-* preamp small-signal at the two input common modes: differential gain at
-* 10 kHz, SAIN input capacitance at 10 MHz (current into the pin)
+* preamp small signal at both common modes: gain at 10 kHz, SAIN's capacitance at 10 MHz
 op
 let vcm = (v(xdut.op) + v(xdut.on)) / 2
 let vod = v(xdut.op) - v(xdut.on)
@@ -180,8 +173,7 @@ if $s_chi * 1e15 > cin_ff
   let cin_ff = $s_chi * 1e15
 end
 let i_avg_ua = $s_iavg * 1e6
-* the preamp's input-referred offset: its output difference at equal inputs
-* over its gain (the StrongARM adds its own offset divided by the gain)
+* the preamp's offset: its output difference at equal inputs over its gain
 let vos_mv = floor(abs($s_vod / $s_glo) * 1e5 + 0.5) / 100
 echo "errors = $&errors"
 echo "t_dec_ns = $&t_dec_ns"

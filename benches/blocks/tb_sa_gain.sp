@@ -1,13 +1,7 @@
-tb_sa_gain - kv_sa preamplifier: differential gain at two input common modes
-* The inputs come from the mirror nodes' source impedance (20 kOhm, 60 fF
-* each), at vdd-1.7 and vdd-0.7 (1.6 V and 2.6 V at 3.3 V), the ends of
-* the SAIN/SAREF range. IB: 2 uA into the pin from the bias block's PMOS
-* source. SAEN low (StrongARM in reset) from a buf_2; DOUT loaded by a
-* flip-flop D input and 20 fF.
-* Prints: gain, the preamplifier's differential gain (OP - ON over SAIN -
-* SAREF at 10 kHz), the lower of the two common modes; vout_cm_v, the
-* preamplifier's output common mode at the lower input common mode (the
-* operating point: one hv NMOS VGS, below VDDL).
+tb_sa_gain -- kv_sa preamplifier: differential gain at two input common modes
+* gain       OP - ON over SAIN - SAREF at 10 kHz, the lower of the common modes vdd-1.7 and vdd-0.7
+* vout_cm_v  preamplifier output common mode at the lower input common mode
+* SAEN low (StrongARM in reset); inputs through 20 kOhm and 60 fF, the mirror nodes' impedance.
 
 .param vddl=1.2
 .param cmlo={vdd-1.7} cmhi={vdd-0.7}

@@ -1,13 +1,11 @@
-kv_timer block bench: EQ and SAEN timing from STB, fed by kv_bias, four 40 ns cycles
-* STB: a source with 100 ps edges through a kit sg13g2_buf_2; cycles of 50 %, 45 %, 55 %, 50 % duty.
-* Delays are 50 % to 50 % at the timer's own pins (STB after the buffer).
-* Figures:
-*   t_eq_ns         STB rise to EQ fall, last cycle
-*   t_sa_ns         STB rise to SAEN rise, last cycle
-*   t_sa_spread_ns  largest minus smallest t_sa over the four cycles (first one from idle)
-*   t_eqr_ns        STB fall to EQ rise, worst cycle
-*   t_saf_ns        STB fall to SAEN fall, worst cycle
-*   itimer_ua       average VDDL current of the timer plus IBTIM, over two 40 ns cycles (45 % and 55 %)
+tb_timer -- kv_timer block bench: EQ and SAEN timing from STB, fed by kv_bias, four 40 ns cycles
+* t_eq_ns         STB rise to EQ fall, last cycle
+* t_sa_ns         STB rise to SAEN rise, last cycle
+* t_sa_spread_ns  largest less smallest t_sa over the four cycles, the first from idle
+* t_eqr_ns        STB fall to EQ rise, worst cycle
+* t_saf_ns        STB fall to SAEN fall, worst cycle
+* itimer_ua       VDDL current of the timer plus IBTIM, over two cycles (45 % and 55 % duty)
+* Delays are 50 % to 50 % at the timer's pins; STB's duty is 50, 45, 55 and 50 %.
 
 .param vdd=3.3
 .param vddl=1.2
@@ -29,7 +27,7 @@ Cwvr vref06 0 20f
 Cwit ibtb 0 5f
 Vit ibtb ibtim 0
 
-* STB: pulse source, 100 ps edges, then the kit buffer
+* STB: 100 ps edges into a kit buffer
 Vsrc src 0 pwl(0 0 5n 0 5.1n {vddl} 25n {vddl} 25.1n 0
 + 45n 0 45.1n {vddl} 63n {vddl} 63.1n 0
 + 85n 0 85.1n {vddl} 107n {vddl} 107.1n 0

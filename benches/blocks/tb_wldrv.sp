@@ -1,9 +1,9 @@
 tb_wldrv -- kv_wldrv block bench: WL edges and delays into one row's line
-* IN is driven at VDDL levels through 1 kOhm with 100 ps edges. The row's
-* select line is 512 fF of gates and wire over 8 kOhm, modelled as 8 pi
-* segments (32 fF, 1 kOhm, 32 fF). Figures: WL edges (10-90 %) at the WL
-* pin, IN-to-WL 50 % delays at the pin and at the line's far end, and the
-* far end's edges for reference.
+* wl_rise_ns wl_fall_ns                  WL edges, 10-90 %, at the WL pin
+* delay_rise_ns delay_fall_ns            IN to WL at the pin, 50 % to 50 %
+* far_rise_ns far_fall_ns                the line's far end, for reference
+* far_delay_rise_ns far_delay_fall_ns    IN to the far end
+* q_pulse_pc                             charge from both supplies over one pulse
 
 .param vddl=1.2
 * copies for the .control block (a bare 'vddl' there is the node)
@@ -13,13 +13,13 @@ tb_wldrv -- kv_wldrv block bench: WL edges and delays into one row's line
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
 
-* input: low until 2 ns, high 2.1-12 ns, low again from 12.1 ns
+* IN: VDDL levels through 1 kOhm, 100 ps edges; high 2.1-12 ns
 VSRC src 0 pwl(0 0 2n 0 2.1n {vddl} 12n {vddl} 12.1n 0)
 RSRC src in 1k
 
 XDUT in wl vddl vddh 0 kv_wldrv
 
-* the select line: 8 segments of 1 kOhm and 64 fF
+* the row's line: 512 fF over 8 kOhm, 8 segments
 C0 wl 0 32f
 R1 wl w1 1k
 C1 w1 0 64f

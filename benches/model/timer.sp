@@ -1,0 +1,63 @@
+model bench, timer: CLK through the logic to kv_timer's STB, EQ to the equaliser, SAEN to the sense amplifier
+* one read from the operating point, CLK high 3-33 ns so that SAEN fires however late;
+* model_bench.py takes from timer.dat CLK to STB, STB to EQH falling, to SAEN, STB falling to SAEN falling
+
+.include @HEADER@
+.include @NETLIST@
+.include @KIT@
+
+vdh vddh 0 {vdd}
+vdl vddl 0 {vddl}
+vdla vddla 0 {vddl}
+
+* clock: source, 100 ohm, the bench's kit buffer, the pin's 3 fF
+vclk clock_source 0 pwl(0 0 3n 0 3.1n {vddl} 33n {vddl} 33.1n 0)
+rclk clock_source clock_buffer_in 100
+xbclk clk clock_buffer_in vddla 0 sg13g2_buf_2
+ccki clk 0 3f
+* reset released at 1 ns; the edge reads column 0 with the trim loaded
+* (TRIM_LD high, TRIM_IN 10000), so no calibration
+vrst rst_n 0 pwl(0 0 1n 0 1.1n {vddl})
+vhi hi 0 {vddl}
+vlo lo 0 0
+
+* the logic, bridged as in cells/kavrel.spice
+aadc [clk rst_n hi lo lo lo lo lo hi hi lo lo lo lo lo]
++ [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout] kv_adc
+.model kv_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
+actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
++ [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
++ dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
++ dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
++ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready] kv_ctrl_sim
+.model kv_ctrl_sim d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=200p
+adac [dstb] [stbd] kv_dac_br
+.model kv_dac_br dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
+xbst stb stbd vddl 0 sg13g2_buf_2
+
+* bias and timer, with the top's wire estimates
+xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
+xlcl ibcl ibcl 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlda ibdac ibdac 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwvr vref06 0 10f
+cwtm ibtim 0 10f
+cwsa ibsa 0 10f
+xtim vddl 0 ibtim vref06 stb eqt saen kv_timer
+
+* EQ's load: the level shifter and the equaliser, nodes held
+xleq eqt eqh eqhb vddl vddh 0 kv_ls
+vsn sn 0 {vdd-1.5}
+xref vddh 0 sn sn eqh eqhb kv_ref
+
+* SAEN's load: the sense amplifier, 50 mV apart at its inputs
+vsr snr 0 {vdd-1.45}
+xsa vddh vddl 0 ibsa sn snr saen dout kv_sa
+cdout dout 0 20f
+
+.control
+tran 20p 36n 0 50p
+set wr_vecnames
+set wr_singlescale
+wrdata timer.dat v(clk) v(stb) v(eqt) v(eqh) v(saen)
+.endc
+.end

@@ -1,0 +1,105 @@
+noise: input-referred noise current of the sense path in its sense window (an estimate from .noise)
+* The sense path as a read leaves it after EQ opens: kv_bias, kv_clamp with
+* its hold line, column 0 on DL, the reference column on DLREF, kv_ref with
+* the equaliser off, kv_dac at mid-scale (TRIM_S = 0, HALF off) and kv_sa
+* with SAEN low (preamplifier on, latch in reset). The cell is a DC current
+* source on its bit line, set where SAIN = SAREF by a DC sweep (the trip
+* point, where the smallest signals are decided); 31 lines sit on DLH.
+* .noise from the cell source to the preamplifier's output gives the
+* input-referred density S_i(f) and the output density S_o(f). A read
+* integrates the difference current on the sense node over T = t_sa - t_eq
+* and the latch samples the preamplifier's output at SAEN, so
+*   i_rms^2 = int_0^fn S_i sinc^2(pi f T) df + int_fn^inf S_o df / G^2
+* with G the window's gain (cell current to preamp output at SAEN) and fn
+* where S_i has doubled from its 1 MHz value (above it the preamplifier's
+* own noise dominates). An estimate: ngspice has no periodic noise analysis
+* and its transients are noiseless; EQ's kT/C at release, the latch's own
+* noise and noise below 1 kHz are not in it.
+* Figures:
+*   itrip_ua          cell current at SAIN = SAREF
+*   in_density_pa     S_i at 10 MHz, pA/sqrt(Hz)
+*   split_mhz         fn
+*   noise_window_na   the first term, noise_preamp_na the second
+*   noise_rms_na      i_rms
+*   snr_weak_db       0.4 uA over i_rms: an erased cell at 6 uA against
+*                     5 uA less the trimmed offset's limit of 0.6 uA
+
+.param vddl=1.2
+
+vh vddh 0 {vdd}
+vl vddl 0 {vddl}
+
+* bias: the real cell; the timer's output into its NMOS diode
+xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
+xltim ibtim ibtim 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* clamp, reference branch (equaliser off), DAC at mid-scale, HALF off
+xcl vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
+xref vddh 0 sain saref 0 vddh kv_ref
+xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
+* sense amplifier: SAEN low, DOUT into a flip-flop's D and 20 fF
+xsa vddh vddl 0 ibsa sain saref 0 dout kv_sa
+cdout dout 0 22f
+
+* column 0 on DL, 31 lines on DLH, the reference column on DLREF
+xsw bl dl dlh vddh 0 0 0 0 kv_colsw
+cbl bl 0 512f
+icell bl 0 dc 5u ac 1
+xswx blx dl dlh 0 vddh 0 0 0 kv_colsw m=31
+cblx blx 0 {31*512f}
+rlkx blx 0 {0.6/(31*10n)}
+xswr blref dlref dlh vddh 0 0 0 0 kv_colsw
+cblr blref 0 512f
+iref blref 0 dc 5u
+
+.control
+set num_threads=1
+* the trip point: a DC sweep of the cell current (more pulls SAIN down)
+dc icell 3u 7u 2n
+let vd = v(sain) - v(saref)
+meas dc itr when vd=0 > /dev/null
+let itrip = itr*1e6
+echo "itrip_ua = $&itrip"
+alter icell dc = itr
+noise v(xsa.op, xsa.on) icell dec 40 1e3 1e10
+* the spectra are the plot before the integrated noise
+setplot previous
+let f = frequency
+let n = length(f)
+* window T = t_sa - t_eq: 5 ns, the shortest over the corners (tb_timer: 5.2 ns at ff_hot, 6.0 at tt)
+let x = pi*f*5e-9
+* the window's gain, cell current to preamp output at SAEN: 2 pi f T |H(f)|
+* where the sense node integrates (1 MHz, point 120 of 40 a decade from 1 kHz)
+let h = onoise_spectrum/inoise_spectrum
+let g = 2*pi*f[120]*5e-9*h[120]
+* f_n: where S_i has risen to twice its 1 MHz value (the preamplifier's own
+* noise, referred back through the falling gain, takes over)
+let up = inoise_spectrum gt 2*inoise_spectrum[120]
+let k = 120
+while k < n
+  if up[k] > 0
+    break
+  end
+  let k = k + 1
+end
+let fn = f[k]
+* below f_n: input noise integrated over the window
+let w1 = (sin(x)/x)^2 * (f lt fn)
+let a1 = integ(inoise_spectrum^2 * w1)
+* above f_n: the preamplifier's output noise as the latch samples it
+let w2 = f ge fn
+let a2 = integ(onoise_spectrum^2 * w2)
+let win = sqrt(a1[n-1])*1e9
+let post = sqrt(a2[n-1])/g*1e9
+let irms = sqrt(a1[n-1] + a2[n-1]/g^2)*1e9
+let fnm = fn/1e6
+let sdp = inoise_spectrum[160]*1e12
+let snr = 20*log10(0.4e-6/(irms*1e-9))
+echo "in_density_pa = $&sdp"
+echo "split_mhz = $&fnm"
+echo "noise_window_na = $&win"
+echo "noise_preamp_na = $&post"
+echo "noise_rms_na = $&irms"
+echo "snr_weak_db = $&snr"
+.endc
+.end

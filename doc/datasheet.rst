@@ -1,0 +1,796 @@
+Kavrel read channel: datasheet
+==============================
+
+Kavrel is a self-calibrating read channel for one local data-line group of an
+embedded non-volatile memory array, on IHP SG13G2 (`ihp-sg13g2`). One channel
+serves 32 bit lines of 512 cells, a calibration bit line and a reference bit
+line, and reads one cell a cycle at 25 MHz.
+
+- Local data-line sensing with no bit-line precharge: a replica-biased clamp
+  holds the selected bit line at 0.6 V and passes the cell's current to a
+  current-mode sense amplifier.
+- A reference cell sets the trip point through a 1:1 PMOS mirror; erased
+  cells (10 uA) read 1, programmed cells (1 uA) read 0.
+- A 5-bit current DAC between the two sense nodes, set at power-up by a
+  successive-approximation search on a reference cell, trims the channel's
+  offset in seven clock cycles.
+- Every unaddressed bit line sits on a held line, DLH, at the data line's
+  idle level, so no line floats however long a burst on another column.
+- Supplies VDDH 3.0-3.6 V (sg13_hv devices) and VDDL 1.08-1.32 V (logic,
+  latch, timer); -40 to 85 C.
+
+Every figure below names the run that made it and says whether it comes
+from the extracted core (the whole channel, with kv_clamp, kv_ref, kv_dac and
+kv_sa extracted from their layouts, capacitance only, and the other leaves'
+schematics with estimated wire loads), from the model, or from the routed
+logic.
+
+Block diagram
+-------------
+
+::
+
+   BL0..31, BLCAL -[kv_colsw: hold switch]- DLH - Mch (kv_clamp: follower on VCLAMP) + bleed
+                  -[kv_colsw: read switch]-+                          VDDH
+                                           |DL - Mcc - SAIN <- Mpm + kv_ref: PMOS mirror 1:1 + Mpd - SAREF
+   bleed 6 uA -----------------------------+  (kv_clamp)      +- EQ (hv transmission gate) ---+
+   BLREF -[kv_colsw: read switch, always on]- DLREF - Mcr ----+-------------------------------+
+   bleed 6 uA               VCLAMP <- OTA <- replica: read-switch copy + Mrep <- VREF06 <- kv_bias
+   kv_dac: C units into SAIN, 31 - C into SAREF: (C - 15.5) x 0.25 uA on the cell side
+                                            |
+        SAIN, SAREF -> kv_sa: preamp (VDDH) -> StrongARM (VDDL) -> SR latch -> DOUT
+        CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] -> kv_ctrl (SystemVerilog)
+             -> SEL[31:0] SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY
+        STB -> kv_timer (VREF06 / R into MIM ramps) -> EQ release, SAEN
+        1.2 V -> 3.3 V: kv_ls;   WLREF, WLCAL (and the array's row): kv_wldrv
+
+Leaf cells (``cells/``): kv_bias (beta multiplier on npn13G2 units and rppd,
+VREF06 = 0.60 V, the blocks' bias currents, start-up), kv_ls (level
+shifter), kv_wldrv (row driver), kv_colsw (read, hold and write switches),
+kv_clamp (clamp followers Mcc and Mcr, hold follower Mch, replica leg, OTA,
+bleeds), kv_ref (mirror load and equaliser), kv_dac (trim DAC and the HALF
+unit), kv_sa (preamplifier, StrongARM latch, SR latch, DOUT driver),
+kv_timer (EQ and SAEN). The logic is ``rtl/kv_ctrl.sv``; ``cells/kavrel.spice``
+joins them.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDDH, VDDL, VSS
+     - supply
+     - 3.3 / 1.2 / 0 V
+     - independent supplies; VDDH 3.0-3.6 V, VDDL 1.08-1.32 V
+   * - CLK
+     - in
+     - VDDL
+     - 25 MHz, 45-55 % duty; its rising edge starts a read, DOUT is sampled
+       by the calibration on its falling edge
+   * - RST_N
+     - in
+     - VDDL
+     - low: reset (asynchronous); its release, sampled on CLK's rise,
+       starts calibration
+   * - RD, A[4:0]
+     - in
+     - VDDL
+     - read request and column, set up before CLK's rise; A is taken while
+       CLK is low
+   * - TRIM_LD, TRIM_IN[4:0]
+     - in
+     - VDDL
+     - test port: load a trim code instead of the search
+   * - DOUT
+     - out
+     - VDDL
+     - read data, 1 = erased (more current than the reference); changes
+       once a read and holds
+   * - READY, TRIM[4:0]
+     - out
+     - VDDL
+     - calibration done; the trim code
+   * - WLEN
+     - out
+     - VDDL
+     - row timing for the array's row decoder (the selected row is on while
+       it is high)
+   * - BL[31:0], BLCAL, BLREF
+     - inout
+     - at most 0.7 V
+     - bit lines of the group, its calibration and reference columns
+   * - WLREF, WLCAL
+     - out
+     - VDDH
+     - select lines of the reference and calibration cells
+   * - WREN
+     - in
+     - VDDH
+     - write-switch enable, held low (writing is outside the channel)
+
+Operation
+---------
+
+Power-up and reset
+   kv_bias starts from zero through its start-up branch; VREF06 and VCLAMP
+   settle within the start-up time below. Hold RST_N low until then. In
+   reset TRIM = 10000, every read switch is open and every hold switch
+   closed (every bit line on DLH), EQ is on, SAEN low, READY low, and the
+   reference row is on, so the reference side is settled before
+   calibration. Every output of the logic is 0 in reset.
+
+Calibration
+   From the CLK rise that samples RST_N high: seven cycles of reads of the
+   calibration column, whose cell is a reference cell, against the
+   reference column. Cycle 1 settles (no decision); cycles 2-6 are the five
+   trials of the search, MSB first; cycle 7 settles the final code. During
+   the trials the HALF unit adds 0.125 uA to the reference side, so the
+   final code leaves a residual within half a step instead of a whole one.
+   The logic samples DOUT on CLK's fall and changes TRIM only then, so the
+   DAC settles in the idle half. READY rises at the end of cycle 7.
+   TRIM_LD high at a rising edge ends calibration at once; while high, each
+   falling edge loads TRIM_IN.
+
+Read
+   RD high at CLK's rise reads column A. For the CLK-high half the addressed
+   bit line moves from DLH onto DL (read switch on, hold switch off), the
+   array's row rises with WLEN, and the strobe starts kv_timer, which
+   releases the equaliser at t_eq and fires SAEN at t_sa. The cell's current
+   less the mirrored reference current charges SAIN; the preamplifier and
+   the StrongARM latch decide; the SR latch sets DOUT, which holds until the
+   next read's decision. At CLK's fall the line returns to DLH, EQ closes
+   and the latch resets. Every read, calibration reads included, is the same
+   switch event, so the calibration trims it along with the offset.
+
+Standby
+   RD low at CLK's rise: no strobe, no select, every bit line on DLH; the
+   bias and the clamp stay on, so the next read (of any column) is an
+   ordinary read.
+
+Timing
+------
+
+``timing_read.png``: two reads of the read bench at tt, an erased cell and
+then a programmed one on column 0 (clock, the array's row, the selected bit
+line, SAEN, DOUT). ``timing_calibration.png``: the calibration of the same
+run (clock, DOUT, the trim code, READY).
+
+.. image:: timing_read.png
+
+.. image:: timing_calibration.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Clock
+     - 40 ns (25 MHz), high 45-55 % of the period
+   * - RD, A, TRIM_LD, TRIM_IN set up before CLK's rise
+     - A is taken while CLK is low, RD and TRIM_LD at the rise: stable from
+       CLK's fall to its rise
+   * - DOUT valid after CLK's rise
+     - the access time below (at most 17 ns by design, so that the search
+       samples it on CLK's fall at the shortest high half, 18 ns)
+   * - Calibration
+     - 7 cycles from the CLK rise that samples RST_N high to READY
+   * - Start-up
+     - RST_N low until the supplies and the bias have settled (below)
+
+Electrical characteristics
+--------------------------
+
+.. begin: generated by doc/datasheet.py (characteristics)
+
+From the clean-clone CI run of 2026-12-21 08:01 UTC (commit 58ca254). Min and max are over the conditions named; typical is tt, or the median of the mismatch samples. Source: the bench, and whether the figure comes from the extracted core (kv_clamp, kv_ref, kv_dac and kv_sa extracted from their layouts, the other leaves' schematics), the model or the routed logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Access time, erased cell (10 uA)
+     - CLK rise to DOUT, tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 10.7
+     - 12.4
+     - 14.9
+     - ns
+     - read, extracted core
+   * - Access time, programmed cell (1 uA)
+     - CLK rise to DOUT, tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 10.7
+     - 12.5
+     - 15
+     - ns
+     - read, extracted core
+   * - Bit-line voltage, erased cell, sense window
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 0.571
+     - -
+     - 0.621
+     - V
+     - read, extracted core
+   * - Bit-line voltage, erased cell, sense window
+     - ss_cold and ff_hot, 30 mismatch samples each
+     - 0.565
+     - -
+     - 0.638
+     - V
+     - clamp, extracted core
+   * - Input-referred offset before trim, magnitude
+     - tt, 30 mismatch samples
+     - -
+     - 0.328
+     - 1.02
+     - uA
+     - offset, extracted core
+   * - Input-referred offset after trim, magnitude
+     - tt, 30 mismatch samples
+     - -
+     - 0.0469
+     - 0.109
+     - uA
+     - offset, extracted core
+   * - Calibration
+     - read cycles from reset release to READY, tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - -
+     - 7
+     - 7
+     - cycles
+     - read, extracted core
+   * - Start-up
+     - end of a 1 us supply ramp to bias settled, tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - -
+     - 1.38
+     - 3.93
+     - us
+     - startup, extracted core
+   * - Phase margin, clamp loop
+     - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 66.8
+     - 68.8
+     - -
+     - deg
+     - stability, extracted core
+   * - Supply current, analog (VDDH + VDDL)
+     - 32 reads at 25 MHz, tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 83.1
+     - 91.5
+     - 103
+     - uA
+     - pattern, extracted core
+
+Areas of the drawn leaves (their own sign-off runs beside the clean-clone CI run of 2026-12-21 08:01 UTC (commit 58ca254)):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Area (um2)
+     - Verdict
+   * - kv_clamp
+     - 4595
+     - SIGNOFF PASS
+   * - kv_ref
+     - 568
+     - SIGNOFF PASS
+   * - kv_sa
+     - 699
+     - SIGNOFF PASS
+   * - kv_dac
+     - 3463
+     - SIGNOFF PASS
+
+.. end: generated by doc/datasheet.py (characteristics)
+
+Curves
+------
+
+Access time against cell current (``make sweep``; ``sweep.png`` and
+``sweep.csv`` name their run): the model at the five corners, with its
+parameters fitted at each corner, and transistors at tt. Near the 5 uA
+reference the signal vanishes and the latch takes longer; where it reads
+wrong or too late, the record says so.
+
+.. image:: sweep.png
+
+Offset before and after trim over the 30 fixed-seed mismatch samples at tt
+(offset bench, extracted core):
+
+.. image:: offset_trim.png
+
+The bit-line voltage over the sense window at each corner, and over 30
+mismatch samples at ss_cold and ff_hot (read and clamp benches, extracted
+core):
+
+.. image:: clamp_corners.png
+
+Average supply current over 32 reads at 25 MHz with the column changing at
+every read (pattern bench, extracted core), and the logic's current from the
+flow's power report at typical, with the activity of the logic bench's reads:
+
+.. image:: supply_current.png
+
+Noise
+-----
+
+The noise bench (``benches/noise.sp``) holds the sense path in the state a
+read leaves it in after EQ opens, sets the cell current to the trip point,
+and takes from ngspice's ``.noise`` the input-referred noise current density
+S_i(f) (from the cell's source) and the output density S_o(f) (at the
+preamplifier's output). A read integrates the difference current on the
+sense node over the window T = t_sa - t_eq (5.2 ns at ff_hot to 7.2 ns at
+ss_cold in tb_timer; the bench takes 5 ns at every corner, the shortest
+window and so the most noise), and the latch samples the preamplifier's
+output at SAEN. The estimate is
+
+   i_rms^2 = integral from 0 to f_n of S_i(f) sinc^2(pi f T) df
+             + integral above f_n of S_o(f) df / G^2
+
+where G is the window's gain from cell current to preamplifier output, and
+f_n is where S_i has doubled from its value at 1 MHz: below it the sense
+node's own sources dominate and are integrated by the window, above it the
+preamplifier's noise, referred back through a falling gain, takes over and
+reaches the latch directly. It is an estimate: ngspice has no periodic noise
+analysis and its transients are noiseless; the equaliser's kT/C at release,
+the latch's own noise and noise below 1 kHz are not in it. The table above
+gives it at the five corners, against the weakest read the channel is held
+to (an erased cell at 6 uA against 5 uA, less the trimmed offset's limit,
+0.4 uA): the row sense_noise asks for at least 7 sigma.
+
+Model
+-----
+
+``model/kavrel_model.sv`` is a real-number SystemVerilog model of the
+channel's analog part, driven by the logic:
+
+- dI = Icell - Iref - Ios + STEP (TRIM_S + 1/2) - HALF IHALF
+- dV = A_PRE dI R (1 - exp(-(t_sa - t_eq) / (R C)))
+- t_latch = t_0 + tau ln(V_1 / \|dV\|); access = t_stb + t_sa + t_latch
+- a read is wrong where the sign of dV is; a decision that comes after the
+  latch resets is lost.
+
+The model bench (``benches/model/``) fits its parameters at each corner
+from block benches (the timer, the sense node, the preamplifier, the latch,
+the DAC) and compares its access times with a short transistor read of the
+extracted core at the same corner, with the trim loaded through TRIM_LD.
+The row model_access in the table above is the largest magnitude of their
+difference.
+
+Design
+------
+
+.. begin: design of the blocks
+
+Each block is a hand-written SPICE subcircuit in ``cells/``, with the reason
+for each size beside its device; ``cells/kavrel.spice`` joins them. Unless
+another run is named, a block's figures below are from its block bench at
+the five corners (``signoff sim signoff/kavrel.toml tb_NAME --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot``, 2026-12-21), with kv_clamp, kv_ref,
+kv_dac and kv_sa extracted from their layouts and the other leaves as
+schematics. tb_ref and tb_clamp_level are from the drawn leaves' own
+sign-off runs of the same day (``signoff run signoff/kv_ref.toml``,
+``signoff/kv_clamp.toml``), on the extracted leaf at the five corners.
+
+kv_bias: bias and reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A beta multiplier with bipolar degeneration, on VDDH. The NMOS pair N1/N2
+forces V(A) = V(B) and the PMOS mirror forces equal branch currents I, so
+
+- I = VBE1/R3 + VT ln(30)/R1, a CTAT and a PTAT share that make it flat
+  over temperature;
+- VREF06 = (I/2) R4 = (R4/2R3) VBE1 + (R4/2R1) VT ln(30) = 0.60 V.
+
+Both are ratios of one resistor type (rppd) and one bipolar (npn13G2), so
+the rppd corners move the currents but not VREF06. The bipolars are
+diode-connected npn13G2 with self-heating off; the kit's pnpMPA stalled long
+runs (doc/notes/kv_bias_pnp_model.md). The emitter ratio N = 30 comes from
+Nx: Q1 is eight Nx=1 units and Q2 twenty-four Nx=10 units, each its own
+instance, since the kit draws one IS mismatch per instance whatever its Nx
+or m; the dVBE error reaches VREF06 times R4/2R1 = 2.67. Every output is a
+cascoded copy of a 1 uA PMOS unit, sourcing current into the next block's
+NMOS diode; IBTIM is a copy of the R4 current, VREF06/R4.
+
+Start-up: a weak pull-up holds SG one VBE and one VGS above VSS; the
+injector XNsu feeds node A until V(A) nears VBE1, and the kick XNk pulls PG
+and GN together until GN nears its operating value. Both then sit below
+their thresholds. The block's one loop, PG -> P1 -> GN -> N2 -> PG, is
+positive feedback below unity gain at every frequency, so its figure is a
+gain margin (doc/notes/kv_bias_loop.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Current or level (tt)
+   * - VDDH, VSS
+     - supply
+     - 17.4 uA from VDDH, outputs included
+   * - VREF06
+     - out
+     - 0.60 V, 0.6 pF MIM on the pin
+   * - IBCL, IBSA, IBTIM
+     - out, into an NMOS diode
+     - 2 uA each (clamp, sense amplifier, timer)
+   * - IBDAC
+     - out, into an NMOS diode
+     - 1 uA (trim DAC)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - VREF06
+     - 0.5986-0.6005 V
+     - tb_bias, five corners
+   * - VREF06 mismatch
+     - sigma 4.5 mV (Q1's eight instances 3.5 mV of it)
+     - tb_bias, tt, 30 samples (doc/notes/kv_bias.md)
+   * - IBCL, IBSA, IBTIM
+     - 1.84-2.20 uA
+     - tb_bias, five corners
+   * - VDDH current
+     - 15.9-19.2 uA
+     - tb_bias, five corners
+   * - Output change, pin from 0.5 V to 1.2 V
+     - 0.021 % at most
+     - tb_bias, five corners
+   * - Start-up after a 1 us ramp
+     - 2.2-3.9 us
+     - tb_bias, five corners
+   * - Injector and kick left on at the operating point
+     - 0.35-3.0 nA and 56 pA at most
+     - tb_bias, five corners
+   * - Loop gain margin
+     - 7.3-7.9 dB (loop gain 0.40-0.43)
+     - stability, doc/results.rst
+
+kv_ls: level shifter
+~~~~~~~~~~~~~~~~~~~~
+
+IN (VDDL levels) to OUT and its complement OUTB (VDDH levels). An lv
+inverter makes INB; two hv NMOS pull-downs, gated at VDDL levels only, flip
+a weak cross-coupled hv PMOS pair, with no static path in either state.
+The sizes are set at sf_cold, slow NMOS at VDDL = 1.08 V against fast PMOS at
+VDDH = 3.6 V: there the 3 um pull-down sinks about 130 uA against the
+0.3/0.5 pull-up's 70 uA (doc/notes/kv_ls.md). The channel holds 41 of them:
+33 column slices, the reference select, the five code bits, HALF and EQ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (10 fF on each output)
+     - Value
+   * - Delay, IN to OUT or OUTB, worst edge
+     - 0.60-1.02 ns
+   * - Charge a transition from both supplies
+     - 118 fC at most (sf_cold)
+   * - Static current
+     - 4.4 nA at most (ff_hot)
+
+kv_wldrv: row driver
+~~~~~~~~~~~~~~~~~~~~
+
+IN (VDDL) to WL (VDDH), non-inverting: a shifter as kv_ls, a sizing
+inverter, a strong output inverter and 550 ohm of rppd in series. The same
+cell drives the reference and calibration rows and stands for the array's
+row driver, so its WL edge is set to 1-2 ns at every corner rather than
+made fast: the output devices (250-460 ohm on) are small beside the
+resistor, which moves only +-10 % over the corners (doc/notes/kv_wldrv.md).
+The bench's line is 512 fF over 8 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - WL edge at the pin, 10-90 %
+     - 1.21-1.73 ns
+   * - IN to WL at the pin, 50 %
+     - 0.57-1.02 ns
+   * - Edge at the line's far end
+     - 4.47-4.70 ns
+
+kv_colsw: column switches
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three hv NMOS switches of one size, 2.5/0.45 um, on a bit line BL: the read
+switch to DL (gate SEL), the hold switch to DLH (gate SELB) and the write
+switch to WBL (gate WREN, held low in the channel). The hold switch is the
+read switch's size so that its turn-off charge on BL cancels the read
+switch's turn-on charge (doc/notes/switch_event_kick.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Read switch Ron, BL at 0.60 V, 15 uA
+     - 504-892 ohm (fs_hot highest)
+   * - Off leakage from DL, BL at 0 V
+     - 20 pA at most (ff_hot)
+   * - Charge onto DL's 150 fF as a kv_ls moves the line onto DLH
+     - -4.8 to -7.5 fC
+
+kv_clamp: bit-line clamp
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The followers Mcc (DL to SAIN) and Mcr (DLREF to SAREF) hold the data lines,
+and so the selected bit line, near 0.6 V with their gates on VCLAMP. A
+replica leg sets VCLAMP: a copy of the reference branch's diode, Mrep (as
+Mcc), a copy of the read switch with its gate on VDDH, and a sink of 10 uA;
+the OTA, a symmetrical PMOS-input stage with a 1 pF dominant-pole MIM on
+its output VCLO, drives VCLAMP until the replica's bit-line node RBL equals
+VREF06. The replica carries the 6 uA bleed and 4 uA, which centres the
+erased line's window, from its idle level to its settled level, on VREF06
+(doc/notes/clamp_window_centre.md). Bleeds of 6 uA on DL and DLREF keep
+the followers on between reads. The hold follower Mch, half of Mcc at half
+its idle current (a 3 uA bleed), holds DLH, and every unaddressed bit line
+with it, at DL's idle level; a PMOS diode at Mpd's current density puts its
+drain where Mcc's sits. VCLO and VCLAMP are joined at the top and apart in
+the cell so that a bench can break the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Erased bit line over the sense window
+     - 0.571-0.621 V; over mismatch 0.565-0.638 V
+     - read, clamp (doc/results.rst)
+   * - Erased line settled, VREF06 at 0.6 V
+     - 0.576-0.581 V, VCLAMP 1.33-1.51 V
+     - tb_clamp_level
+   * - DLH less DL at the end of the idle half
+     - -5.5 to -7.3 mV (codes 0 and 31)
+     - tb_clamp
+   * - Clamp loop: phase margin, unity-gain frequency
+     - 66.8-70.0 deg, 0.79-1.09 MHz
+     - stability (doc/results.rst)
+   * - OTA output VCLAMP
+     - 1.33-1.50 V
+     - startup (doc/results.rst)
+
+kv_ref: reference branch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mpd, a diode on SAREF, takes the reference side's current (reference cell
+5 uA, bleed 6 uA and the DAC's leg, 11-15 uA) and Mpm copies it 1:1 into
+SAIN, where the cell side's current is taken away; the difference charges
+SAIN once EQ opens:
+
+   V(SAREF) - V(SAIN) = (Icell - Iref) (t_sa - t_eq) / C_SAIN
+
+With the junctions, Mcc, the preamplifier's input and a 40 fF MIM, C_SAIN is
+about 80 fF, so 5 uA over the 6.0 ns window at tt (t_sa - t_eq, tb_timer)
+gives about 0.37 V; the same MIM on SAREF
+keeps the two nodes alike for the equaliser's release. The mirror's long
+devices (W*L 24 um2, ratio sigma near 0.5 %) are interdigitated with a
+dummy at each end; W/L = 2 keeps SAREF 1.70-2.42 V above VSS at 13 uA
+(tb_ref), where Mcc stays saturated and the preamplifier's pair works. The equaliser is an hv
+transmission gate, about 3 kOhm near 2 V, on EQ and EQB (VDDH levels,
+from a kv_ls); EQ high shorts SAIN to SAREF.
+
+The mirror's copy error at 11-15 uA, SAIN held at SAREF's voltage, is
+0.00018 % at most (tb_ref, row mirror_copy, at most 1 %); its mismatch is
+the offset bench's to show.
+
+kv_dac: trim DAC
+~~~~~~~~~~~~~~~~
+
+Unit sinks of 0.125 uA (hv NMOS 0.5/16 um), mirrored from an 8-unit diode
+on IBDAC (1 uA), in groups of 1, 2, 4, 8 and 16, one instance each so that
+each group's mismatch draw has its area's statistics. No unit turns off:
+code bit Tk steers group k to SAIN, its complement TkB to SAREF, whose
+share the mirror copies into SAIN, so code C gives
+
+   cell side - reference side = (2C - 31) x 0.125 uA = (C - 15.5) x 0.25 uA
+
+The HALF unit adds 0.125 uA to SAREF while HF is high and goes into VDDH
+while HFB is high. The code acts on the sense nodes only, not on the data
+lines or the clamp. The units stay saturated down to about 0.4 V at their
+drains; the switch on the conducting side follows its sense node from
+0.75 V, an erased read's lowest SAIN. HF's switching kicks the shared gate
+by about 0.3 mV, which recovers with a time constant of about 130 ns
+(doc/notes/kv_dac.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (sense nodes at 1.8 V)
+     - Value
+   * - Step
+     - 0.2516-0.2519 uA; at 0.75 V 0.2491-0.2498 uA
+   * - Span, code 0 to 31
+     - -3.90 to +3.90 uA
+   * - Worst step against the mean
+     - 0.0027 LSB; monotonic at every corner
+   * - HALF unit
+     - 0.120-0.125 uA
+   * - Total of the 32 units
+     - 4.02-4.03 uA
+   * - Span lost from 1.8 V down to 0.75 V
+     - 1.0 % at most
+
+kv_sa: sense amplifier
+~~~~~~~~~~~~~~~~~~~~~~
+
+A preamplifier on VDDH (hv NMOS pair, PMOS diode loads mirrored 1:2 into
+ground-referenced NMOS loads) gives a differential gain of 7 to 9 and outputs
+near 0.75 V that lv devices take; a StrongARM latch on VDDL, clocked by
+SAEN, decides; a NAND SR latch holds the decision while the StrongARM
+resets (SAEN low, its outputs precharged high); a kit buffer drives DOUT.
+DOUT = 1 when V(SAIN) < V(SAREF), an erased cell. The cross-coupled loads
+cancel 75 % of the diode conductance for a difference and add to it for the
+common mode, so the output common mode is one hv NMOS VGS and stays below
+VDDL with the whole current on one side. IB is 2 uA from kv_bias: tail
+4 uA, bleeds 2 x 0.5 uA, outputs 2 x 5 uA by ratio.
+
+A difference of a volt may stand on the inputs until the next read's
+equalisation and steers the whole tail to one side; the small PMOS mirror,
+the drain bleeds and the output clamp bring the preamplifier back within
+the equalisation and the sense window (doc/notes/kv_sa_recovery.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Wrong decisions, 17 reads of +-20 mV to +-1 V
+     - 0 at every corner
+   * - SAEN to DOUT
+     - 0.435-0.775 ns
+   * - Preamplifier gain, lower input common mode
+     - 7.22-8.73
+   * - Preamplifier output common mode
+     - 0.68-0.84 V; highest output 0.96 V
+   * - SAIN input capacitance at 10 MHz
+     - 11.1-11.4 fF
+   * - Current from VDDH and VDDL, 25 MHz reads, IB included
+     - 20.5-22.5 uA
+
+kv_timer: strobe timer
+~~~~~~~~~~~~~~~~~~~~~~
+
+STB rising starts a read. IBTIM (2 uA, VREF06/R4) is steered by three hv
+PMOS common-gate switches whose sources sit on the IBTIM pin, so the pin's
+wire and the bias cell's drain are not charged with the ramps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Condition
+     - IBTIM charges
+   * - idle
+     - STB low
+     - VSS (dump); ramps R1 and R2 held at 0 V
+   * - 1
+     - STB high, a low
+     - C1 (ramp R1)
+   * - 2
+     - a high, b low
+     - C2 (ramp R2); R1 holds above VREF06
+   * - 3
+     - b high
+     - VSS again; R2 holds above VREF06
+
+Comparator A (R1 against VREF06) gives a, and EQ falls; comparator B (R2
+against VREF06), enabled from phase 2, gives b, and SAEN rises. So
+t_eq = C1 VREF06/IBTIM and t_sa = (C1 + C2) VREF06/IBTIM, plus delays, and
+with IBTIM = VREF06/R4 both follow R4 (C1 + C2), rppd in kv_bias times the
+MIM here. A ramp holds its charge after its phase, so a and b stay set
+without latches until STB falls; EQ then rises and SAEN falls within one
+cell delay, and the ramps reset in under 1 ns. An idle comparator's nodes
+are held at VDDL, so every read starts from the same state
+(doc/notes/kv_timer.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - STB to EQ fall, t_eq
+     - 4.77-6.61 ns
+   * - STB to SAEN, t_sa
+     - 9.93-13.80 ns; 9.82 ns at ff, 85 C, 3.0 V and 1.08 V
+   * - t_sa, first read from idle against later ones
+     - 0.011 ns at most
+   * - STB fall to EQ rise, to SAEN fall
+     - 0.083 ns, 0.193 ns at most
+   * - VDDL current plus IBTIM, 25 MHz
+     - 6.8-12.7 uA (9.5 uA at tt)
+
+kavrel: the top
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcircuit
+     - Holds
+   * - kavrel
+     - the IP: kavrel_core and 32 column slices
+   * - kavrel_core
+     - the logic, bias, clamp, reference branch, DAC, sense amplifier,
+       timer, the calibration and reference columns and their row drivers
+   * - kv_col
+     - one column slice: the select's kit buffer, a kv_ls and a kv_colsw;
+       OUT closes the read switch to DL, OUTB the hold switch to DLH
+
+A bench that never addresses some columns lumps them into one kv_col with
+cols = their number, since they share one select waveform. The logic
+(``rtl/kv_ctrl.sv``, built into ``build/rtl/kv_ctrl.vvp``) runs in one
+d_cosim instance (Icarus) with one input and one output vector. Every
+digital input enters it through an adc_bridge; every output leaves through
+a dac_bridge into a kit buffer, or a kit inverter for the active-low ones.
+The logic's outputs are all 0 in reset, so the operating point, taken
+before the logic first runs, is the reset state
+(doc/notes/d_cosim_operating_point.md). The bridges switch at VDDL/2 with
+100 ps delays and edges; d_cosim's output delay of 200 ps stands for the
+logic's clock-to-output.
+
+.. end: design of the blocks
+
+Layout
+------
+
+The sense core is drawn in Magic, one short script a leaf in ``layout/``
+(``make layout``), on the kit's device generators: kv_clamp (Mcc, Mcr,
+Mrep and Mch in one interdigitated row), kv_ref (the mirror interdigitated
+with dummies), kv_sa (the preamplifier's pair and the StrongARM pair
+cross-coupled) and kv_dac (the unit sinks in common centroid with a ring of
+dummies). Each signs off on its own (DRC, LVS, extraction and one row on
+the extracted leaf: ``signoff/kv_*.toml``); the areas are in the table
+above. The logic goes through the kit's stock OpenROAD flow (``make flow``).
+
+.. image:: kv_clamp_layout.png
+.. image:: kv_ref_layout.png
+.. image:: kv_sa_layout.png
+.. image:: kv_dac_layout.png
+
+Integration requirements
+------------------------
+
+- The array's source lines run along the columns, so that in a read only
+  the addressed column's cells conduct; cells of unaddressed lines are
+  loads.
+- The array's row driver is a kv_wldrv, or matches its timing within
+  0.3 ns; the array's row follows WLEN.
+- Each bit line is 512 cells of about 1 fF; the leakage of each line, up to
+  10 nA, is held by DLH between reads.
+- RST_N stays low until both supplies are up and the start-up time has
+  passed; a reset reruns the calibration.
+- DOUT drives one flip-flop input and about 20 fF.
+- The calibration column's cell and the reference cell are reference cells
+  (5 uA), programmed as the array's reference.
+
+What is not met
+---------------
+
+``signoff/pending`` lists every row and part not met or not built, with
+its reason and best figure; ``make check`` prints it at the end.
+
+.. begin: generated by doc/datasheet.py (open items)
+
+At this revision, ``signoff/pending``:
+
+- ``sim_robustness``: whole-channel runs stopped with "timestep too small" at a timer event, a few in sixty with a gmin of 1e-10 S (the last at ff_hot, 0.2 ns steps, pattern bench); with ngspice's default gmin the failing decks ran to the end; not proven gone (doc/notes/metastable_timestep.md)
+- ``ci_cpu``: the whole of CI used 187.1, 196.6 and 207.0 core-minutes in three clean-clone runs (2026-12-21) against the budget of 180: offset 86, pattern 51, read 41 core-minutes; levers and reasons in doc/cpu.rst
+
+.. end: generated by doc/datasheet.py (open items)

@@ -1,0 +1,59 @@
+# the routed kv_ctrl at one corner: KV_CORNER slow or fast (slack), typ with KV_VCD and KV_SCOPE (power); KV_NETLIST writes the netlist
+set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
+set results  results/ihp-sg13g2/kv_ctrl/base
+set corner   $::env(KV_CORNER)
+set libs {
+  slow sg13g2_stdcell_slow_1p08V_125C.lib
+  fast sg13g2_stdcell_fast_1p32V_m40C.lib
+  typ  sg13g2_stdcell_typ_1p20V_25C.lib
+}
+
+read_liberty $platform/lib/[dict get $libs $corner]
+read_db $results/5_route.odb
+read_sdc $results/5_route.sdc
+if {[info exists ::env(KV_NETLIST)] && $::env(KV_NETLIST) ne ""} {
+  write_verilog -remove_cells {sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_4 sg13g2_decap_8} $::env(KV_NETLIST)
+}
+# 5 % derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# parasitics: the platform's rcx rules
+source $platform/setRC.tcl
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $platform/rcx_patterns.rules
+write_spef $results/5_route_$corner.spef
+read_spef $results/5_route_$corner.spef
+set_propagated_clock [all_clocks]
+
+if {$corner ne "typ"} {
+  # setup: a latch that borrows shows 0 at its input; the paths from it carry the borrowed time
+  set setup 1e30
+  set borrowing {}
+  foreach end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
+    set slack [expr {[$end slack] * 1e9}]
+    if {[$end is_latch_check] && $slack == 0.0} {
+      lappend borrowing [get_full_name [$end pin]]
+    } else {
+      set setup [expr {min($setup, $slack)}]
+    }
+  }
+  puts "latch inputs that borrow: [llength $borrowing] $borrowing"
+  set hold [worst_slack -min]
+  if {$setup > 1e20 || $hold > 1e20} {
+    error "no constrained path at $corner: the sdc has no clock"
+  }
+  report_checks -path_delay max -format full_clock_expanded -digits 3 > reports_sta_${corner}_setup.txt
+  report_checks -path_delay min -format full_clock_expanded -digits 3 > reports_sta_${corner}_hold.txt
+  puts [format "setup_slack_${corner}_ns = %.4f" $setup]
+  puts [format "hold_slack_${corner}_ns = %.4f" $hold]
+  puts [format "slack_${corner}_ns = %.4f" [expr {min($setup, $hold)}]]
+} else {
+  read_vcd -scope $::env(KV_SCOPE) $::env(KV_VCD)
+  report_activity_annotation
+  report_power -digits 6 > reports_power_typ.txt
+  # internal, switching, leakage, total (W)
+  set total [lindex [sta::design_power [sta::cmd_scene]] 3]
+  puts [format "logic_power_uw = %.4f" [expr {$total * 1e6}]]
+  puts [format "logic_iavg_ua = %.4f" [expr {$total / 1.2 * 1e6}]]
+}

@@ -15,9 +15,12 @@ Status: the whole channel is built on transistors with its logic; the sense
 core (clamp, reference branch, sense amplifier, trim DAC) is drawn in Magic
 and signs off on its own (DRC, LVS, extraction), and the whole-channel
 benches simulate it extracted from its layout, the rest of the channel as
-schematics with estimated wire loads. Not built yet: the model, the logic's
-own bench and flow, two of the four planted faults and the datasheet.
-`signoff/pending` lists each open item; the sign-off ends SIGNOFF OPEN.
+schematics with estimated wire loads. A real-number model of the channel
+(`model/kavrel_model.sv`) is fitted at each corner and compared with the
+transistors; the logic has a self-checking bench around the model and goes
+through the kit's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
+`signoff/pending` lists what is not met; the sign-off ends SIGNOFF OPEN
+while it lists anything.
 
 ## Block diagram
 
@@ -105,9 +108,15 @@ Two commands, from a clone:
 `make check` is what `.ci/run` calls. Other targets: `make rtl` (the logic for
 d_cosim), `make layout` (the four drawn leaves, build/layout/NAME.gds, from
 their Magic scripts), `make layout-png` (their pictures in `doc/`, with
-KLayout's Python module), `make test` (only the project's own tests), `make
-column` (regenerates the bench's bit-line column model), `make results`
-(writes `doc/results.rst` from the last sign-off run).
+KLayout's Python module), `make logic` (the logic's self-checking bench and
+reset test in Icarus), `make flow` (the logic through the kit's OpenROAD
+flow: slack, violations, current), `make sweep` (access time against cell
+current on the model at the five corners and on transistors at tt, into
+`doc/sweep.csv` and `doc/sweep.png`), `make test` (only the project's own
+tests), `make column` (regenerates the bench's bit-line column model),
+`make results` (writes `doc/results.rst` from the last sign-off run) and
+`make datasheet LABEL="..."` (the datasheet's tables and curves from the
+last sign-off run).
 
 The project needs the `signoff` command, the project's sign-off tool, which
 this machine has: `signoff run signoff/kavrel.toml` runs every check and
@@ -117,18 +126,27 @@ signoff/kavrel.toml BENCH --corner tt` runs one bench while designing. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. While rows and
 parts stand in `signoff/pending`, a run ends SIGNOFF OPEN at best.
 
-It also needs ngspice 45 with d_cosim and Icarus (`ivlng`), Icarus Verilog,
-Magic, Netgen and KLayout (layout, extraction, LVS and DRC), the IHP SG13G2
-kit under `$PDK_ROOT`, GNU make and Python 3 (standard library only).
+It also needs ngspice 45 with d_cosim and Icarus (`ivlng`), Icarus Verilog
+(`.ci/run` installs it from Debian where it is missing), Magic, Netgen and
+KLayout (layout, extraction, LVS and DRC), OpenROAD, Yosys and the
+OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`, GNU make and Python 3; the plots need matplotlib, which `make
+sweep` and `make datasheet` install into `build/` from the Python package
+registry when Python has none.
 
 ## Files
 
 - `cells/` the nine leaf cells and `kavrel.spice`, the top
 - `rtl/` the control logic (`kv_ctrl.sv`) and its d_cosim wrapper
+- `model/` the channel's real-number model (`kavrel_model.sv`)
+- `flow/` the logic through the kit's OpenROAD flow (`run.sh`, its
+  configuration, constraints and timing script)
 - `layout/` Magic Tcl scripts of the drawn leaves (kv_clamp, kv_ref, kv_sa,
   kv_dac), on the kit's device generators
 - `benches/` whole-channel decks (read, pattern, offset, startup, stability,
-  clamp),
+  clamp, noise), `model/` (the model bench: block decks, fit, the model in
+  Icarus and a short transistor read; the sweep), `logic/` (the logic's
+  self-checking bench and reset test),
   `figures.py` (their figures, from the waveforms they write),
   `offset_search.inc` (the offset bench's trip search), `blocks/` (each leaf's
   own bench), `cells/` (the bench's array model)
@@ -136,8 +154,10 @@ kit under `$PDK_ROOT`, GNU make and Python 3 (standard library only).
   each drawn leaf's `NAME.toml` with its locked `NAME.limits.toml`, `pending`
 - `tests/` the project's own tests, their cases and the planted faults
   (`faults/`)
-- `doc/` `design_review.rst`, `cpu.rst`, `crossings.rst`, `results.rst`
-  (written by `results.py`), the layouts' pictures (written by
+- `doc/` `datasheet.rst` (its tables and curves written by `datasheet.py`),
+  `design_review.rst`, `cpu.rst`, `crossings.rst`, `results.rst`
+  (written by `results.py`), `sweep.csv` and `sweep.png` (written by `make
+  sweep`), the layouts' pictures (written by
   `layout_png.py`), `notes/` (design failures, each with its cause and fix)
 
 ## Interface

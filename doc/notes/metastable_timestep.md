@@ -1,66 +1,75 @@
-# Runs stopped with "Timestep too small"
+# Whole-channel runs step at most 0.2 ns with ngspice's default gmin, so a timer event does not stop them
 
-**Failure.** Whole-channel runs stopped at random, a few of every sixty:
-first an offset-search step at the trip point (gear, ngspice's default
-tolerances), then, whatever the options, runs of the read, pattern and
-offset benches at the instant a timer event fired (SAEN, once EQ), mostly
-with "trouble with xcore.xbias.xq1:pnpmpa_mod-instance", otherwise with
-"cause unrecorded". Which runs failed changed with every change of options
-or circuit.
+## Failure
+Whole-channel runs stopped with "Timestep too small" at random, a few of
+every sixty: first an offset-search step at the trip point (gear, ngspice's
+default tolerances), then, whatever the options, runs of the read, pattern
+and offset benches at the instant a timer event fired (SAEN, once EQ),
+mostly with "trouble with xcore.xbias.xq1:pnpmpa_mod-instance", otherwise
+with "cause unrecorded". Which runs failed changed with every change of
+options or circuit.
 
-**Tried.** Gear with reltol 1e-4, 3e-4; abstol 1e-11 with vntol 1e-5 (5 of
-60 runs failed in a whole run); the same with rshunt 1e12 (2 of 60); with
-gmin 1e-10 added (5 of 60); trapezoidal integration with rshunt and gmin
-(4 of 60, and it rang on the DAC bench's source currents: dnl 10 LSB,
-half_ua of the wrong sign, where gear gives 0.0014 LSB); itl4 100; wire
-estimates on the sense amplifier's, timer's, DAC's and clamp's internal
-nets (still 5 of 60). vntol 1e-5 itself failed a run that the default
-passed.
+After the bias block's change to npn13G2 (below), the next whole run
+(2026-12-20) stopped 1 run of 60: the read bench at fs_hot, at 421.9 ns,
+"cause unrecorded", as the timer's comparator B switched (SAEN, 11.9 ns
+after the strobe at 410 ns). The deck fails at the same instant each time it
+is run. Its last steps were 0.5 ns long, the bench's largest, while the
+comparator's output fell 0.5 V in 1.5 ns; after that accepted point Newton
+failed at every step down to 5e-21 s. ngspice names no node when Newton
+fails on a NaN or on a device's own non-convergence flag, so the device was
+not found. The same deck with steps of at most 0.2 ns or 0.1 ns, without
+gmin 1e-10, or with reltol 1e-4 each ran to the end; with trtol 1 it failed
+at the same instant (ngspice sets trtol 1 itself when a deck has XSPICE
+devices, so this changed nothing).
 
-**Cause.** The kit's pnpMPA model modulates its base resistance with
-IRB = 1e-15 A; with a base current near 0.4 uA the modulation runs at its
-singular end, and any kick through the bias block's supply-side mirrors
-(the timer's and sense amplifier's events reach it through the outputs'
-cascodes) can leave Newton unable to converge. Evidence: offset sample 2
-(tt) failed at 342 ns in 82 s of CPU every time; with the bias block's
-three pnpMPA replaced by an identical copy of the model, it failed at the
-same instant; with the copy less IRB and RBM, it ran to the end
-(offset_trimmed_ua 0.016).
+Later (2026-12-21), with one thread a run, steps of at most 0.2 ns and the
+sense core extracted, the pattern bench at ff_hot stopped at 1300.44 ns,
+"cause unrecorded", as the timer's comparator B switched (its output b at
+0.51 V, SAEN about to rise): the failure of 2026-12-20 at another instant.
+The same deck ran to the end with steps of at most 0.1 ns, and also with
+ngspice's default gmin (1e-12 S) instead of 1e-10 S at 0.2 ns.
 
-**Fix, first part.** kv_bias uses npn13G2, diode-connected, with
-self-heating off (doc/notes/kv_bias_pnp_model.md). The options are gear with
-ngspice's default tolerances, rshunt 1e12 and gmin 1e-10
-(signoff/kavrel.toml).
+## Cause
+The kit's pnpMPA model modulates its base resistance with IRB = 1e-15 A;
+with a base current near 0.4 uA the modulation runs at its singular end, and
+any kick through the bias block's supply-side mirrors (the timer's and sense
+amplifier's events reach it through the outputs' cascodes) can leave Newton
+unable to converge. Evidence: offset sample 2 (tt) failed at 342 ns in 82 s
+of CPU every time; with the bias block's three pnpMPA replaced by an
+identical copy of the model, it failed at the same instant; with the copy
+less IRB and RBM, it ran to the end (offset_trimmed_ua 0.016).
 
-**Still failing.** The next whole run (2026-12-20) stopped 1 run of 60: the
-read bench at fs_hot, at 421.9 ns, "cause unrecorded", as the timer's
-comparator B switched (SAEN, 11.9 ns after the strobe at 410 ns). The deck
-fails at the same instant each time it is run. Its last steps were 0.5 ns
-long, the bench's largest, while the comparator's output fell 0.5 V in
-1.5 ns; after that accepted point Newton failed at every step down to
-5e-21 s. ngspice names no node when Newton fails on a NaN or on a device's
-own non-convergence flag, so the device was not found. The same deck with
-steps of at most 0.2 ns or 0.1 ns, without gmin 1e-10, or with reltol 1e-4
-each ran to the end; with trtol 1 it failed at the same instant (ngspice
-sets trtol 1 itself when a deck has XSPICE devices, so this changed nothing).
+The later stops, with npn13G2, came as the timer's comparator B switched
+over steps of 0.2-0.5 ns with a gmin of 1e-10 S; no device was named.
 
-**Fix, second part.** The read, pattern and offset benches step at most
-0.1 ns, so the timer's comparators and the sense amplifier switch over ten
-steps or more. The whole run after it (2026-12-21 00:00 UTC) ran all 60 runs
-to the end, SIGNOFF OPEN; it cost 40 % more CPU (doc/cpu.rst). One clean run
-does not prove the failure gone: every deck is deterministic, so a run of
-the same decks repeats the same result, and only new decks (other mismatch
-seeds, other corners) are new evidence. Thirty such new decks (the offset bench
-with mismatch seed 2, `signoff sim signoff/kavrel.toml offset --corner tt
---samples 30 --seed 2`) also all ran to the end: 90 runs without a stop,
-where the rate before was about 5 in 60.
+## Fix
+Tried first, without a cure: gear with reltol 1e-4, 3e-4; abstol 1e-11 with
+vntol 1e-5 (5 of 60 runs failed in a whole run); the same with rshunt 1e12
+(2 of 60); with gmin 1e-10 added (5 of 60); trapezoidal integration with
+rshunt and gmin (4 of 60, and it rang on the DAC bench's source currents:
+dnl 10 LSB, half_ua of the wrong sign, where gear gives 0.0014 LSB); itl4
+100; wire estimates on the sense amplifier's, timer's, DAC's and clamp's
+internal nets (still 5 of 60). vntol 1e-5 itself failed a run that the
+default passed.
 
-**Again, with 0.2 ns steps (2026-12-21).** With one thread a run, steps of
-at most 0.2 ns and the sense core extracted, the pattern bench at ff_hot
-stopped at 1300.44 ns, "cause unrecorded", as the timer's comparator B
-switched (its output b at 0.51 V, SAEN about to rise): the failure of
-2026-12-20 at another instant. The same deck ran to the end with steps of
-at most 0.1 ns, and also with ngspice's default gmin (1e-12 S) instead of
-1e-10 S at 0.2 ns; the gmin of 1e-10 S, added among the first attempts,
-had not cured the pnp's stops either. Fix: ngspice's default gmin, 0.2 ns
-steps. Open: still not proven gone (pending: sim_robustness).
+First part: kv_bias uses npn13G2, diode-connected, with self-heating off
+(doc/notes/kv_bias_pnp_model.md). The options were gear with ngspice's
+default tolerances, rshunt 1e12 and gmin 1e-10 (signoff/kavrel.toml).
+
+Second part: the read, pattern and offset benches stepped at most 0.1 ns, so
+the timer's comparators and the sense amplifier switch over ten steps or
+more. The whole run after it (2026-12-21 00:00 UTC) ran all 60 runs to the
+end, SIGNOFF OPEN; it cost 40 % more CPU (doc/cpu.rst). Thirty new decks
+(the offset bench with mismatch seed 2, `signoff sim signoff/kavrel.toml
+offset --corner tt --samples 30 --seed 2`) also all ran to the end: 90 runs
+without a stop, where the rate before was about 5 in 60.
+
+Third part: the gmin of 1e-10 S, added among the first attempts, had not
+cured the pnp's stops either; the benches now use ngspice's default gmin and
+steps of at most 0.2 ns.
+
+## Open
+Not proven gone (pending: sim_robustness). One clean run does not prove it:
+every deck is deterministic, so a run of the same decks repeats the same
+result, and only new decks (other mismatch seeds, other corners) are new
+evidence.
