@@ -16,20 +16,19 @@ doc/notes/ngspice_threads.md).
 Measured
 --------
 
-The clean-clone CI run of 2026-12-21, started 07:32 UTC, on eight cores
-(sign-off running eight simulations at once): 27.0 minutes (1622 s) of wall time;
-207.0 (12,340 s user, 81 s system) core-minutes of CPU (user and system time of every process of the run,
-from ``/usr/bin/time`` around ``.ci/run``): 27 core-minutes (15 %) over the budget of 180. On two cores the same
-work takes about 104 minutes, under CI's 120. The run before it (07:00 UTC,
-the same circuits and figures; the startup bench then simulated 20 us more)
-used 196.6 core-minutes, and the run after it (08:01 UTC, the same decks
-and figures) 187.1 (24.4 minutes of wall time): runs of the same decks
-differ by about 5 %, so the whole of CI is 7-27 core-minutes over its
-budget.
+The clean-clone CI run of 2026-12-21, started 10:02 UTC at commit f354f05,
+on eight cores (sign-off running eight simulations at once): 30.4 minutes
+(1824 s) of wall time; 218.9 core-minutes of CPU (13,033 s user, 102 s
+system: every process of the run, from ``/usr/bin/time`` around
+``.ci/run``). That is 39 core-minutes (22 %) over the budget of 180. On two
+cores the same work takes about 110 minutes, under CI's 120 but with little
+to spare. The three runs before the model, the logic's bench and flow and
+the noise bench came in (07:00-08:01 UTC, the same whole-channel decks) used
+187.1-207.0 core-minutes; runs of the same decks differ by about 5 %.
 
-Bench by bench, from each run folder's first and last file (one single-thread
-process on a core of its own, so wall time is CPU time), the whole-channel
-benches with the sense core extracted:
+Bench by bench, in that run, from each run folder's command file to its
+last file (one single-thread process on a core of its own, so wall time is
+CPU time), the whole-channel benches with the sense core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -39,51 +38,72 @@ benches with the sense core extracted:
      - simulated a run
      - CPU a run (s)
      - CPU in all (min)
-   * - read
-     - 10: five corners at 10 uA and at 6 uA (weak_erased)
-     - 730 ns, 18.25 cycles
-     - 222-268
-     - 41.2
-   * - pattern
-     - 5: five corners
-     - 1580 ns, 39.5 cycles
-     - 592-631
-     - 50.8
    * - offset
      - 30: tt, mismatch samples 1-30
      - 525 ns, 13.1 cycles
-     - 154-199
-     - 86.4
+     - 153-205
+     - 84.5
+   * - pattern
+     - 5: five corners
+     - 1580 ns, 39.5 cycles
+     - 593-656
+     - 52.4
+   * - read
+     - 10: five corners at 10 uA and at 6 uA (weak_erased)
+     - 730 ns, 18.25 cycles
+     - 222-278
+     - 41.1
+   * - model
+     - 5: five corners (block decks, the model in Icarus, a transistor
+       read of 5 cycles)
+     - -
+     - 107-119
+     - 9.5
    * - startup
      - 10: five corners, ramps of 1 us and 100 us
      - 21 us and 120 us, quiet
-     - 30-138
-     - 13.3
+     - 22-74
+     - 6.9
    * - clamp
      - 60: ss_cold and ff_hot, 30 mismatch samples each
      - operating point and 18 ns
-     - 5-10
-     - 7.9
-   * - stability
-     - 5: five corners, three AC analyses each
-     - 1 Hz-1 GHz
-     - 15-18
-     - 1.4
-   * - tb_sa, tb_timer
-     - 12: five corners and ff, 85 C, 3.0 V, 1.08 V
-     - the sense amplifier's 17 reads; the timer's reads
-     - 16-24
-     - 4.1
+     - 5-9
+     - 6.6
+   * - flow
+     - 1: ORFS to route, timing at two corners, the gate-level read burst
+       and power
+     - -
+     - 133
+     - 2.2
+   * - noise
+     - 5: five corners, a DC sweep and .noise
+     - -
+     - 19-21
+     - 1.7
+   * - stability, tb_sa, tb_timer
+     - 17
+     - -
+     - 12-17
+     - 4.3
+   * - logic
+     - 1: the logic bench and reset test in Icarus
+     - -
+     - 1
+     - 0.0
    * - all benches
-     - 132
+     - 144
      -
      -
-     - 205.1
+     - 209.2
+
+Besides: the planted faults (fault_timer_cap reruns the model bench at the
+five corners, about 9.5 core-minutes; fault_sar_polarity the logic bench),
+the four drawn leaves' configurations (15-40 s each), the layouts and the
+project's tests.
 
 Seconds a simulated cycle (40 ns of the whole channel with its logic in
-d_cosim, steps of at most 0.2 ns): read 13.5, pattern 15.4 (a
-column change at every read: two shifters and four switches more a cycle),
-offset 13.2.
+d_cosim, steps of at most 0.2 ns): read 13.5, pattern 15.4 (a column change
+at every read: two shifters and four switches more a cycle), offset 13.2.
 
 Where the time goes
 -------------------
@@ -92,17 +112,26 @@ Where the time goes
   a nanosecond at each clock edge (the bridges' and kit cells' 100 ps edges,
   the shifters, the row driver, the timer and the latch), and few between
   them. A maximum step of 0.2 ns instead of 0.1 ns cut the CPU of the first
-  210 ns by 16 % (74.1 to 62.0 s); no maximum at all (2 ns) only 8 % more.
+  210 ns by 16 % (74.1 to 62.0 s).
 - The offset bench is 30 mismatch samples of 13.1 cycles each: the
   calibration (7 cycles) and a search of 6 reads from the first read after
   calibration (5 +- 1 uA to 0.03 uA).
 - The read bench runs twice at each corner: the locked stretch row
   weak_erased reads again with a 6 uA erased cell.
-- Over the budget by 27 core-minutes: the levers left are the
-  pattern bench's cost a cycle, the offset search's length (5 steps would
-  save about 6 core-minutes at 0.06 uA of resolution) and the benches' own
-  devices (the DOUT flip-flop, input buffers and row driver are about an
-  eighth of the devices evaluated).
+- The startup bench's steps of at most 50 ns (20 ns before) halved the
+  100 us ramp's run (123 to 56 s at tt) and moved the 1 us ramp's settling
+  time by 0.03 us (3.93 to 3.96 us at fs_hot).
+- Levers tried on the read bench at tt (both of its runs, 464 s of CPU as
+  it stands, 2026-12-21): reltol 2e-3 411 s (-11.5 %), no maximum step
+  440 s (-5 %), the KLU solver 468 s (+1 %), the 1526 one-femtofarad
+  capacitors of the column models' unselected cells lumped into one a
+  segment 472 s (no change, the same figures). None is taken: the first two
+  trade the simulation's accuracy for time, and the 0.2 ns maximum step is
+  part of the cure for runs that stopped with "timestep too small" as the
+  timer's comparator switched (doc/notes/metastable_timestep.md). What is left is
+  the benches' length: the offset search's 6 reads (5 would save about
+  6 core-minutes at 0.06 uA of resolution), and the 30 samples, 32 reads
+  and two read runs a corner that the specification's rows ask for.
 
 Block benches
 -------------

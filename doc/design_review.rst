@@ -73,8 +73,9 @@ Findings of the review (R1-R10)
      - offset -0.1 uA: a plain 5-bit search leaves -0.225 uA
      - degrades margin (offset)
      - HALF unit on the reference side during the trials (kv_dac, kv_ctrl)
-     - offset bench: offset_trimmed_ua (doc/results.rst); the logic bench
-       that checks the final code is not built yet (pending)
+     - offset bench: offset_trimmed_ua (doc/results.rst); logic bench: the
+       final code against 64 offsets across +-3.9 uA, both sides of every
+       code's edge (logic.failures)
    * - R5
      - the MSB trial in the cycle where WLREF turns on and 32 switches open
      - blocks offset_trimmed
@@ -94,8 +95,8 @@ Findings of the review (R1-R10)
      - blocks supply_current
      - shifters toggle only on an address or mode change; kv_ls draws
        73-118 fC a transition (tb_ls)
-     - pattern: iavg_ua (doc/results.rst); the make target with the address
-       changing every read is not built yet
+     - pattern: iavg_ua with the column changing at every read
+       (doc/results.rst)
    * - R8
      - WLCAL against the array's row: 1 ns of skew at 0.4 uA/ns
      - degrades margin (offset)
@@ -106,8 +107,11 @@ Findings of the review (R1-R10)
    * - R9
      - the logic draws nothing in ngspice
      - budget honesty
-     - the flow is to print the logic's current
-     - not built yet (pending: flow)
+     - the flow prints the logic's current from its power report with the
+       activity of the logic bench's reads on the routed netlist; clock
+       gating where the logic idles (doc/notes/logic_current.md)
+     - flow: logic_iavg_ua, row logic_current and the goal on the channel's
+       and the logic's current together (doc/results.rst)
    * - R10
      - Mcc in weak inversion at 14 uA: about 75 fF of overlap on SAIN
      - degrades margin (access)

@@ -37,8 +37,16 @@ COLUMNS = {
     "clamp": ["vbl_erased_min_v", "vbl_erased_max_v", "vref06_v"],
     "offset": ["trim_code", "trip_trimmed_ua", "trip_untrimmed_ua", "offset_trimmed_ua",
                "offset_untrimmed_ua", "ibias_ua"],
+    "noise": ["itrip_ua", "in_density_pa", "noise_window_na", "noise_preamp_na", "noise_rms_na"],
+    "model": ["t_sa_ns", "ios_ua", "trim_code", "access_erased_model_ns", "access_erased_tran_ns",
+              "access_programmed_model_ns", "access_programmed_tran_ns", "access_error_pct"],
+    "logic": ["failures", "unknown_outputs"],
+    "flow": ["slack_slow_ns", "slack_fast_ns", "violations", "logic_iavg_ua"],
 }
-LOGS = {"offset": "run.log", "clamp": "run.log"}
+LOGS = {"offset": "run.log", "clamp": "run.log", "noise": "run.log",
+        "model": "command.log", "logic": "command.log", "flow": "command.log"}
+SOURCES = {"model": "benches/model/model_bench.py", "logic": "benches/logic/run.sh",
+           "flow": "flow/run.sh"}
 
 
 def die(message):
@@ -149,7 +157,8 @@ def main():
             found = figures_of(os.path.join(folder, run, LOGS.get(bench, "post.log")), columns)
             table.append([run.replace("_", " ")] + [found[name] for name in columns])
         out += ["", "", f"Bench {bench}", "-" * (6 + len(bench)), "",
-                f"Each run's printed figures ({len(runs)} runs of benches/{bench}.sp):", ""]
+                f"Each run's printed figures ({len(runs)} runs of "
+                f"{SOURCES.get(bench, f'benches/{bench}.sp')}):", ""]
         out += rst_table(["run"] + columns, table)
 
     with open(out_path, "w") as handle:

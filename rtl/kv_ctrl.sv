@@ -1,44 +1,5 @@
-// kv_ctrl: control logic of the Kavrel read channel.
-//
-// One clock, CLK (25 MHz). Its rising edge is the read strobe; the logic
-// samples RD and TRIM_LD there, and takes A through a latch that is open
-// while CLK is low. DOUT is sampled, and TRIM and HALF change, on the
-// falling edge, so that the trim DAC settles in the idle half.
-//
-// Modes
-//   reset (RST_N low, asynchronous): TRIM = 10000, HALF on, every bit line
-//     on the hold line, reference row on, no strobe.
-//   calibration: from the rising edge that samples RST_N high, reads of the
-//     calibration column: cycle 1 settles, cycles 2-6 are the five SAR
-//     trials (MSB first, HALF on), cycle 7 settles the final code; READY
-//     rises at the end of cycle 7.
-//   run: a cycle with RD high at its rising edge is a read of column A; a
-//     cycle with RD low is standby.
-// Every read, calibration reads included, is one switch event: the
-// addressed column's read switch closes (and its hold switch opens) for
-// the CLK-high half and reopens at CLK's fall, so between reads and in
-// standby every bit line sits on the hold line and DL carries none.
-// TRIM_LD (test port) loads TRIM_IN on each falling edge while it is high
-// and, sampled high at a rising edge, ends calibration at once.
-//
-// Strobes: STB = CLK gated by a latch that is open while CLK is low (an
-// integrated clock gate), so STB is high for the CLK-high half of a read.
-// WLEN (array row), WLCEN (calibration row) and the selects are STB split
-// by mode and address.
-//
-// Registers: a 4-bit sequence (0 reset, 1-7 the calibration cycle, 8 run;
-// READY is its top bit), the trim code and HALF. Their clocks are gated in
-// the same way: the sequence's stops once it reaches run, and the trim
-// registers' falling edge passes only in the trials and under TRIM_LD, so
-// in run mode CLK reaches only the latches (doc/notes/logic_current.md).
-//
-// Every output is 0 in reset (and before the first evaluation), so the
-// channel's all-zero state is its reset state: the reference select and
-// row enable and HALF leave active low (SELREF_N, WLREN_N, HALF_N), and the
-// trim code leaves as its two's-complement offset from mid-scale,
-// TRIM_S = TRIM - 16 (the reset code 10000 is TRIM_S = 00000). The top
-// (cells/kavrel.spice) restores the polarity in the kit cells after the
-// logic.
+// kv_ctrl: control logic of the Kavrel read channel (modes, timing and
+// registers: doc/datasheet.rst, Logic)
 
 `timescale 1ns / 1ps
 
