@@ -125,7 +125,8 @@ Where the time goes
   it stands, 2026-12-21): reltol 2e-3 411 s (-11.5 %), no maximum step
   440 s (-5 %), the KLU solver 468 s (+1 %), the 1526 one-femtofarad
   capacitors of the column models' unselected cells lumped into one a
-  segment 472 s (no change, the same figures). None is taken: the first two
+  segment 472 s (no change, the same figures); trtol 7 none, since
+  ngspice sets it back to 1 in a deck with XSPICE devices. None is taken: the first two
   trade the simulation's accuracy for time, and the 0.2 ns maximum step is
   part of the cure for runs that stopped with "timestep too small" as the
   timer's comparator switched (doc/notes/metastable_timestep.md). What is left is
