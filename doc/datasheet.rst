@@ -618,10 +618,12 @@ SAIN once EQ opens:
 
    V(SAREF) - V(SAIN) = (Icell - Iref) (t_sa - t_eq) / C_SAIN
 
-With the junctions, Mcc, the preamplifier's input and a 40 fF MIM, C_SAIN is
-about 80 fF, so 5 uA over the 6.0 ns window at tt (t_sa - t_eq, tb_timer)
-gives about 0.37 V; the same MIM on SAREF
-keeps the two nodes alike for the equaliser's release. The mirror's long
+C_SAIN is the junctions, Mcc, the preamplifier's input and a 40 fF MIM:
+about 80 fF by the devices' estimate, 127-155 fF over the five corners as
+the model bench fits it near the trip point on the extracted core (model
+runs of 2026-12-21; at tt 144 fF, so 1 uA over the 6.0 ns window gives about
+42 mV). The same MIM on SAREF keeps the two nodes alike for the equaliser's
+release. The mirror's long
 devices (W*L 24 um2, ratio sigma near 0.5 %) are interdigitated with a
 dummy at each end; W/L = 2 keeps SAREF 1.70-2.42 V above VSS at 13 uA
 (tb_ref), where Mcc stays saturated and the preamplifier's pair works. The equaliser is an hv
