@@ -69,7 +69,8 @@ let n = length(f)
 * window T = t_sa - t_eq: 5 ns, the shortest over the corners (tb_timer: 5.2 ns at ff_hot, 6.0 at tt)
 let x = pi*f*5e-9
 * the window's gain, cell current to preamp output at SAEN: 2 pi f T |H(f)|
-* where the sense node integrates (1 MHz, point 120 of 40 a decade from 1 kHz)
+* where the sense node integrates (1 MHz, point 120 of 40 a decade from 1 kHz);
+* where its pole lies above 1 MHz this reads low, and the estimate high
 let h = onoise_spectrum/inoise_spectrum
 let g = 2*pi*f[120]*5e-9*h[120]
 * f_n: where S_i has risen to twice its 1 MHz value (the preamplifier's own

@@ -21,7 +21,8 @@ transistors; the logic has a self-checking bench around the model and goes
 through the kit's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 Every row of the specification is met and every configuration ends SIGNOFF
 PASS; `signoff/pending` lists what is still open besides: the CI's CPU time
-over its budget, and a simulator trap not proven gone.
+over its budget, the logic's current over the plan's 20 uA budget for it
+(22.2 uA), and a simulator trap not proven gone.
 
 ## Block diagram
 

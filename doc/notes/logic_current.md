@@ -62,4 +62,7 @@ network (three buffers, the gates and the strobes), 35 % the nine latches
   annotated 60 of 615 pins and read 27.3 uA.
 - The burst reads columns 0-3 only; a burst across all 32 columns moves
   more of the select decoder.
-- The architecture's current budget set 20 uA for the logic.
+- The plan's current budget set 20 uA for the logic; 22.2 uA is 2.2 over
+  (pending: logic_budget). A tree of buf_1 (CTS_BUF_LIST = sg13g2_buf_1,
+  a trial run of flow/run.sh, 2026-12-21) kept its three buf_4 and drew
+  22.1 uA.
