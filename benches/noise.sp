@@ -1,28 +1,12 @@
 noise: input-referred noise current of the sense path in its sense window (an estimate from .noise)
-* The sense path as a read leaves it after EQ opens: kv_bias, kv_clamp with
-* its hold line, column 0 on DL, the reference column on DLREF, kv_ref with
-* the equaliser off, kv_dac at mid-scale (TRIM_S = 0, HALF off) and kv_sa
-* with SAEN low (preamplifier on, latch in reset). The cell is a DC current
-* source on its bit line, set where SAIN = SAREF by a DC sweep (the trip
-* point, where the smallest signals are decided); 31 lines sit on DLH.
-* .noise from the cell source to the preamplifier's output gives the
-* input-referred density S_i(f) and the output density S_o(f). A read
-* integrates the difference current on the sense node over T = t_sa - t_eq
-* and the latch samples the preamplifier's output at SAEN, so
-*   i_rms^2 = int_0^fn S_i sinc^2(pi f T) df + int_fn^inf S_o df / G^2
-* with G the window's gain (cell current to preamp output at SAEN) and fn
-* where S_i has doubled from its 1 MHz value (above it the preamplifier's
-* own noise dominates). An estimate: ngspice has no periodic noise analysis
-* and its transients are noiseless; EQ's kT/C at release, the latch's own
-* noise and noise below 1 kHz are not in it.
-* Figures:
+* the sense path after EQ opens, the cell at the trip point; the estimate: doc/datasheet.rst, Noise
 *   itrip_ua          cell current at SAIN = SAREF
-*   in_density_pa     S_i at 10 MHz, pA/sqrt(Hz)
-*   split_mhz         fn
-*   noise_window_na   the first term, noise_preamp_na the second
-*   noise_rms_na      i_rms
-*   snr_weak_db       0.4 uA over i_rms: an erased cell at 6 uA against
-*                     5 uA less the trimmed offset's limit of 0.6 uA
+*   in_density_pa     input-referred density S_i at 10 MHz, pA/sqrt(Hz)
+*   split_mhz         f_n, where S_i has doubled from 1 MHz
+*   noise_window_na   S_i below f_n integrated over the window
+*   noise_preamp_na   the preamplifier's output noise above f_n, referred back
+*   noise_rms_na      the two together
+*   snr_weak_db       0.4 uA (an erased cell at 6 uA, less 5 uA and 0.6 uA of offset) over noise_rms_na
 
 .param vddl=1.2
 
