@@ -16,17 +16,23 @@ doc/notes/ngspice_threads.md).
 Measured
 --------
 
-The clean-clone CI run of 2026-12-21, started 10:02 UTC at commit f354f05,
-on eight cores (sign-off running eight simulations at once): 30.4 minutes
-(1824 s) of wall time; 218.9 core-minutes of CPU (13,033 s user, 102 s
-system: every process of the run, from ``/usr/bin/time`` around
-``.ci/run``). That is 39 core-minutes (22 %) over the budget of 180. On two
-cores the same work takes about 110 minutes, under CI's 120 but with little
+Two clean-clone CI runs of 2026-12-21 on eight cores (sign-off running
+eight simulations at once), each timed by ``/usr/bin/time`` around
+``.ci/run`` (user and system time of every process of the run):
+
+- started 10:02 UTC, commit f354f05: 30.4 minutes of wall time, 218.9
+  core-minutes (13,033 s user, 102 s system);
+- started 11:06 UTC, commit 83e1106 (the same circuits and decks; comments,
+  documents and the datasheet's generator changed): 29.4 minutes of wall
+  time, 207.2 core-minutes (12,330 s user, 102 s system).
+
+That is 27-39 core-minutes (15-22 %) over the budget of 180. On two cores
+the same work takes about 104-110 minutes, under CI's 120 but with little
 to spare. The three runs before the model, the logic's bench and flow and
 the noise bench came in (07:00-08:01 UTC, the same whole-channel decks) used
 187.1-207.0 core-minutes; runs of the same decks differ by about 5 %.
 
-Bench by bench, in that run, from each run folder's command file to its
+Bench by bench, in the 10:02 run (the 11:06 run: 195 core-minutes of benches, each bench 5-15 % less), from each run folder's command file to its
 last file (one single-thread process on a core of its own, so wall time is
 CPU time), the whole-channel benches with the sense core extracted:
 

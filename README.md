@@ -22,7 +22,7 @@ through the kit's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 Every row of the specification is met and every configuration ends SIGNOFF
 PASS; `signoff/pending` lists what is still open besides: the CI's CPU time
 over its budget, the logic's current over the plan's 20 uA budget for it
-(22.2 uA), and a simulator trap not proven gone.
+(22.1 uA), and a simulator trap not proven gone.
 
 ## Block diagram
 
@@ -60,8 +60,8 @@ logic (`rtl/kv_ctrl.sv`), which runs in ngspice through one d_cosim
 
 ## Results
 
-From the whole sign-off run in the clean-clone CI run of 2026-12-21 10:02
-UTC at commit f354f05 (`make check`, that is `signoff run` on each
+From the whole sign-off run in the clean-clone CI run of 2026-12-21 11:06
+UTC at commit 83e1106 (`make check`, that is `signoff run` on each
 configuration in `signoff/`: kavrel and the four drawn leaves all SIGNOFF
 PASS), at the five corners of the specification (tt; ss_cold: ss, wcs,
 3.0 V, 1.08 V, -40 C; ff_hot: ff, bcs, 3.6 V, 1.32 V, 85 C; sf_cold: 3.6 V,
@@ -89,15 +89,15 @@ their curves; `doc/results.rst` holds every row and each run's figures
 | model_access | ≤ 10 % | 0.71 % | ss_cold | model bench: the model against a transistor read of the extracted core |
 | logic_bench | 0 failures | 0 | - | logic bench (register level, Icarus) |
 | logic_reset | 0 unknown | 0 | - | reset test (Icarus) |
-| slack_slow, slack_fast | ≥ 0 ns | 0.261 ns, 0.109 ns | slow, fast Liberty | flow, routed logic |
+| slack_slow, slack_fast | ≥ 0 ns | 0.260 ns, 0.108 ns | slow, fast Liberty | flow, routed logic |
 | routed | 0 violations | 0 | - | flow, routed logic |
 | access_*_20ns (stretch) | ≤ 20 ns | 14.95 ns | ss_cold | read bench, extracted core |
 | weak_erased (stretch) | 0 errors at 6 uA | 0 | all | read bench, extracted core |
 | offset_untrimmed (stretch) | ≤ 3.875 uA | 1.02 uA | tt, sample 5 of 30 | offset bench, extracted core |
 
 The project's own rows (signoff/kavrel.toml), same run: the logic's current
-22.2 uA at typical with the logic bench's read burst (flow, routed logic;
-at most 100), and the channel's and the logic's together 113.8 uA (a goal
+22.1 uA at typical with the logic bench's read burst (flow, routed logic;
+at most 100), and the channel's and the logic's together 113.6 uA (a goal
 of at most 200); the sense path's input-referred noise 20.2-22.0 nA rms
 over the sense window (an estimate from .noise, extracted core; at most 57,
 7 sigma of the weakest read); the clamp window over 30 mismatch samples at
