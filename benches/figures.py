@@ -164,6 +164,7 @@ def read_figures(data, vdd, vddl):
     figures["vbl_erased_max_v"] = max(high for _, high in window)
     figures["cal_cycles"] = calibration_cycles(data, half)
     figures["trim_code"] = trim_code(data, half, t[-1])
+    figures["trim_sat"] = trim_saturated(data, half)
     figures["ibias_ua"] = -vector(data, "i(vdh)")[0] * 1e6
     return figures
 
@@ -185,6 +186,14 @@ def access_time(t, dout, half, edge, want):
 def trim_code(data, half, when):
     t = vector(data, "time")
     return sum(2 ** bit * int(at(t, vector(data, f"v(trim{bit})"), when) > half) for bit in range(5))
+
+
+def trim_saturated(data, half):
+    """1 if TRIM_SAT is high at any instant from READY's rise to the end of
+    the run, else 0."""
+    t = vector(data, "time")
+    ready = crossing(t, vector(data, "v(ready)"), half, CAL_START, rising=True)
+    return int(span(t, vector(data, "v(trim_sat)"), ready, t[-1])[1] > half)
 
 
 def calibration_cycles(data, half):

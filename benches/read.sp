@@ -5,6 +5,7 @@ read: the whole channel calibrates, reads a burst, stands by, reads again and ch
 * vbl_erased_min_v      lowest voltage at the selected erased cell, row at 90 % to SAEN (50 %)
 * vbl_erased_max_v      highest, the same window
 * cal_cycles            cycles from the edge that starts calibration until READY rises with TRIM settled
+* trim_sat              1 if TRIM_SAT is high at any time after READY rises
 * ibias_ua              VDDH current at t = 0 (a bias stuck at zero shows)
 * The figures come from read.dat through benches/figures.py, whose plan of strobes is this deck's:
 * reset released at 5 ns, calibration from 10 ns; reads every 40 ns from 290 ns (CLK 45 % duty):
@@ -51,7 +52,7 @@ xblo lo low_buffer_in vddla 0 sg13g2_buf_2
 
 * the channel: core, columns 0-2, and columns 3-31 lumped on one select
 xcore vddh vddl 0 clk rst_n rd lo lo lo a1 a0 lo lo lo lo lo lo
-+ dout ready trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
++ dout ready trim_sat trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
 + seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12
 + seld11 seld10 seld9 seld8 seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0
@@ -67,6 +68,7 @@ rlkx blx 0 {0.6/(29*ileak_na*1n)}
 xff ffq ffqn clk dout vddla vddla 0 sg13g2_dfrbp_1
 cdout dout 0 20f
 crdy ready 0 10f
+csat trim_sat 0 10f
 ctr4 trim4 0 10f
 ctr3 trim3 0 10f
 ctr2 trim2 0 10f
@@ -112,6 +114,6 @@ xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 tran 0.5n 730n 0 0.2n
 set wr_vecnames
 set wr_singlescale
-wrdata read.dat v(clk) v(dout) v(wlaf) v(xcore.saen) v(xbl0.s8) v(xbl2.s8) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)
+wrdata read.dat v(clk) v(dout) v(wlaf) v(xcore.saen) v(xbl0.s8) v(xbl2.s8) v(ready) v(trim_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)
 .endc
 .end

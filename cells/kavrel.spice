@@ -14,7 +14,7 @@ cwsb SELHB VSS {cols*2f}
 
 * kavrel_core: everything but the 32 column slices
 .subckt kavrel_core VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
-+ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
++ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF DLH
 + SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
 + SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
@@ -45,7 +45,7 @@ actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 + [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready] kv_ctrl_sim
++ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready dtsat] kv_ctrl_sim
 .model kv_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kv_ctrl.vvp"] delay=200p
 
 * logic outputs: bridges, then kit buffers, or inverters for the active-low ones, so that
@@ -53,11 +53,11 @@ actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 adac [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready]
++ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready dtsat]
 + [SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
 + SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
 + SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
-+ SELDCAL SELDNREF WLRDN WLCD WLED STBD HALFDN TRSD4 TRD3 TRD2 TRD1 TRD0 READYD] kv_dac_br
++ SELDCAL SELDNREF WLRDN WLCD WLED STBD HALFDN TRSD4 TRD3 TRD2 TRD1 TRD0 READYD TSATD] kv_dac_br
 .model kv_dac_br dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 xbsr SELREFL SELDNREF VDDL VSS sg13g2_inv_2
 xbwr WLRENL WLRDN VDDL VSS sg13g2_inv_2
@@ -71,6 +71,7 @@ xbr2 TRIM2 TRD2 VDDL VSS sg13g2_buf_2
 xbr1 TRIM1 TRD1 VDDL VSS sg13g2_buf_2
 xbr0 TRIM0 TRD0 VDDL VSS sg13g2_buf_2
 xbrdy READY READYD VDDL VSS sg13g2_buf_2
+xbsat TRIM_SAT TSATD VDDL VSS sg13g2_buf_2
 
 * bias
 xbias VDDH VSS VREF06 IBCL IBDAC IBSA IBTIM kv_bias
@@ -116,13 +117,13 @@ cwtm IBTIM VSS 10f
 
 * kavrel: the IP, kavrel_core and the 32 column slices
 .subckt kavrel VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
-+ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
++ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN
 + BL31 BL30 BL29 BL28 BL27 BL26 BL25 BL24 BL23 BL22 BL21 BL20 BL19 BL18
 + BL17 BL16 BL15 BL14 BL13 BL12 BL11 BL10 BL9 BL8 BL7 BL6 BL5 BL4 BL3 BL2
 + BL1 BL0 BLCAL BLREF WLREF WLCAL WREN
 xcore VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
-+ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM4 TRIM3 TRIM2
++ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF DLH
 + SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
 + SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12

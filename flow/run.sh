@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# the logic through ORFS to route in build/flow; prints slack_slow_ns, slack_fast_ns, violations, logic_iavg_ua
+# the logic through ORFS to route in build/flow; prints its slack at CLK's 50, 45 and 55 % duty,
+# violations and logic_iavg_ua
 set -u -o pipefail
 cd "$(dirname "$0")/.." || exit 1
 fail() { echo "flow: $*" >&2; exit 1; }
@@ -39,6 +40,19 @@ for corner in slow fast; do
 done
 slack_slow=$(figure sta_slow.log slack_slow_ns) || exit 1
 slack_fast=$(figure sta_fast.log slack_fast_ns) || exit 1
+# the ends of the duty cycle, and the path from DOUT into the trim code at each duty
+duty_figures=()
+for corner in slow fast; do
+  for duty in 45 55; do
+    line=$(figure sta_$corner.log "slack_${corner}_duty${duty}_ns") || exit 1
+    duty_figures+=("$line")
+  done
+  for duty in 50 45 55; do
+    path=$(grep -E "^dout_trim_path_${corner}_duty$duty: " sta_$corner.log) || fail "sta_$corner.log names no DOUT-to-TRIM path at $duty %"
+    line=$(figure sta_$corner.log "dout_trim_slack_${corner}_duty${duty}_ns") || exit 1
+    duty_figures+=("$path" "$line")
+  done
+done
 
 # violations of detailed route: DRC errors and antenna nets
 violations=$(python3 - logs/ihp-sg13g2/kv_ctrl/base/5_2_route.json <<'EOF'
@@ -77,5 +91,6 @@ iavg=$(figure sta_typ.log logic_iavg_ua) || exit 1
 
 echo "$slack_slow"
 echo "$slack_fast"
+printf '%s\n' "${duty_figures[@]}"
 echo "violations = $violations"
 echo "$iavg"

@@ -1,4 +1,5 @@
-# the routed kv_ctrl at one corner: KV_CORNER slow or fast (slack), typ with KV_VCD and KV_SCOPE (power); KV_NETLIST writes the netlist
+# the routed kv_ctrl at one corner: KV_CORNER slow or fast (slack at CLK's 50, 45 and 55 % duty),
+# typ with KV_VCD and KV_SCOPE (power); KV_NETLIST writes the netlist
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set results  results/ihp-sg13g2/kv_ctrl/base
 set corner   $::env(KV_CORNER)
@@ -26,8 +27,9 @@ write_spef $results/5_route_$corner.spef
 read_spef $results/5_route_$corner.spef
 set_propagated_clock [all_clocks]
 
-if {$corner ne "typ"} {
-  # setup: a latch that borrows shows 0 at its input; the paths from it carry the borrowed time
+# setup slack over every path; a latch that borrows shows 0 at its input, and
+# the paths from it carry the borrowed time
+proc setup_slack {} {
   set setup 1e30
   set borrowing {}
   foreach end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
@@ -39,15 +41,51 @@ if {$corner ne "typ"} {
     }
   }
   puts "latch inputs that borrow: [llength $borrowing] $borrowing"
-  set hold [worst_slack -min]
-  if {$setup > 1e20 || $hold > 1e20} {
-    error "no constrained path at $corner: the sdc has no clock"
+  return $setup
+}
+
+# the worst setup path from DOUT into the trim code's registers: {slack_ns endpoint}
+proc dout_trim_slack {} {
+  set worst {1e30 none}
+  foreach path [find_timing_paths -from [get_ports DOUT] -path_delay max -group_path_count 1000 -endpoint_path_count 1] {
+    set pin [get_full_name [$path pin]]
+    set slack [expr {[$path slack] * 1e9}]
+    if {[string match {TRIM\[*} $pin] && $slack < [lindex $worst 0]} {
+      set worst [list $slack $pin]
+    }
   }
-  report_checks -path_delay max -format full_clock_expanded -digits 3 > reports_sta_${corner}_setup.txt
-  report_checks -path_delay min -format full_clock_expanded -digits 3 > reports_sta_${corner}_hold.txt
-  puts [format "setup_slack_${corner}_ns = %.4f" $setup]
-  puts [format "hold_slack_${corner}_ns = %.4f" $hold]
-  puts [format "slack_${corner}_ns = %.4f" [expr {min($setup, $hold)}]]
+  if {[lindex $worst 1] eq "none"} {
+    error "no timed path from DOUT to a TRIM register"
+  }
+  return $worst
+}
+
+if {$corner ne "typ"} {
+  # CLK as routed (50 %), then the datasheet's ends of its duty cycle. A clock
+  # defined again under its own name keeps the port delays and its transition
+  # (at 50 % it times exactly as the routed sdc does).
+  set period [get_property [get_clocks CLK] period]
+  foreach duty {50 45 55} {
+    set tag $corner
+    if {$duty != 50} {
+      set tag ${corner}_duty$duty
+      create_clock -name CLK -period $period -waveform [list 0 [expr {$period * $duty / 100.0}]] [get_ports CLK]
+      set_propagated_clock [all_clocks]
+    }
+    set setup [setup_slack]
+    set hold [worst_slack -min]
+    if {$setup > 1e20 || $hold > 1e20} {
+      error "no constrained path at $corner: the sdc has no clock"
+    }
+    lassign [dout_trim_slack] dout_slack dout_end
+    report_checks -path_delay max -format full_clock_expanded -digits 3 > reports_sta_${tag}_setup.txt
+    report_checks -path_delay min -format full_clock_expanded -digits 3 > reports_sta_${tag}_hold.txt
+    puts "dout_trim_path_${corner}_duty$duty: DOUT to $dout_end"
+    puts [format "dout_trim_slack_${corner}_duty${duty}_ns = %.4f" $dout_slack]
+    puts [format "setup_slack_${tag}_ns = %.4f" $setup]
+    puts [format "hold_slack_${tag}_ns = %.4f" $hold]
+    puts [format "slack_${tag}_ns = %.4f" [expr {min($setup, $hold)}]]
+  }
 } else {
   read_vcd -scope $::env(KV_SCOPE) $::env(KV_VCD)
   report_activity_annotation

@@ -20,12 +20,14 @@ module kv_ctrl (
     output logic        STB,        // sense strobe (to the timer)
     output logic        HALF_N,     // half-step unit on the reference side during trials, active low
     output logic [4:0]  TRIM_S,     // trim code TRIM - 16, two's complement
-    output logic        READY       // calibration done
+    output logic        READY,      // calibration done
+    output logic        TRIM_SAT    // the search ended pinned at code 0 or 31
 );
 
   logic [3:0] st;         // sequence: 0 reset, 1-7 calibration cycle, 8 run
   logic [4:0] TRIM;       // trim DAC code
   logic       HALF;       // half-step unit on during the trials
+  logic       pinned;     // the last trial pointed beyond code 0 or 31
   logic       run;        // run mode (READY)
   logic       to_run;     // the coming state is run
   logic       read_cal;   // the coming rising edge starts a settle or trial read
@@ -57,11 +59,13 @@ module kv_ctrl (
   // Falling edge: SAR decision and trim update.
   always_ff @(posedge clk_trim or negedge RST_N) begin
     if (!RST_N) begin
-      TRIM <= 5'b10000;
-      HALF <= 1'b1;
+      TRIM   <= 5'b10000;
+      HALF   <= 1'b1;
+      pinned <= 1'b0;
     end else if (TRIM_LD) begin
-      TRIM <= TRIM_IN;
-      HALF <= 1'b0;
+      TRIM   <= TRIM_IN;
+      HALF   <= 1'b0;
+      pinned <= 1'b0;
     end else if (trial) begin
       // trial of bit (6 - st): keep it only if the cell side stayed below
       // the reference side (DOUT low); then try the next lower bit.
@@ -73,6 +77,9 @@ module kv_ctrl (
         default: begin
           TRIM <= {TRIM[4:1], ~DOUT & TRIM[0]};
           HALF <= 1'b0;  // the final code stands without the half unit
+          // code 31 and the cell side still low, or code 0 and it still high:
+          // the offset may lie beyond the DAC's reach
+          pinned <= (TRIM[4:1] == 4'b1111 && !DOUT) || (TRIM[4:1] == 4'b0000 && DOUT);
         end
       endcase
     end
@@ -120,5 +127,6 @@ module kv_ctrl (
   assign SELCAL   = WLCEN;
   assign HALF_N   = ~HALF;
   assign TRIM_S   = TRIM ^ 5'b10000;
+  assign TRIM_SAT = pinned;
 
 endmodule

@@ -169,14 +169,16 @@ class Stability(unittest.TestCase):
 
 
 class ReadBench(unittest.TestCase):
-    """A made-up read run: the clock, DOUT, row, SAEN, bit lines, READY, TRIM
-    and the supply, with known answers."""
+    """A made-up read run: the clock, DOUT, row, SAEN, bit lines, READY,
+    TRIM_SAT, TRIM and the supply, with known answers."""
 
     READS = len(figures.READ_PLAN)
 
-    def run_of(self, access, vbl_dip=0.58, dips=None, glitch=None, ready_at=290.5e-9, trim_late=None):
+    def run_of(self, access, vbl_dip=0.58, dips=None, glitch=None, ready_at=290.5e-9, trim_late=None,
+               sat_high=None):
         """access: one time a read; dips: {read number: lowest V(BL)} where
-        given, else every erased read dips to vbl_dip."""
+        given, else every erased read dips to vbl_dip; sat_high: (from, to)
+        of a TRIM_SAT pulse, else TRIM_SAT stays low."""
         step = 0.1e-9
         times = [i * step for i in range(int(740e-9 / step) + 1)]
         vddl, vdd = 1.2, 3.3
@@ -206,13 +208,17 @@ class ReadBench(unittest.TestCase):
                          (strobe + 39.5e-9, (1 - level_now) * vddl), (strobe + 39.9e-9, level_now * vddl)]
             dout_pts.sort()
         ready_pts = [(0, 0), (ready_at, 0), (ready_at + 0.1e-9, vddl)]
+        sat_pts = [(0, 0)]
+        if sat_high is not None:
+            sat_pts += [(sat_high[0], 0), (sat_high[0] + 0.1e-9, vddl), (sat_high[1], vddl), (sat_high[1] + 0.1e-9, 0)]
         trim = {bit: [(0, vddl if bit == 4 else 0)] for bit in range(5)}
         trim[1] += [(190e-9, 0), (190.1e-9, vddl)]  # code 18 settled at 190 ns
         if trim_late is not None:
             trim[0] += [(trim_late, 0), (trim_late + 0.1e-9, vddl)]
         cols = {"time": times, "v(clk)": pwl(clk_pts, times), "v(dout)": pwl(dout_pts, times),
                 "v(wlaf)": pwl(wl_pts, times), "v(xcore.saen)": pwl(saen_pts, times),
-                "v(ready)": pwl(ready_pts, times), "i(vdh)": [-60e-6] * len(times)}
+                "v(ready)": pwl(ready_pts, times), "v(trim_sat)": pwl(sat_pts, times),
+                "i(vdh)": [-60e-6] * len(times)}
         for line, points in lines.items():
             cols[line] = pwl(points, times)
         for bit in range(5):
@@ -237,6 +243,7 @@ class ReadBench(unittest.TestCase):
         self.assertAlmostEqual(got["access_programmed_ns"], 13.0, delta=0.01)
         self.assertEqual(got["cal_cycles"], 7)
         self.assertEqual(got["trim_code"], 18)
+        self.assertEqual(got["trim_sat"], 0)
         self.assertAlmostEqual(got["ibias_ua"], 60.0)
         # the window runs from the row at 90 % (about 2.8 ns) to SAEN (11 ns)
         self.assertAlmostEqual(got["vbl_erased_min_v"], 0.58, delta=1e-3)
@@ -271,6 +278,30 @@ class ReadBench(unittest.TestCase):
     def test_calibration_counts_late_ready_and_trim(self):
         self.assertEqual(self.figures_of(self.run_of([9e-9] * self.READS, ready_at=332e-9))["cal_cycles"], 8)
         self.assertEqual(self.figures_of(self.run_of([9e-9] * self.READS, trim_late=355e-9))["cal_cycles"], 9)
+
+    def test_trim_sat_from_ready_to_the_end(self):
+        access = [9e-9] * self.READS
+        # high from the last trial (190 ns) on, as a pinned search leaves it
+        self.assertEqual(self.figures_of(self.run_of(access, sat_high=(190e-9, 800e-9)))["trim_sat"], 1)
+        # a pulse after READY's rise, and one at the run's end
+        self.assertEqual(self.figures_of(self.run_of(access, sat_high=(500e-9, 510e-9)))["trim_sat"], 1)
+        self.assertEqual(self.figures_of(self.run_of(access, sat_high=(735e-9, 800e-9)))["trim_sat"], 1)
+        # high only before READY rises: not judged
+        self.assertEqual(self.figures_of(self.run_of(access, sat_high=(200e-9, 290e-9)))["trim_sat"], 0)
+        # READY late, so a pulse before it is not counted, one after it is
+        late = dict(ready_at=332e-9)
+        self.assertEqual(self.figures_of(self.run_of(access, sat_high=(300e-9, 320e-9), **late))["trim_sat"], 0)
+        self.assertEqual(self.figures_of(self.run_of(access, sat_high=(340e-9, 350e-9), **late))["trim_sat"], 1)
+
+    def test_trim_sat_without_its_waveforms_fails(self):
+        cols = self.run_of([9e-9] * self.READS)
+        del cols["v(trim_sat)"]
+        with self.assertRaises(FigureError):
+            self.figures_of(cols)
+        cols = self.run_of([9e-9] * self.READS)
+        cols["v(ready)"] = [0.0] * len(cols["time"])
+        with self.assertRaises(FigureError):
+            figures.trim_saturated(cols, 0.6)
 
     def test_missing_edge_fails(self):
         cols = self.run_of([9e-9] * self.READS)

@@ -40,7 +40,9 @@ def run(tb, reset, status=0, compile_fail=False):
     return done.returncode, done.stdout
 
 
-GOOD_TB = "miss: SAR code 3 (1.0 ns, cycle 1)\\nfailures = 1\\n"
+GOOD_TB = ("miss: SAR code 3 (1.0 ns, cycle 1)\\n"
+           "trim_sat: calibration cell 1.50 uA, offset +0.30 uA: code 31, TRIM_SAT 1 at READY's rise\\n"
+           "failures = 1\\n")
 GOOD_RESET = "unknown_outputs = 0\\n"
 
 
@@ -51,6 +53,7 @@ class RunScript(unittest.TestCase):
         self.assertIn("failures = 1\n", out)
         self.assertIn("unknown_outputs = 0\n", out)
         self.assertIn("miss: SAR code 3", out)
+        self.assertIn("trim_sat: calibration cell 1.50 uA, offset +0.30 uA: code 31, TRIM_SAT 1", out)
 
     def test_missing_figure_fails(self):
         self.assertNotEqual(run("miss: x\\n", GOOD_RESET)[0], 0)

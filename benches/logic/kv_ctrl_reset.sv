@@ -11,40 +11,41 @@ module kv_ctrl_reset;
   logic [4:0]  TRIM_IN = 5'bx;
   logic        DOUT = 1'bx;
   logic [31:0] SEL;
-  logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, READY;
+  logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, READY, TRIM_SAT;
   logic [4:0]  TRIM_S;
 
   kv_ctrl u_ctrl (
       .CLK(CLK), .RST_N(RST_N), .RD(RD), .A(A), .TRIM_LD(TRIM_LD), .TRIM_IN(TRIM_IN),
       .DOUT(DOUT), .SEL(SEL), .SELCAL(SELCAL), .SELREF_N(SELREF_N), .WLREN_N(WLREN_N),
-      .WLCEN(WLCEN), .WLEN(WLEN), .STB(STB), .HALF_N(HALF_N), .TRIM_S(TRIM_S), .READY(READY)
+      .WLCEN(WLCEN), .WLEN(WLEN), .STB(STB), .HALF_N(HALF_N), .TRIM_S(TRIM_S), .READY(READY),
+      .TRIM_SAT(TRIM_SAT)
   );
 
   // every output bit
-  logic [44:0] outs;
-  assign outs = {SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, TRIM_S, READY};
+  logic [45:0] outs;
+  assign outs = {SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, TRIM_S, READY, TRIM_SAT};
 
   function automatic string bit_name(input int i);
-    string names[13] = '{"READY", "TRIM_S[0]", "TRIM_S[1]", "TRIM_S[2]", "TRIM_S[3]", "TRIM_S[4]",
+    string names[14] = '{"TRIM_SAT", "READY", "TRIM_S[0]", "TRIM_S[1]", "TRIM_S[2]", "TRIM_S[3]", "TRIM_S[4]",
                          "HALF_N", "STB", "WLEN", "WLCEN", "WLREN_N", "SELREF_N", "SELCAL"};
-    if (i < 13) return names[i];
-    return $sformatf("SEL[%0d]", i - 13);
+    if (i < 14) return names[i];
+    return $sformatf("SEL[%0d]", i - 14);
   endfunction
 
-  function automatic int count_unknown(input logic [44:0] v);
+  function automatic int count_unknown(input logic [45:0] v);
     int n = 0;
-    for (int i = 0; i < 45; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
+    for (int i = 0; i < 46; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) n++;
     return n;
   endfunction
 
   // watch: every ns between events, each output bit's first unknown reported
-  logic [44:0] unknown = '0;
+  logic [45:0] unknown = '0;
   bit          watch = 1'b0;
   initial begin
     #0.5;
     forever begin
       if (watch)
-        for (int i = 0; i < 45; i++)
+        for (int i = 0; i < 46; i++)
           if (outs[i] !== 1'b0 && outs[i] !== 1'b1 && !unknown[i]) begin
             unknown[i] = 1'b1;
             $display("unknown: %s is %b at %0.1f ns", bit_name(i), outs[i], $realtime);

@@ -21,7 +21,7 @@ module kv_ctrl_tb;
   logic [4:0]  TRIM_IN = 5'd0;
   logic        DOUT;
   logic [31:0] SEL;
-  logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, READY;
+  logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, READY, TRIM_SAT;
   logic [4:0]  TRIM_S;
   logic [31:0] BL_ON_DL, BL_ON_DLH;
   real         icell_ua = I_PROG;
@@ -33,7 +33,8 @@ module kv_ctrl_tb;
   kv_ctrl u_ctrl (
       .CLK(CLK), .RST_N(RST_N), .RD(RD), .A(A), .TRIM_LD(TRIM_LD), .TRIM_IN(TRIM_IN),
       .DOUT(DOUT), .SEL(SEL), .SELCAL(SELCAL), .SELREF_N(SELREF_N), .WLREN_N(WLREN_N),
-      .WLCEN(WLCEN), .WLEN(WLEN), .STB(STB), .HALF_N(HALF_N), .TRIM_S(TRIM_S), .READY(READY)
+      .WLCEN(WLCEN), .WLEN(WLEN), .STB(STB), .HALF_N(HALF_N), .TRIM_S(TRIM_S), .READY(READY),
+      .TRIM_SAT(TRIM_SAT)
   );
 
   kavrel_model #(.STEP_UA(STEP_UA), .HALF_UA(HALF_UA)) u_ch (
@@ -74,6 +75,7 @@ module kv_ctrl_tb;
   logic       sb_half = 1'b1;
   logic [4:0] sb_trim = 5'd0;   // expected TRIM_S
   logic       sb_trim_known = 1'b1;
+  logic       sb_sat = 1'b0;
 
   always @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -101,17 +103,20 @@ module kv_ctrl_tb;
       sb_half = 1'b1;
       sb_trim = 5'd0;
       sb_trim_known = 1'b1;
+      sb_sat  = 1'b0;
     end else if (TRIM_LD) begin
       sb_half = 1'b0;
       sb_trim = TRIM_IN ^ 5'b10000;
       sb_trim_known = 1'b1;
+      sb_sat  = 1'b0;
     end else if (sb_mode == S_CAL && sb_cyc == 6) begin
       sb_half = 1'b0;
+      sb_sat  = pinned(ios_ua);
     end
   end
 
   // sampled checks, every ns between edges, at most one miss a check a cycle
-  localparam int NCHK = 12;
+  localparam int NCHK = 13;
   int  last_miss[NCHK];
   bit  chk_on = 1'b0;
   initial foreach (last_miss[i]) last_miss[i] = -1;
@@ -150,6 +155,7 @@ module kv_ctrl_tb;
       last_miss[10] = ncyc;
       miss($sformatf("TRIM_S %b, expected %b", TRIM_S, sb_trim));
     end
+    expect_bit(11, TRIM_SAT, sb_sat, "TRIM_SAT");
   endtask
 
   initial begin
@@ -197,6 +203,13 @@ module kv_ctrl_tb;
     return (x < 0.0 ? -x : x) * STEP_UA < 0.001;
   endfunction
 
+  // the last trial, at code 31 or 1 with the half unit, still points outward
+  function automatic bit pinned(input real ios);
+    real target;
+    target = ios + iref_ua - ical_ua;
+    return target > 15.0 * STEP_UA || target < -15.0 * STEP_UA;
+  endfunction
+
   // stimulus steps: each starts and ends 5 ns into a CLK-low half
   task automatic next_low();
     @(negedge CLK);
@@ -206,12 +219,14 @@ module kv_ctrl_tb;
   task automatic reset_values(input string when);
     if (SEL !== 32'd0 || SELCAL !== 1'b0 || SELREF_N !== 1'b0 || WLREN_N !== 1'b0 ||
         WLCEN !== 1'b0 || WLEN !== 1'b0 || STB !== 1'b0 || HALF_N !== 1'b0 ||
-        TRIM_S !== 5'd0 || READY !== 1'b0)
-      miss($sformatf("outputs not at reset values %s: SEL %h SELCAL %b SELREF_N %b WLREN_N %b WLCEN %b WLEN %b STB %b HALF_N %b TRIM_S %b READY %b",
-                     when, SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, TRIM_S, READY));
+        TRIM_S !== 5'd0 || READY !== 1'b0 || TRIM_SAT !== 1'b0)
+      miss($sformatf("outputs not at reset values %s: SEL %h SELCAL %b SELREF_N %b WLREN_N %b WLCEN %b WLEN %b STB %b HALF_N %b TRIM_S %b READY %b TRIM_SAT %b",
+                     when, SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, TRIM_S, READY, TRIM_SAT));
   endtask
 
-  // a calibration from a reset; READY's cycle and the final code checked
+  // a calibration from a reset; READY's cycle, the final code and TRIM_SAT checked
+  logic sat_at_ready;
+
   task automatic calibrate(input real ios);
     int want, got;
     ios_ua  = ios;
@@ -230,6 +245,13 @@ module kv_ctrl_tb;
     @(posedge CLK);
     #1;
     if (READY !== 1'b1) miss($sformatf("READY %b after the end of cycle 7 (offset %0.3f uA)", READY, ios));
+    sat_at_ready = TRIM_SAT;
+    if (TRIM_SAT !== pinned(ios))
+      miss($sformatf("TRIM_SAT %b when READY rose, expected %b (calibration cell %0.2f uA, offset %0.3f uA)",
+                     TRIM_SAT, pinned(ios), ical_ua, ios));
+    if ($isunknown({SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, TRIM_S, READY, TRIM_SAT}))
+      miss($sformatf("an output unknown when READY rose: SEL %h SELCAL %b WLCEN %b WLEN %b STB %b HALF_N %b TRIM_S %b TRIM_SAT %b",
+                     SEL, SELCAL, WLCEN, WLEN, STB, HALF_N, TRIM_S, TRIM_SAT));
     want = nearest_code(ios);
     if (on_edge(ios)) miss($sformatf("offset %0.4f uA sits on a code's edge: no expected code", ios));
     got  = $signed(TRIM_S);
@@ -238,6 +260,17 @@ module kv_ctrl_tb;
     sb_trim_known = 1'b1;
     n_cal++;
     next_low();
+  endtask
+
+  // a calibration with the calibration cell at cell_ua, then four reads
+  task automatic calibrate_cell(input real cell_ua, input real ios);
+    ical_ua = cell_ua;
+    calibrate(ios);
+    $display("trim_sat: calibration cell %0.2f uA, offset %+0.2f uA: code %0d, TRIM_SAT %b at READY's rise",
+             cell_ua, ios, $signed(TRIM_S) + 16, sat_at_ready);
+    ical_ua = 5.0;
+    for (int c = 0; c < 4; c++) read(c, c % 2 == 0, 1'b1);
+    standby(1);
   endtask
 
   // a read of column c; DOUT checked at the end of the CLK-high half
@@ -350,6 +383,16 @@ module kv_ctrl_tb;
       offsets.push_back(STEP_UA * c + EDGE_UA);
     end
     foreach (offsets[i]) calibrate(offsets[i]);
+
+    // calibration status: the calibration cell 3.5 uA off the reference, the
+    // offset taking it past the last trial (15 steps) or not, and a healthy cell
+    calibrate_cell(1.5, 0.3);
+    calibrate_cell(8.5, -0.3);
+    calibrate_cell(1.5, 0.1);
+    calibrate_cell(8.5, -0.1);
+    calibrate_cell(1.0, 0.1);
+    calibrate_cell(9.0, -0.1);
+    calibrate_cell(5.0, 0.1);
 
     // reads of every column after calibrations at the ends and the middle
     calibrate(-3.9);

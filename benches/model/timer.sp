@@ -29,7 +29,7 @@ actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 + [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready] kv_ctrl_sim
++ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready dtsat] kv_ctrl_sim
 .model kv_ctrl_sim d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=200p
 adac [dstb] [stbd] kv_dac_br
 .model kv_dac_br dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
