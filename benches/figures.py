@@ -103,19 +103,21 @@ def average(t, y, t0, t1):
 
 
 def settle_time(t, y, band, t_from):
-    """Time after t_from from which y stays within band (a share) of its last
-    value; 0 where it already does at t_from."""
+    """Time from t_from until y stays within band (a share) of its last
+    value; 0 where it is already there at t_from."""
     final = y[-1]
     if final == 0:
         raise FigureError("the final value is 0, so no band around it")
-    last_out = None
-    for time, value in zip(t, y):
-        if abs(value / final - 1) > band:
-            last_out = time
-    if last_out is None or last_out < t_from:
+    outside = [i for i, value in enumerate(y) if abs(value / final - 1) > band]
+    if not outside:
+        raise FigureError(f"flat: within {band:.0%} of its final value {final:.4g} from the first point, "
+                          "so it never left its starting state")
+    i = outside[-1]
+    if t[i] < t_from:
         return 0.0
-    later = [time for time in t if time > last_out]
-    return (later[0] if later else t[-1]) - t_from
+    edge = final * (1 + band if y[i] / final > 1 else 1 - band)
+    entered = t[i] + (t[i + 1] - t[i]) * (edge - y[i]) / (y[i + 1] - y[i])
+    return entered - t_from
 
 
 # plans
@@ -224,12 +226,30 @@ def pattern_figures(data, vdd, vddl):
             "ibias_ua": -vector(data, "i(vdh)")[0] * 1e6}
 
 
-def startup_figures(data, ramp_s):
+# startup (benches/startup.sp): timed from the instant both supplies are in
+# range, the later of VDDH at 3.0 V and VDDL at 1.08 V. A corner at a range's
+# bottom reaches it at its ramp's end exactly.
+SUPPLY_LOW = {"v(vddh)": 3.0, "v(vddl)": 1.08}
+SETTLE_BAND = 0.01
+# the zero state draws nA from VDDH and leaves VREF06 and VCLAMP within mV of
+# 0 V; the working channel draws 65-85 uA, VREF06 0.6 V and VCLAMP 1.3-1.5 V
+ZERO_STATE = {"ibias": 20e-6, "vref06": 0.3, "vclamp": 0.3}
+
+
+def startup_figures(data):
     t = vector(data, "time")
+    reached = {name: crossing(t, vector(data, name), low, 0.0, rising=True) for name, low in SUPPLY_LOW.items()}
+    start = max(reached.values())
     signals = {"ibias": [-v for v in vector(data, "i(vdh)")], "vref06": vector(data, "v(xcore.vref06)"),
                "vclamp": vector(data, "v(xcore.vclamp)")}
-    figures = {f"settle_{name}_us": settle_time(t, y, 0.01, ramp_s) * 1e6 for name, y in signals.items()}
+    figures = {}
+    for name, y in signals.items():
+        if y[-1] < ZERO_STATE[name]:
+            raise FigureError(f"{name} ends at {y[-1]:.4g}, below {ZERO_STATE[name]:g}: still in its zero state")
+        figures[f"settle_{name}_us"] = settle_time(t, y, SETTLE_BAND, start) * 1e6
     figures["settle_us"] = max(figures.values())
+    figures["vddh_low_us"] = reached["v(vddh)"] * 1e6
+    figures["vddl_low_us"] = reached["v(vddl)"] * 1e6
     figures["ivddh_final_ua"] = signals["ibias"][-1] * 1e6
     figures["vref06_final_v"] = signals["vref06"][-1]
     figures["vclamp_final_v"] = signals["vclamp"][-1]
@@ -302,7 +322,7 @@ def figures_of(bench, folder):
     if bench == "pattern":
         return pattern_figures(load(folder / "pattern.dat"), environment("SIGNOFF_VDD"), environment("SIGNOFF_VDDL"))
     if bench == "startup":
-        return startup_figures(load(folder / "startup.dat"), environment("SIGNOFF_RAMP_US") * 1e-6)
+        return startup_figures(load(folder / "startup.dat"))
     if bench == "stability":
         return stability_figures([load(folder / "stability_read.dat"), load(folder / "stability_standby.dat")],
                                  [load(folder / "stability_bias.dat")])

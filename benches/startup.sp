@@ -1,10 +1,4 @@
-startup: the channel's bias, VREF06 and VCLAMP from zero supplies
-* settle_us         end of the supply ramp until the VDDH current, VREF06 and VCLAMP all stay within 1 %
-*                   of their values 20 us after the ramp; 0 if they are there when the ramp ends
-* settle_ibias_us settle_vref06_us settle_vclamp_us  each one's own time
-* vref06_final_v vclamp_final_v ivddh_final_ua     the final values
-* Both supplies ramp from 0 V in ramp_us (1 and 100 us) with RST_N and CLK low; every node starts at 0 V.
-* The figures come from startup.dat through benches/figures.py.
+startup: the channel's bias, VREF06 and VCLAMP from zero supplies, ramped together or one first
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -13,11 +7,19 @@ startup: the channel's bias, VREF06 and VCLAMP from zero supplies
 .param vddl=1.2
 .param ramp_us=1
 .param ileak_na=10
-.param tend_us={ramp_us + 20}
+
+* VDDL's ramp starts this long after VDDH's; negative, before it
+.param vddl_delay_us=0
+* abs(), not a minus sign, after '?': ngspice misreads '? -x' and VDDH never rose
+.param vddh_start_us={vddl_delay_us < 0 ? abs(vddl_delay_us) : 0}
+.param vddl_start_us={vddl_delay_us > 0 ? vddl_delay_us : 0}
+.param tend_us={max(vddh_start_us, vddl_start_us) + ramp_us + 20}
 .csparam p_tend={tend_us*1u}
 
-vdh vddh 0 pwl(0 0 {ramp_us*1u} {vdd})
-vdl vddl 0 pwl(0 0 {ramp_us*1u} {vddl})
+* supplies from 0 V, every node at 0 V, RST_N and CLK low
+vdh vddh 0 pwl(0 0 {ramp_us*1u} {vdd}) td={vddh_start_us*1u}
+vdl vddl 0 pwl(0 0 {ramp_us*1u} {vddl}) td={vddl_start_us*1u}
+
 * every input held low through one kit buffer
 vlo los 0 0
 rlo los loa 100
@@ -46,10 +48,11 @@ xbl0 bl0 0 0 eeprom_column1 ileak={ileak_na*1n}
 xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
+* the figures come from startup.dat through benches/figures.py
 .control
 tran 10n $&p_tend 0 50n
 set wr_vecnames
 set wr_singlescale
-wrdata startup.dat i(vdh) v(xcore.vref06) v(xcore.vclamp)
+wrdata startup.dat v(vddh) v(vddl) i(vdh) v(xcore.vref06) v(xcore.vclamp)
 .endc
 .end

@@ -78,15 +78,35 @@ def printed(path, name):
     return float(results.figures_of(path, [name])[name])
 
 
+def conditions_of(where):
+    """(corner, {name: value}) of a run as values.csv names it, such as
+    "tt ramp_us=1.0 vddl_delay_us=-10.0"; words without "=" (a sample's
+    number) are left out."""
+    words = where.split()
+    if not words:
+        die("a figure with no corner")
+    found = {}
+    for word in words[1:]:
+        name, equals, number = word.partition("=")
+        if not equals:
+            continue
+        try:
+            found[name] = float(number)
+        except ValueError:
+            die(f"no number in the condition {word} of {where!r}")
+    return words[0], found
+
+
 def span(values, name, where=None):
-    """(min, typical at tt or the median of samples, max) of a row."""
+    """(min, typical, max) of a row: typical is tt (the median of its runs
+    where it has several), or else the median of the mismatch samples."""
     found = row(values, name)
     picked = {k: v for k, v in found.items() if where is None or where(k)}
     if not picked:
         die(f"row {name} has no figure where asked")
     numbers = list(picked.values())
     at_tt = [v for k, v in picked.items() if k == "tt" or (k.startswith("tt ") and "sample" not in k)]
-    typical = at_tt[0] if len(at_tt) == 1 else statistics.median(numbers)
+    typical = statistics.median(at_tt or numbers)
     return min(numbers), typical, max(numbers)
 
 
@@ -102,8 +122,8 @@ def table(run, values, label):
     samples = "tt, 30 mismatch samples"
     lines = []
 
-    def add(parameter, conditions, low, typ, high, unit, source):
-        lines.append((parameter, conditions, fmt(low), fmt(typ), fmt(high), unit, source))
+    def add(parameter, conditions, low, typ, high, unit, source, digits=3):
+        lines.append((parameter, conditions, fmt(low, digits), fmt(typ, digits), fmt(high, digits), unit, source))
 
     lo, ty, hi = span(values, "access_erased")
     add("Access time, erased cell (10 uA)", "CLK rise to DOUT, " + corners, lo, ty, hi, "ns",
@@ -128,9 +148,21 @@ def table(run, values, label):
     _, ty, hi = span(values, "calibration_cycles")
     add("Calibration", "read cycles from reset release to READY, " + corners, None, ty, hi,
         "cycles", f"read, {CORE}")
-    _, ty, hi = span(values, "startup", where=lambda k: "ramp_us=1" in k)
-    add("Start-up", "end of a 1 us supply ramp to bias settled, " + corners, None, ty, hi,
-        "us", f"startup, {CORE}")
+    settled = "both supplies in range to the bias settled within 1 %, "
+    for ramp in (1, 100):
+        _, ty, hi = span(values, "startup", where=lambda k: conditions_of(k)[1] == {"ramp_us": ramp})
+        add(f"Start-up, {ramp} us ramps", settled + corners, None, ty, hi, "us", f"startup, {CORE}")
+    for delay, first in ((10, "VDDH"), (-10, "VDDL")):
+        _, ty, hi = span(values, "startup_sequenced",
+                         where=lambda k: conditions_of(k)[1] == {"ramp_us": 1, "vddl_delay_us": delay})
+        add(f"Start-up, {first} 10 us first", settled + "1 us ramps, " + corners, None, ty, hi, "us",
+            f"startup, {CORE}")
+    lo, ty, hi = span(values, "startup_vref06")
+    add("VREF06 after start-up", "1 us and 100 us ramps, " + corners, lo, ty, hi, "V", f"startup, {CORE}",
+        digits=4)
+    lo, ty, hi = span(values, "startup_bias")
+    add("VDDH current after start-up, in reset", "1 us and 100 us ramps, " + corners, lo, ty, hi, "uA",
+        f"startup, {CORE}")
     lo, ty, _ = span(values, "stability")
     add("Phase margin, clamp loop", corners, lo, ty, None, "deg", f"stability, {CORE}")
     analog = supply_by_corner(run)

@@ -314,12 +314,149 @@ class PatternAndMain(unittest.TestCase):
                 self.assertEqual(figures.main(["figures.py", "read", folder]), 1)
                 self.assertEqual(figures.main(["figures.py", "nobench", folder]), 1)
             self.assertIn("missing", err.getvalue())
-            saved = os.environ.pop("SIGNOFF_RAMP_US", None)
-            write(folder, "startup.dat", {"time": [0, 1], "i(vdh)": [1, 1], "v(xcore.vref06)": [1, 1], "v(xcore.vclamp)": [1, 1]})
+
+
+def startup_run(vdd=3.3, vddl=1.2, ramp=1e-6, vddl_delay=0.0, ibias=None, vref06=None, vclamp=None):
+    """A made-up start-up run, 10 ns a point: the supplies as the deck ramps
+    them, and each signal a function of the time since VDDH's ramp began."""
+    vddh_start, vddl_start = max(0.0, -vddl_delay), max(0.0, vddl_delay)
+    end = max(vddh_start, vddl_start) + ramp + 20e-6
+    times = [i * 10e-9 for i in range(round(end / 10e-9) + 1)]
+    ibias = ibias or settling(70e-6, 1e-6, 0.5e-6)
+    vref06 = vref06 or settling(0.6, 1e-6, 0.3e-6)
+    vclamp = vclamp or settling(1.4, 1.2e-6, 0.2e-6)
+    return {"time": times,
+            "v(vddh)": pwl([(0, 0), (vddh_start, 0), (vddh_start + ramp, vdd)], times),
+            "v(vddl)": pwl([(0, 0), (vddl_start, 0), (vddl_start + ramp, vddl)], times),
+            "i(vdh)": [-ibias(t - vddh_start) for t in times],
+            "v(xcore.vref06)": [vref06(t - vddh_start) for t in times],
+            "v(xcore.vclamp)": [vclamp(t - vddh_start) for t in times]}
+
+
+def settling(final, delay, tau, overshoot=0.0):
+    """0 until delay, then final (1 + (overshoot - 1) exp(-x / tau)): from 0
+    up to final, or with overshoot > 1 a jump past it and a decay back."""
+    return lambda x: 0.0 if x <= delay else final * (1 + (overshoot - 1) * math.exp(-(x - delay) / tau))
+
+
+class Startup(unittest.TestCase):
+    # 1 % band: a rise from 0 enters it tau ln(100) after it starts
+    LN100 = math.log(100)
+
+    def test_known_answer_joint_ramp(self):
+        got = figures.startup_figures(startup_run())
+        start = 3.0 / 3.3 * 1e-6  # VDDH at 3.0 V, after VDDL at 1.08 V (0.9 us)
+        self.assertAlmostEqual(got["vddh_low_us"], start * 1e6, delta=1e-4)
+        self.assertAlmostEqual(got["vddl_low_us"], 0.9, delta=1e-4)
+        self.assertAlmostEqual(got["settle_ibias_us"], (1e-6 + 0.5e-6 * self.LN100 - start) * 1e6, delta=2e-3)
+        self.assertAlmostEqual(got["settle_vref06_us"], (1e-6 + 0.3e-6 * self.LN100 - start) * 1e6, delta=2e-3)
+        self.assertAlmostEqual(got["settle_vclamp_us"], (1.2e-6 + 0.2e-6 * self.LN100 - start) * 1e6, delta=2e-3)
+        self.assertEqual(got["settle_us"], got["settle_ibias_us"])
+        self.assertAlmostEqual(got["ivddh_final_ua"], 70.0, delta=1e-3)
+        self.assertAlmostEqual(got["vref06_final_v"], 0.6, delta=1e-6)
+        self.assertAlmostEqual(got["vclamp_final_v"], 1.4, delta=1e-6)
+
+    def test_worst_signal_in_both_orders(self):
+        slow_clamp = figures.startup_figures(startup_run(ibias=settling(70e-6, 1e-6, 0.2e-6),
+                                                         vclamp=settling(1.4, 1e-6, 0.5e-6)))
+        slow_bias = figures.startup_figures(startup_run(ibias=settling(70e-6, 1e-6, 0.5e-6),
+                                                        vclamp=settling(1.4, 1e-6, 0.2e-6)))
+        want = (1e-6 + 0.5e-6 * self.LN100 - 3.0 / 3.3 * 1e-6) * 1e6
+        self.assertAlmostEqual(slow_clamp["settle_us"], want, delta=2e-3)
+        self.assertAlmostEqual(slow_bias["settle_us"], want, delta=2e-3)
+        self.assertEqual(slow_clamp["settle_us"], slow_clamp["settle_vclamp_us"])
+        self.assertEqual(slow_bias["settle_us"], slow_bias["settle_ibias_us"])
+
+    def test_overshoot_settles_from_above(self):
+        # jumps to 1.5 times its final value and decays: inside the band once 0.5 exp(-x/tau) = 0.01
+        got = figures.startup_figures(startup_run(vclamp=settling(1.4, 1e-6, 0.4e-6, overshoot=1.5)))
+        self.assertAlmostEqual(got["settle_vclamp_us"], (1e-6 + 0.4e-6 * math.log(50) - 3.0 / 3.3 * 1e-6) * 1e6,
+                               delta=2e-3)
+
+    def test_corner_at_the_bottom_of_the_range_times_from_the_ramp_end(self):
+        got = figures.startup_figures(startup_run(vdd=3.0, vddl=1.08))
+        self.assertAlmostEqual(got["vddh_low_us"], 1.0, delta=1e-6)
+        self.assertAlmostEqual(got["settle_ibias_us"], 0.5 * self.LN100, delta=2e-3)
+
+    def test_supplies_apart_time_from_the_later(self):
+        # VDDL first: VDDH's ramp at 10-11 us, the signals follow it
+        got = figures.startup_figures(startup_run(vddl_delay=-10e-6))
+        self.assertAlmostEqual(got["vddh_low_us"], 10 + 3.0 / 3.3, delta=1e-4)
+        self.assertAlmostEqual(got["settle_ibias_us"], (1e-6 + 0.5e-6 * self.LN100 - 3.0 / 3.3 * 1e-6) * 1e6,
+                               delta=2e-3)
+        # VDDH first, and the current steps 5 % when VDDL arrives at 10-11 us: timed from VDDL at 1.08 V
+        base = settling(70e-6, 1e-6, 0.5e-6)
+        got = figures.startup_figures(startup_run(vddl_delay=10e-6,
+                                                  ibias=lambda x: base(x) * (1.05 if x < 11e-6 else 1.0)))
+        self.assertAlmostEqual(got["vddl_low_us"], 10.9, delta=1e-4)
+        # the step falls between two points 10 ns apart
+        self.assertAlmostEqual(got["settle_ibias_us"], 0.1, delta=0.01)
+        self.assertEqual(got["settle_vref06_us"], 0.0)
+
+    def test_settled_within_a_slow_ramp_is_zero(self):
+        got = figures.startup_figures(startup_run(ramp=100e-6))
+        self.assertEqual(got["settle_us"], 0.0)
+
+    def test_a_kick_after_settling_counts(self):
+        # VREF06 settled, then 2 % low from 8 to 8.5 us after the ramp began
+        base = settling(0.6, 1e-6, 0.3e-6)
+        got = figures.startup_figures(startup_run(vref06=lambda x: base(x) * (0.98 if 8e-6 < x < 8.5e-6 else 1)))
+        self.assertAlmostEqual(got["settle_vref06_us"], 8.5 - 3.0 / 3.3, delta=0.02)
+        self.assertEqual(got["settle_us"], got["settle_vref06_us"])
+
+    def test_zero_state_fails(self):
+        # a bias that never starts: nA from VDDH, VREF06 at a few mV
+        with self.assertRaises(FigureError):
+            figures.startup_figures(startup_run(ibias=settling(3e-9, 1e-6, 0.5e-6)))
+        with self.assertRaises(FigureError):
+            figures.startup_figures(startup_run(vref06=settling(0.004, 1e-6, 0.3e-6)))
+        with self.assertRaises(FigureError):
+            figures.startup_figures(startup_run(vclamp=lambda x: 0.0))
+        # a current into VDDH, the source's sign the other way round, is no working bias either
+        run = startup_run()
+        run["i(vdh)"] = [-i for i in run["i(vdh)"]]
+        with self.assertRaises(FigureError):
+            figures.startup_figures(run)
+
+    def test_flat_waveform_fails(self):
+        # inside its band from the first point: it never left its starting state
+        with self.assertRaises(FigureError):
+            figures.startup_figures(startup_run(vref06=lambda x: 0.6))
+        with self.assertRaises(FigureError):
+            figures.settle_time([0, 1, 2], [1e-9, 1e-9, 1e-9], 0.01, 0.5)
+
+    def test_supply_out_of_range_fails(self):
+        with self.assertRaises(FigureError):
+            figures.startup_figures(startup_run(vdd=2.9))
+        with self.assertRaises(FigureError):
+            figures.startup_figures(startup_run(vddl=1.0))
+
+    def test_missing_and_garbled_input_fails(self):
+        run = startup_run()
+        del run["v(vddl)"]
+        with self.assertRaises(FigureError):
+            figures.startup_figures(run)
+        with tempfile.TemporaryDirectory() as folder:
+            err = io.StringIO()
+            with redirect_stderr(err), redirect_stdout(io.StringIO()):
+                self.assertEqual(figures.main(["figures.py", "startup", folder]), 1)
+            self.assertIn("missing", err.getvalue())
+            path = write(folder, "startup.dat", startup_run())
+            text = path.read_text().split("\n")
+            text[50] = text[50].replace("e-", "x-", 1)
+            path.write_text("\n".join(text))
             with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
                 self.assertEqual(figures.main(["figures.py", "startup", folder]), 1)
-            if saved is not None:
-                os.environ["SIGNOFF_RAMP_US"] = saved
+
+    def test_main_prints_the_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "startup.dat", startup_run())
+            out = io.StringIO()
+            with redirect_stdout(out):
+                self.assertEqual(figures.main(["figures.py", "startup", folder]), 0)
+        lines = dict(line.split(" = ") for line in out.getvalue().splitlines())
+        self.assertAlmostEqual(float(lines["settle_us"]), 1 + 0.5 * self.LN100 - 3.0 / 3.3, delta=2e-3)
+        self.assertAlmostEqual(float(lines["ivddh_final_ua"]), 70.0, delta=1e-3)
 
 
 if __name__ == "__main__":

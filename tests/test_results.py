@@ -66,6 +66,42 @@ class Results(unittest.TestCase):
             self.assertIn("     - 3.5\n", read)
             self.assertIn("     - 6.5\n", read)
 
+    def test_commit_named(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.make_run(folder)
+            code, text, _ = self.run_script(folder)
+            self.assertEqual(code, 0)
+            self.assertRegex(text, r"checked out at commit [0-9a-f]{7,}( with uncommitted changes)?, verdict")
+
+    def test_revision_of_a_tree(self):
+        with tempfile.TemporaryDirectory() as folder:
+            def git(*args):
+                return subprocess.run(["git", "-C", folder, "-c", "user.name=test", "-c", "user.email=test@localhost",
+                                       *args], capture_output=True, text=True, check=True).stdout.strip()
+            # not a repository yet, then a repository with no commit
+            with self.assertRaises(SystemExit):
+                results.revision(folder)
+            git("init", "--quiet")
+            path = os.path.join(folder, "a.txt")
+            with open(path, "w") as handle:
+                handle.write("one\n")
+            with self.assertRaises(SystemExit):
+                results.revision(folder)
+            git("add", "a.txt")
+            git("commit", "--quiet", "-m", "one")
+            commit = git("rev-parse", "--short", "HEAD")
+            self.assertRegex(commit, r"^[0-9a-f]{7,}$")
+            self.assertEqual(results.revision(folder), commit)
+            # a changed file, then a new file, each marks the tree
+            with open(path, "w") as handle:
+                handle.write("two\n")
+            self.assertEqual(results.revision(folder), commit + " with uncommitted changes")
+            git("checkout", "--quiet", "a.txt")
+            self.assertEqual(results.revision(folder), commit)
+            with open(os.path.join(folder, "b.txt"), "w") as handle:
+                handle.write("new\n")
+            self.assertEqual(results.revision(folder), commit + " with uncommitted changes")
+
     def test_measure_lines_read(self):
         # the clamp bench prints its window with meas: "name    =  value at=  time"
         with tempfile.TemporaryDirectory() as folder:
