@@ -1,38 +1,9 @@
-# kv_clamp - bit-line clamp layout: followers, sinks, replica leg, OTA, MIM (Magic, IHP SG13G2)
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_clamp.tcl
-#   writes kv_clamp.mag, its device cells and kv_clamp.gds in the current folder
+# kv_clamp layout: followers, sinks, replica leg, OTA and MIM (Magic, IHP SG13G2)
 # rows from the bottom: sink array, NMOS row, PMOS row; Metal3 channels C0 (under the sinks),
 # C1 and C2 (under and over the NMOS row); the MIM over the sinks
 
-# drawing helpers (microns)
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
-    paint $layer
-}
-# a label point of a placed device, in this cell's coordinates
-proc pin {inst name} {
-    findlabel $inst/$name
-    return [lrange [box values] 0 1]
-}
-proc place {inst dev x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$dev $inst {*}$args
-}
-# via stack centred on x y from metal lo to metal hi (1-6): metals first, then
-# cuts; TopMetal1 (6) and the Metal5 under its TopVia1 are larger
-proc vias {x y lo hi} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        set h 0.2
-        if {$m == 6} {set h 0.82}
-        if {$m == 5 && $hi == 6} {set h 0.31}
-        rect m$m [expr $x-$h] [expr $y-$h] [expr $x+$h] [expr $y+$h]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        set h 0.1
-        if {$m == 5} {set h 0.31}
-        rect via$m [expr $x-$h] [expr $y-$h] [expr $x+$h] [expr $y+$h]
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
+
 # guard ring on the box's centre line: diffusion 0.34 um wide for TGO.f, n-well 0.80 um out for NW.e1
 proc ring {kind dtype x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -46,11 +17,6 @@ proc ring {kind dtype x1 y1 x2 y2} {
         }
     }
     if {$dtype eq "hvnsd"} {rect nwell [expr $x1-0.8] [expr $y1-0.8] [expr $x2+0.8] [expr $y2+0.8]}
-}
-proc portlabel {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 # x of diffusion k of a placed device (0 = its left end), and its centre y
 proc cx {inst k} {
@@ -131,30 +97,28 @@ for {set j 0} {$j < $nrow} {incr j} {
 }
 channel C1 [expr [top xs[expr $nrow-1]] + 0.95] {RDL RBL DLH DLREF DL}
 
-# NMOS row: followers in 2-finger units, a Mcc, b Mcr, c Mrep, three each on one centroid, d dummy;
-# then Mch, a dummy unit, the read-switch copy, the OTA's NMOS loads
+# NMOS row: the followers in 3-finger units, mirrored pairs about Mch in the middle:
+# a Mcc, b Mcr, c Mrep (two units each), h Mch, d dummy; then the read-switch copy
+# and the OTA's NMOS loads
 set yn [expr $ty(C1,DL) + 0.8]
-set urow {d a b c c a b b c a d}
-array set usrc {a DL b DLREF c RDL}
-array set udrn {a SAIN b SAREF c RD}
-set fu {w 4 l 0.8 nf 2 guard 0 conn_gates 1 topc 1 botc 0 viagate 0}
-set up 3.46     ;# unit pitch: 2.66 um and a 0.8 um gap
+set urow {d a b c h c b a d}
+array set usrc {a DL b DLREF c RDL h DLH}
+array set udrn {a SAIN b SAREF c RD h HD}
+set fu {w 4 l 0.8 nf 3 guard 0 conn_gates 1 topc 1 botc 0 viagate 0}
+set up 4.64     ;# unit pitch: 3.84 um and a 0.8 um gap
 set nu [llength $urow]
+set mid [expr $nu/2]
 for {set i 0} {$i < $nu} {incr i} {
     place xu$i sg13_hv_nmos [expr $x0 + $i*$up] $yn {*}$fu
 }
-set mch_nf 3
-place xmch sg13_hv_nmos [expr $x0 + $nu*$up] $yn w 4 l 0.8 nf $mch_nf guard 0 conn_gates 1 \
-    topc 1 botc 0 viagate 0
-place xud sg13_hv_nmos [expr [right xmch] + 0.8] $yn {*}$fu
-place xsw sg13_hv_nmos [expr [right xud] + 1.0] $yn w 2.5 l 0.45 nf 1 guard 0 topc 1 botc 0 \
+place xsw sg13_hv_nmos [expr [right xu[expr $nu-1]] + 1.0] $yn w 2.5 l 0.45 nf 1 guard 0 topc 1 botc 0 \
     viagate 0 viadrn +50 viasrc +50
 place xna sg13_hv_nmos [expr [right xsw] + 1.0] $yn w 2 l 8 nf 2 guard 0 conn_gates 1 topc 1 \
     botc 0 viagate 0
 place xnb sg13_hv_nmos [expr [right xna] + 1.0] $yn w 2 l 8 nf 2 guard 0 conn_gates 1 topc 1 \
     botc 0 viagate 0
 set nrowtop 0
-foreach inst [list xu0 xmch xsw xna] {set nrowtop [expr max($nrowtop, [top $inst])]}
+foreach inst [list xu0 xsw xna] {set nrowtop [expr max($nrowtop, [top $inst])]}
 set yN2 [expr $nrowtop + 0.9]   ;# substrate ring, top
 set ysw $yN2                    ;# Metal2 to Metal4 over the ring
 set xN1 -1.2
@@ -271,47 +235,41 @@ foreach key [array names lx] {
 # NMOS row wiring: sources down to C1, drains up to C2
 set ucy [cy xu0]
 set ugy [gy xu0]
-# a dummy unit: its three diffusions and its gate joined (VSS)
+# a dummy unit: its diffusions and its gate joined (VSS)
 proc udummy {inst} {
     set xl [cx $inst 0]
-    set xr [cx $inst 2]
+    set xr [cx $inst 3]
     rect m1 [expr $xl-0.13] [expr $::ucy-0.15] [expr $xr+0.13] [expr $::ucy+0.15]
     rect m1 [expr $xl-0.13] [expr $::ucy+1.8] [expr $xl+0.13] [expr $::ugy+0.08]
     rect m1 [expr $xl-0.13] [expr $::ugy-0.08] [expr $xl+0.6] [expr $::ugy+0.08]
 }
+# left of the middle the drains are the even diffusions, from the middle on
+# the odd ones, so each pair is mirrored and both sides of the gap left of
+# Mch are sources, where VCLAMP rises
 for {set i 0} {$i < $nu} {incr i} {
     set u [lindex $urow $i]
     if {$u eq "d"} {
         udummy xu$i
-    } else {
-        foreach k {0 2} {m2to C1 $usrc($u) [cx xu$i $k] [expr $ucy-1.0]}
-        up $udrn($u) [cx xu$i 1] [expr $ucy+1.0]
+        continue
+    }
+    set drain [expr {$i < $mid ? 0 : 1}]
+    for {set k 0} {$k < 4} {incr k} {
+        if {$k % 2 == $drain} {
+            up $udrn($u) [cx xu$i $k] [expr $ucy+1.0]
+        } else {
+            m2to C1 $usrc($u) [cx xu$i $k] [expr $ucy-1.0]
+        }
     }
 }
 rect m1 $xN1 [expr $ucy-0.15] [cx xu0 0] [expr $ucy+0.15]
 upvss [cx xu[expr $nu-1] 1] [expr $ucy+1.0]
-# the gate bar over the units, to VCLAMP from the middle gap
+# the gate bar over the units, to VCLAMP from the gap left of Mch
 set gx1 [expr [cx xu1 0]-0.13]
-set gx2 [expr [cx xu[expr $nu-2] 2]+0.13]
+set gx2 [expr [cx xu[expr $nu-2] 3]+0.13]
 rect m1 $gx1 [expr $ugy-0.08] $gx2 [expr $ugy+0.2]
-set xg [expr [cx xu[expr $nu/2] 2] + 0.55]
+set xg [expr ([cx xu[expr $mid-1] 3] + [cx xu$mid 0]) / 2.0]
 set yg [gvia $xg $ugy 1]
 up VCLAMP $xg $yg
-
-# Mch: diffusions alternate DLH (down) and HD (up); gate VCLAMP from its left
-for {set k 0} {$k <= $mch_nf} {incr k} {
-    if {$k % 2} {
-        up HD [cx xmch $k] [expr $ucy+1.0]
-    } else {
-        m2to C1 DLH [cx xmch $k] [expr $ucy-1.0]
-    }
-}
-set xg [expr [cx xmch 0] - 0.55]
-rect m1 [expr $xg-0.2] [expr $ugy-0.08] [cx xmch 0] [expr $ugy+0.08]
-set yg [gvia $xg $ugy 1]
-up VCLAMP $xg $yg
-udummy xud
-upvss [cx xud 1] [expr $ucy+1.0]
 
 # read-switch copy: RDL -> RBL, gate on VDDH
 lassign [pin xsw D] x y

@@ -1,35 +1,6 @@
-# kv_dac - 5-bit trim DAC layout: common-centroid unit array and steering switches (Magic, IHP SG13G2)
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_dac.tcl
-#   writes kv_dac.mag, its device cells and kv_dac.gds in the current folder
+# kv_dac layout: common-centroid unit array and steering switches (Magic, IHP SG13G2)
 
-# drawing helpers (microns)
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
-    paint $layer
-}
-# a label point of a placed device, in this cell's coordinates
-proc pin {inst name} {
-    findlabel $inst/$name
-    return [lrange [box values] 0 1]
-}
-proc place {inst dev x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$dev $inst {*}$args
-}
-# via stack centred on x y from metal lo to metal hi: 0.4 um pads, 0.2 um cuts
-proc vias {x y lo hi} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        rect m$m [expr $x-0.2] [expr $y-0.2] [expr $x+0.2] [expr $y+0.2]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        rect via$m [expr $x-0.1] [expr $y-0.1] [expr $x+0.1] [expr $y+0.1]
-    }
-}
-proc portlabel {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 random seed 1
 cellname rename (UNNAMED) kv_dac

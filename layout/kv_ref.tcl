@@ -1,45 +1,6 @@
-# kv_ref - reference branch layout: PMOS mirror load and equaliser (Magic, IHP SG13G2)
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_ref.tcl
-#   writes kv_ref.gds in the current folder
+# kv_ref layout: PMOS mirror load and equaliser (Magic, IHP SG13G2)
 
-# drawing helpers (microns)
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
-    paint $layer
-}
-# a label of a placed device (its point, or its rectangle's centre), in this cell's coordinates
-proc pin {inst name} {
-    box values -1000um -1000um -1000um -1000um
-    findlabel $inst/$name
-    lassign [box values] x1 y1 x2 y2
-    if {$x1 == -1000} {error "no label $inst/$name"}
-    if {$x2 - $x1 < 0.01} {return [list $x1 $y1]}
-    return [list [expr ($x1+$x2)/2.0] [expr ($y1+$y2)/2.0]]
-}
-proc place {inst dev x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$dev $inst {*}$args
-}
-# via stack centred on x y from metal lo to metal hi (1-6): metals first, then
-# cuts; TopMetal1 (6) and the Metal5 under its TopVia1 are larger
-proc vias {x y lo hi} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        set h 0.2
-        if {$m == 6} {set h 0.82}
-        if {$m == 5 && $hi == 6} {set h 0.31}
-        rect m$m [expr $x-$h] [expr $y-$h] [expr $x+$h] [expr $y+$h]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        set h 0.1
-        if {$m == 5} {set h 0.31}
-        rect via$m [expr $x-$h] [expr $y-$h] [expr $x+$h] [expr $y+$h]
-    }
-}
-proc portlabel {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 random seed 1
 cellname rename (UNNAMED) kv_ref
@@ -121,6 +82,7 @@ foreach c {xcr xci} {
 # ports
 foreach {d name} {xep EQB xen EQ} {
     lassign [pin $d G] x y
+    rect m2 [expr $x-0.15] [expr $vy+0.6] [expr $x+0.15] $y
     portlabel $name m2 [expr $x-0.15] [expr $vy+0.6] [expr $x+0.15] $y
 }
 portlabel VDDH m1 $rx1 [expr $dy-0.5] [dx 0] [expr $dy+0.5]

@@ -1,26 +1,7 @@
-# kv_sa - sense amplifier layout: preamplifier, StrongARM, SR latch, DOUT driver (Magic, IHP SG13G2)
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc kv_sa.tcl
-#   writes kv_sa.gds in the current folder
+# kv_sa layout: preamplifier, StrongARM, SR latch and DOUT driver (Magic, IHP SG13G2)
 
-# drawing helpers (microns)
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr min($x1,$x2)]um [expr min($y1,$y2)]um [expr max($x1,$x2)]um [expr max($y1,$y2)]um
-    paint $layer
-}
-# a label of a placed device or cell (its point, or its rectangle's centre), in this cell's coordinates
-proc pin {inst name} {
-    box values -1000um -1000um -1000um -1000um
-    findlabel $inst/$name
-    lassign [box values] x1 y1 x2 y2
-    if {$x1 == -1000} {error "no label $inst/$name"}
-    if {$x2 - $x1 < 0.01} {return [list $x1 $y1]}
-    return [list [expr ($x1+$x2)/2.0] [expr ($y1+$y2)/2.0]]
-}
-proc place {inst dev x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$dev $inst {*}$args
-    return [instance list abutment $inst]
-}
+source [file join [file dirname [info script]] draw.tcl]
+
 # diffusion k (dk; even ones drains) or gate k (gk) of a generated device, from its
 # first labels and the finger pitch (one finger: D S G; more: D0 S1 and G0, or G if joined)
 proc at {inst what} {
@@ -38,23 +19,8 @@ proc at {inst what} {
     }
     return [list [expr [lindex $d0 0] + ($k+0.5)*$p] [lindex $g0 1]]
 }
-# via stack centred on x y from metal lo to metal hi: metals first, then cuts
-proc vias {x y lo hi} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        set h 0.15
-        if {$m != $lo && $m != $hi} {set h 0.2}
-        rect m$m [expr $x-$h] [expr $y-$h] [expr $x+$h] [expr $y+$h]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        rect via$m [expr $x-0.1] [expr $y-0.1] [expr $x+0.1] [expr $y+0.1]
-    }
-}
-proc portlabel {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
 # wiring: Metal3 tracks between and below the rows, reached by Metal2 stubs, via stacks and Metal4
+# the via stacks end in 0.3 um pads: 0.4 um ones come within 0.21 um of the next track (M2.b, M3.b)
 # a terminal's Metal2 stub to the track of net at height y; via 1: the terminal has Metal1
 # only and gets its Via1 there; another number: the Via1 that far off, on a Metal1 strip
 proc stub {net inst what y {via 2}} {
@@ -74,7 +40,7 @@ proc stub {net inst what y {via 2}} {
         rect via1 [expr $x-0.1] [expr $y0-0.1] [expr $x+0.1] [expr $y0+0.1]
     }
     rect m2 [expr $x-0.1] $y0 [expr $x+0.1] $y
-    vias $x $y 2 3
+    vias $x $y 2 3 0.15
     lappend ::track($net,$y) $x
     return $x
 }
@@ -82,14 +48,14 @@ proc stub {net inst what y {via 2}} {
 proc jump {net x args} {
     rect m4 [expr $x-0.15] [expr min([join $args ,])] [expr $x+0.15] [expr max([join $args ,])]
     foreach y $args {
-        vias $x $y 3 4
+        vias $x $y 3 4 0.15
         lappend ::track($net,$y) $x
     }
 }
 # a via stack on a diffusion (from metal lo) to the track of net at height y
 proc tap {net inst what y {lo 1}} {
     lassign [at $inst $what] x
-    vias $x $y $lo 3
+    vias $x $y $lo 3 0.15
     lappend ::track($net,$y) $x
 }
 # a via stack on a gate pad (from metal lo), with Metal2 up to the minimum
@@ -100,7 +66,7 @@ proc pad {net inst what y {lo 2}} {
     } else {
         lassign [pin $inst $what] x y0
     }
-    vias $x $y0 $lo 3
+    vias $x $y0 $lo 3 0.15
     rect m2 [expr $x-0.2] [expr $y0-0.2] [expr $x+0.2] [expr $y0+0.2]
     rect m3 [expr $x-0.15] [expr min($y0,$y)-0.15] [expr $x+0.15] [expr max($y0,$y)+0.15]
     lappend ::track($net,$y) $x
@@ -109,7 +75,7 @@ proc pad {net inst what y {lo 2}} {
 # to the track of net at height y (patch: Metal2 up to the minimum area)
 proc rise {net inst what y {patch 1}} {
     lassign [at $inst $what] x y0
-    vias $x $y0 2 4
+    vias $x $y0 2 4 0.15
     if {$patch} {rect m2 [expr $x-0.2] [expr $y0-0.2] [expr $x+0.2] [expr $y0+0.2]}
     jump $net $x $y0 $y
 }
@@ -257,7 +223,7 @@ foreach g {G1 G2} {
 }
 rect m2 [expr $x1-0.1] [expr $yg+0.7] [expr $x2+0.1] [expr $yg+0.9]
 rect m2 [expr $xm-0.1] [expr $yg+0.7] [expr $xm+0.1] $yON
-vias $xm $yON 2 3
+vias $xm $yON 2 3 0.15
 lappend track(ON,$yON) $xm
 pad OP xn12 G0 $yOP
 pad OP xn12 G3 $yOP
@@ -340,17 +306,22 @@ set x [lindex [instance list abutment xpa] 0]
 portlabel VDDH m1 $x [expr $yPh-0.08] [expr $x+0.5] [expr $yPh+0.08]
 portlabel VDDL m1 $xc 3.56 [expr $xc+0.6] 4.0
 portlabel VSS m1 0 -0.08 0.5 0.08
+# the signal ports at the tracks' ends, which reach out 0.5 um for them
+set ends {}
 foreach {net y} [list IB $yIB SAIN $ySAIN SAREF $ySAREF] {
-    set x [expr min([join $track($net,$y) ,])]
-    lappend track($net,$y) [expr $x-0.5]
-    portlabel $net m3 [expr $x-0.65] [expr $y-0.15] [expr $x-0.35] [expr $y+0.15]
+    set x [expr min([join $track($net,$y) ,]) - 0.5]
+    lappend track($net,$y) $x
+    lappend ends $net $x $y
 }
-set x [expr max([join $track(SAEN,$ySAENt) ,])]
-lappend track(SAEN,$ySAENt) [expr $x+0.5]
-portlabel SAEN m3 [expr $x+0.35] [expr $ySAENt-0.15] [expr $x+0.65] [expr $ySAENt+0.15]
+set x [expr max([join $track(SAEN,$ySAENt) ,]) + 0.5]
+lappend track(SAEN,$ySAENt) $x
+lappend ends SAEN $x $ySAENt
 lappend track(DOUT,$yDOUT) [expr $xc+0.5]
-portlabel DOUT m3 [expr $xc+0.35] [expr $yDOUT-0.15] [expr $xc+0.65] [expr $yDOUT+0.15]
+lappend ends DOUT [expr $xc+0.5] $yDOUT
 tracks
+foreach {net x y} $ends {
+    portlabel $net m3 [expr $x-0.15] [expr $y-0.15] [expr $x+0.15] [expr $y+0.15]
+}
 
 box values 0 0 0 0
 select top cell

@@ -1,65 +1,62 @@
-tb_sa -- kv_sa sense amplifier: decisions, delay, preamp gain, current
-* errors      wrong decisions, DOUT glitches, and reads whose StrongARM has not decided right 2 ns after SAEN
-* t_dec_ns    worst SAEN 50 % to DOUT 50 %
-* gain        preamp differential gain, the lower of the two input common modes
-* vout_cm_v   preamp output common mode at the lower input common mode
-* vout_max_v  highest preamp output over the run, below VDDL
-* cin_ff      SAIN input capacitance at 10 MHz
-* i_avg_ua    average current from VDDH and VDDL, IB included
-* vos_mv      preamp input-referred offset to 0.01 mV, non-zero only in a mismatch run
-* Seventeen 40 ns reads: inputs equal until 4 ns, SAIN at SAREF + dv by 10 ns, SAEN 11-20 ns;
-* dv of +-20 mV, +-200 mV and +-1 V stays until the next read, at input common modes
-* vdd-1.7 and vdd-0.7. DOUT = 1 expected when dv < 0.
+tb_sa -- kv_sa sense amplifier: 17 reads of +-20 mV to +-1 V on a current-driven sense node
 
 .param vddl=1.2
 .param cmlo={vdd-1.7} cmhi={vdd-0.7}
 .csparam vddl={vddl}
 
-* supplies: the cell's own, so that its current is measured alone
 VH  vh  0 {vdd}
 VL  vl  0 {vddl}
-* logic around the cell (SAEN driver, DOUT flip-flop)
 VLB vlb 0 {vddl}
-
-* bias: the bias block's 2 uA source
 IIB vh ib 2u
 
-* inputs: SAREF level, SAIN = SAREF + dv
-* VOFS moves both inputs for the AC analysis at the upper common mode
+* sense nodes
+* 115 fF each and kv_sa's own 11 fF: the least the model bench fits on the extracted core (127 fF)
+.param csense=115f
+.param kdv={(csense + 11f) / 6.9n}
+CSI  sin 0 {csense}
+CSR  srf 0 {csense}
+* SAREF: the mirror diode, about 15 kOhm, at the lower common mode until read 8, then the upper
 VOFS acm 0 0
-VREF aref acm PWL(0 {cmlo} 320n {cmlo} 322n {cmhi})
-VDIF ain aref AC 1 PWL(0 0 4n 0 10n 20m
-+ 40n 20m 42n 0 44n 0 50n -20m
-+ 80n -20m 82n 0 84n 0 90n 200m
-+ 120n 200m 122n 0 124n 0 130n -200m
-+ 160n -200m 162n 0 164n 0 170n 1
-+ 200n 1 202n 0 204n 0 210n -20m
-+ 240n -20m 242n 0 244n 0 250n -1
-+ 280n -1 282n 0 284n 0 290n 20m
-+ 320n 20m 322n 0 324n 0 330n -20m
-+ 360n -20m 362n 0 364n 0 370n 20m
-+ 400n 20m 402n 0 404n 0 410n -200m
-+ 440n -200m 442n 0 444n 0 450n 200m
-+ 480n 200m 482n 0 484n 0 490n -1
-+ 520n -1 522n 0 524n 0 530n 20m
-+ 560n 20m 562n 0 564n 0 570n {vdd-cmhi}
-+ 600n {vdd-cmhi} 602n 0 604n 0 610n -20m
-+ 640n -20m 642n 0 644n 0 650n -20m)
-* source impedance of the mirror nodes: 20 kOhm and 60 fF each
-RIN  ain  sin  20k
-CIN  sin  0    60f
-RRF  aref srf  20k
-CRF  srf  0    60f
-* 0 V probe: the current into the SAIN pin (input capacitance)
-VPRB sin sinp 0
+VREF aref acm PWL(0 {cmlo} 300n {cmlo} 301n {cmhi})
+RRF  aref srf 15k
+* the common mode moves while the equaliser is closed; hold both nodes to it through 100 Ohm for
+* 16 ns, as the diode alone leaves 2 mV of the step to settle after read 8's release
+VCM  cmc 0 PULSE(0 1 300n 100p 100p 16n 1)
+SCM  aref srf cmc 0 stiff
+.model stiff sw vt=0.5 vh=0.1 ron=100 roff=1e12
+* equaliser: 3 kOhm, released 4 ns into each read and closed again at 20 ns, as STB falls
+VEQ  eqc 0 PULSE(1 0 4n 100p 100p 15.9n 40n)
+SEQ  sin srf eqc 0 equaliser
+.model equaliser sw vt=0.5 vh=0.1 ron=3k roff=1e12
+* SAIN: the difference current from the release until SAEN, dv = i 6.9 ns / 126 fF, then held;
+* the channel's node would run on to a rail instead. DOUT = 1 expected where dv < 0.
+ISIG 0 sin PWL(0 0
++ 4n 0 4.1n {20m*kdv} 10.9n {20m*kdv} 11n 0
++ 44n 0 44.1n {-20m*kdv} 50.9n {-20m*kdv} 51n 0
++ 84n 0 84.1n {200m*kdv} 90.9n {200m*kdv} 91n 0
++ 124n 0 124.1n {-200m*kdv} 130.9n {-200m*kdv} 131n 0
++ 164n 0 164.1n {1*kdv} 170.9n {1*kdv} 171n 0
++ 204n 0 204.1n {-20m*kdv} 210.9n {-20m*kdv} 211n 0
++ 244n 0 244.1n {-1*kdv} 250.9n {-1*kdv} 251n 0
++ 284n 0 284.1n {20m*kdv} 290.9n {20m*kdv} 291n 0
++ 324n 0 324.1n {-20m*kdv} 330.9n {-20m*kdv} 331n 0
++ 364n 0 364.1n {20m*kdv} 370.9n {20m*kdv} 371n 0
++ 404n 0 404.1n {-200m*kdv} 410.9n {-200m*kdv} 411n 0
++ 444n 0 444.1n {200m*kdv} 450.9n {200m*kdv} 451n 0
++ 484n 0 484.1n {-1*kdv} 490.9n {-1*kdv} 491n 0
++ 524n 0 524.1n {20m*kdv} 530.9n {20m*kdv} 531n 0
++ 564n 0 564.1n {(vdd-cmhi)*kdv} 570.9n {(vdd-cmhi)*kdv} 571n 0
++ 604n 0 604.1n {-20m*kdv} 610.9n {-20m*kdv} 611n 0
++ 644n 0 644.1n {-20m*kdv} 650.9n {-20m*kdv} 651n 0)
+* 0 V for the transient; the AC analyses drive the pin through it
+VPRB sin sinp DC 0 AC 1
 
-* SAEN: high 11-20 ns of each read, 100 ps edges, through a buf_2
 VEN  en 0 PULSE(0 {vddl} 10.95n 100p 100p 8.9n 40n)
 XEN  saen en vlb 0 sg13g2_buf_2
 
 XDUT vh vl 0 ib sinp srf saen dout kv_sa
 
-* DOUT load: a flip-flop D input and 20 fF
+* DOUT load
 XFF  q qn 0 dout vlb vlb 0 sg13g2_dfrbp_1
 CDO  dout 0 20f
 
@@ -72,7 +69,7 @@ set s_vcm = $&vcm
 set s_vod = $&vod
 ac dec 1 10k 10Meg
 let g = mag(v(xdut.op) - v(xdut.on)) / mag(v(sinp) - v(srf))
-let c = imag(i(vprb)) / (2 * pi * frequency) / mag(v(sinp))
+let c = imag(i(vprb) / v(sinp)) / (2 * pi * frequency)
 let glo = g[0]
 let clo = c[3]
 set s_glo = $&glo
@@ -81,7 +78,7 @@ alter vofs dc = 1.0
 op
 ac dec 1 10k 10Meg
 let g = mag(v(xdut.op) - v(xdut.on)) / mag(v(sinp) - v(srf))
-let c = imag(i(vprb)) / (2 * pi * frequency) / mag(v(sinp))
+let c = imag(i(vprb) / v(sinp)) / (2 * pi * frequency)
 let ghi = g[0]
 let chi = c[3]
 set s_ghi = $&ghi
