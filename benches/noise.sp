@@ -19,7 +19,7 @@ xltim ibtim ibtim 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * clamp, reference branch (equaliser off), DAC at mid-scale, HALF off
 xcl vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
-xref vddh 0 sain saref 0 vddh kv_ref
+xref vddh 0 sain saref vddh kv_ref
 xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
 * sense amplifier: SAEN low (latch in reset, off the noise path); DOUT loaded by 22 fF, a flip-flop D and 20 fF of wire
 xsa vddh vddl 0 ibsa sain saref 0 dout kv_sa

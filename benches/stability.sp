@@ -21,7 +21,7 @@ xdsa ibsa ibsa 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=
 xdtm ibtim ibtim 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 
 xcl vddh 0 ibcl vref06 vclo vclamp dl dlref dlh sain saref kv_clamp
-xref vddh 0 sain saref 0 vddh kv_ref
+xref vddh 0 sain saref vddh kv_ref
 xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
 
 * loop break at VCLAMP

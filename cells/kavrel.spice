@@ -87,7 +87,7 @@ xwlc WLCENL WLCAL VDDL VDDH VSS kv_wldrv
 
 * clamp and reference branch
 xclamp VDDH VSS IBCL VREF06 VCLAMP VCLAMP DL DLREF DLH SAIN SAREF kv_clamp
-xref VDDH VSS SAIN SAREF EQH EQHB kv_ref
+xref VDDH VSS SAIN SAREF EQHB kv_ref
 
 * trim DAC, its code and HALF shifted to VDDH
 xlt4 TRIM4 T4 T4B VDDL VDDH VSS kv_ls
@@ -116,14 +116,12 @@ cwtm IBTIM VSS 10f
 * between the drawn leaves, until the sense core's top cell is drawn: kv_dac at the bottom with
 * SAIN and SAREF rising from it on two Metal4 tracks 1.6 um apart along kv_clamp's left edge,
 * kv_ref and kv_sa mirrored left of them, kv_timer and xleq left of kv_ref. SAIN 72 um and
-* SAREF 66 um, 62 um of it side by side; EQH 29 um, EQHB 32 um; SAEN 32 um. Magic's rules give
+* SAREF 66 um, 62 um of it side by side; EQHB 32 um; SAEN 32 um. Magic's rules give
 * Metal4 0.04-0.12 fF/um to VSS and 0.1 fF/um to a track 0.8 um away.
 cwsi SAIN VSS 4.4f
 cwsr SAREF VSS 3.8f
 cwss SAIN SAREF 3.8f
-cweh EQH VSS 1.3f
 cweb EQHB VSS 1.5f
-cwee EQH EQHB 0.5f
 cwse SAEN VSS 2.0f
 .ends kavrel_core
 

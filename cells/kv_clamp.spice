@@ -13,8 +13,8 @@ XMBL DL IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=6
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMBR DLREF IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=6
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 3 uA, half of XMBL, for the half-size hold follower
-XMBH DLH IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=3
+* 7 uA: the half-size hold follower idles at the trip level less DL's charge (doc/notes/trim_drift.md)
+XMBH DLH IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=7
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * clamp followers
@@ -28,9 +28,9 @@ XMCR SAREF VCLAMP DLREF VSS sg13_hv_nmos w=24u l=0.8u ng=6 m=1
 * half of XMCC at half its idle current (bleed 3 uA against 6)
 XMCH HD VCLAMP DLH VSS sg13_hv_nmos w=12u l=0.8u ng=3 m=1
 + ad=2.28p as=3.04p pd=13.52u ps=18.08u
-* Mpd's current density at 3 uA (8u at 10 uA), so Mch's drain sits where Mcc's does
-XMHD HD HD VDDH VDDH sg13_hv_pmos w=2.4u l=3u ng=1 m=1
-+ ad=0.82p as=0.82p pd=5.48u ps=5.48u
+* Mpd's current density at 7 uA (8u at 10 uA), so Mch's drain sits where Mcc's does
+XMHD HD HD VDDH VDDH sg13_hv_pmos w=5.6u l=3u ng=2 m=1
++ ad=1.06p as=1.90p pd=6.36u ps=12.56u
 
 * replica leg: mirror-diode copy, Mrep, read-switch copy, sink of bleed + 4 uA
 * Mpd's copy: Mrep's VDS is Mcc's

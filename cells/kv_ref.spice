@@ -1,5 +1,5 @@
 * kv_ref -- reference branch: PMOS mirror load and equaliser
-.subckt kv_ref VDDH VSS SAIN SAREF EQ EQB
+.subckt kv_ref VDDH VSS SAIN SAREF EQB
 
 * mirror: diode on SAREF, 1:1 copy into SAIN (interdigitated in layout)
 * W*L 24 um2 a device: ratio sigma near 0.5 %; W/L 2 keeps SAREF 1.7-2.4 V above VSS, Mcc saturated
@@ -13,11 +13,9 @@ XMPX1 VDDH VDDH VDDH VDDH sg13_hv_pmos w=4u l=3u ng=1 m=1
 XMPX2 VDDH VDDH VDDH VDDH sg13_hv_pmos w=4u l=3u ng=1 m=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* equaliser: hv transmission gate, minimum L for the least charge at its release
-* about 3 kOhm near 2 V, small beside the diode's 15 kOhm, so EQ holds SAIN = SAREF within a few mV
-XMEN SAIN EQ SAREF VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1
-+ ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMEP SAIN EQB SAREF VDDH sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+* equaliser: hv PMOS alone, minimum L for the least charge at its release
+* no NMOS half: near its threshold at 3.0 V, its release charge on SAIN moved the trip with VDDH
+XMEP SAIN EQB SAREF VDDH sg13_hv_pmos w=3u l=0.45u ng=1 m=1  $ about 3 kOhm near 2 V, small beside the diode's 15 kOhm
 + ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * sense-node MIM, 40 fF each: with 40 fF of junctions, gates and wire, C_SAIN near 80 fF

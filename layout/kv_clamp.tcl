@@ -78,13 +78,13 @@ proc right {inst} {return [lindex [instance list abutment $inst] 2]}
 set yN1 -1.0                    ;# substrate ring, bottom
 channel C0 0.0 {IB TD DLH DLREF DL RBL}
 
-# sink array: 4 rows x 7 hv NMOS 2/4 units, end dummies; point-symmetric, so the bleeds share the diode's centroid
-# R RBL (10), L DL bleed (6), F DLREF bleed (6), H DLH bleed (3), T tail bias (1), B diode on IB (2), x dummy
+# sink array: 4 rows x 8 hv NMOS 2/4 units, end dummies; point-symmetric, so the bleeds share the diode's centroid
+# R RBL (10), L DL bleed (6), F DLREF bleed (6), H DLH bleed (7), T tail bias (1), B diode on IB (2), x dummy
 set plan {
-    {R L F T F L R}
-    {R F R B R L H}
-    {H L R B R F R}
-    {R L F H F L R}
+    {R L F H T F L R}
+    {R F R B H R L H}
+    {H L R H B R F R}
+    {R L F H H F L R}
 }
 array set net {R RBL L DL F DLREF H DLH T TD B IB x VSS}
 set nf [expr [llength [lindex $plan 0]] + 2]
@@ -132,7 +132,7 @@ set fp {guard 0 conn_gates 1 topc 1 botc 0 viagate 0}
 set xp $x0
 foreach {inst size} {
     xrd  {w 4 l 3 nf 2}
-    xhd  {w 2.4 l 3 nf 1}
+    xhd  {w 2.8 l 3 nf 2}
     xtd  {w 2 l 4 nf 2}
     xpp  {w 4 l 2 nf 6 conn_gates 0}
     xp34 {w 4 l 8 nf 2}
@@ -300,17 +300,15 @@ proc vdd {x y} {
     rect m2 [expr $x-0.13] $y [expr $x+0.13] $::yP2
     vias $x $::yP2 1 2
 }
-# diodes: Mpd's copy on RD (2 fingers, drains out), Mch's load on HD
+# diodes, 2 fingers with the drains out: Mpd's copy on RD, Mch's load on HD
 set y [cy xrd]
 foreach k {0 2} {m2to C2 RD [cx xrd $k] $y}
 vdd [cx xrd 1] $y
 pgate RD [expr ([cx xrd 0] + [cx xrd 1])/2.0] [gy xrd]
-lassign [pin xhd D] x y
-m2to C2 HD $x $y
-lassign [pin xhd S] x y
-vdd $x $y
-lassign [pin xhd G] x y
-pgate HD $x $y
+set y [cy xhd]
+foreach k {0 2} {m2to C2 HD [cx xhd $k] $y}
+vdd [cx xhd 1] $y
+pgate HD [expr ([cx xhd 0] + [cx xhd 1])/2.0] [gy xhd]
 # tail: TD diode and its copy into TAIL
 set y [cy xtd]
 m2to C2 TD [cx xtd 0] $y

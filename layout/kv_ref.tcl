@@ -28,11 +28,9 @@ foreach k {2 8} {rect m1 [expr [dx $k]-0.15] [expr $dy+0.8] [expr [dx $k]+0.15] 
 # B drains joined in Metal2
 rect m2 [expr [dx 4]-0.1] [expr $dy-0.2] [expr [dx 6]+0.1] [expr $dy+0.2]
 
-# equaliser: hv transmission gate SAIN-SAREF, under the B drains
-# Mep in the mirror's n-well (extended down to it), Men on the substrate
+# equaliser: hv PMOS SAIN-SAREF under the B drains, in the mirror's n-well extended down to it
 set ty -3.4
 place xep sg13_hv_pmos 11.9 [expr $ty-4.24] w 3 l 0.45 guard 0 topc 0
-place xen sg13_hv_nmos 16.0 [expr $ty-2.24] w 1.5 l 0.45 guard 0 topc 0
 lassign [instance list abutment xep] x1 y1 x2 y2
 rect nwell $x1 $y2 $x2 [expr $ry1-0.77]
 
@@ -49,7 +47,8 @@ rect m2 [expr [dx 2]-0.1] $yr [expr [dx 2]+0.1] [expr $dy-0.8]
 vias [dx 2] $yr 2 6
 lassign [pin xcr C1] x y
 rect m6 [expr $x-0.82] $y [expr $x+0.82] $yr
-rect m3 [dx 2] [expr $yr-0.2] [lindex [pin xen S] 0] [expr $yr+0.2]
+set xs [lindex [pin xep S] 0]
+rect m3 [expr min([dx 2],$xs)] [expr $yr-0.2] [expr max([dx 2],$xs)] [expr $yr+0.2]
 # SAIN: B drain 6 down to its cap, B drain 4 down to the gate's drains
 rect m2 [expr [dx 6]-0.1] $yi [expr [dx 6]+0.1] [expr $dy-0.8]
 vias [dx 6] $yi 2 6
@@ -57,15 +56,14 @@ lassign [pin xci C1] x y
 rect m6 [expr $x-0.82] $y [expr $x+0.82] $yi
 rect m2 [expr [dx 4]-0.1] $yi [expr [dx 4]+0.1] [expr $dy-0.8]
 vias [dx 4] $yi 2 3
-rect m3 [lindex [pin xep D] 0] [expr $yi-0.2] [lindex [pin xen D] 0] [expr $yi+0.2]
-foreach d {xep xen} {
-    lassign [pin $d D] x y
-    rect m2 [expr $x-0.1] $y [expr $x+0.1] $yi
-    vias $x $yi 2 3
-    lassign [pin $d S] x y
-    rect m2 [expr $x-0.1] $y [expr $x+0.1] $yr
-    vias $x $yr 2 3
-}
+set xd [lindex [pin xep D] 0]
+rect m3 [expr min([dx 4],$xd)] [expr $yi-0.2] [expr max([dx 4],$xd)] [expr $yi+0.2]
+lassign [pin xep D] x y
+rect m2 [expr $x-0.1] $y [expr $x+0.1] $yi
+vias $x $yi 2 3
+lassign [pin xep S] x y
+rect m2 [expr $x-0.1] $y [expr $x+0.1] $yr
+vias $x $yr 2 3
 
 # VSS rail: substrate tie along the bottom, caps' bottom plates down to it
 set vy [expr $cy-4.2]
@@ -80,11 +78,9 @@ foreach c {xcr xci} {
 }
 
 # ports
-foreach {d name} {xep EQB xen EQ} {
-    lassign [pin $d G] x y
-    rect m2 [expr $x-0.15] [expr $vy+0.6] [expr $x+0.15] $y
-    portlabel $name m2 [expr $x-0.15] [expr $vy+0.6] [expr $x+0.15] $y
-}
+lassign [pin xep G] x y
+rect m2 [expr $x-0.15] [expr $vy+0.6] [expr $x+0.15] $y
+portlabel EQB m2 [expr $x-0.15] [expr $vy+0.6] [expr $x+0.15] $y
 portlabel VDDH m1 $rx1 [expr $dy-0.5] [dx 0] [expr $dy+0.5]
 portlabel VSS m1 0 [expr $vy-0.2] 2 [expr $vy+0.2]
 portlabel SAIN m3 [expr [dx 4]-0.2] [expr $yi-0.2] [expr [dx 4]+0.2] [expr $yi+0.2]

@@ -26,7 +26,7 @@ ibcl vddh ibcl 2u
 ibdac vddh ibdac 1u
 
 xcl vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
-xref vddh 0 sain saref eqh eqhb kv_ref
+xref vddh 0 sain saref eqhb kv_ref
 xdac vddh 0 ibdac sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b 0 vddh kv_dac
 vt4 t4 0 {vdd*b4}
 vt3 t3 0 {vdd*b3}
@@ -62,7 +62,6 @@ xrow1 wl r1 g1 0 eeprom_row
 vrr rr 0 1
 xrowr vddh rr gref 0 eeprom_row
 * equaliser: released at 5 ns, on again at 20 ns
-veq eqh 0 pulse({vdd} 0 5n 0.2n 0.2n 15n 40n)
 veqb eqhb 0 pulse(0 {vdd} 5n 0.2n 0.2n 15n 40n)
 
 .control

@@ -4,12 +4,10 @@ tb_ref -- kv_ref mirror: copy error at the reference side's current
 * EQ is open; the preamplifier's gates load each node with 15 fF.
 
 VH  vh 0 {vdd}
-VEQ eqs 0 0
 VEQB eqbs 0 {vdd}
-REQ eqs eq 2k
 REQB eqbs eqb 2k
 
-XDUT vh 0 sain saref eq eqb kv_ref
+XDUT vh 0 sain saref eqb kv_ref
 
 * reference side: Mcr's current and its 10 MOhm output resistance
 VPR saref srf 0

@@ -160,7 +160,8 @@ def used_kit_cells(text):
 class Run:
     """One corner's run folder: the decks, their logs and data."""
 
-    def __init__(self):
+    def __init__(self, folder=HERE):
+        self.folder = folder
         self.dir = pathlib.Path(environment("SIGNOFF_DIR"))
         self.header = environment("SIGNOFF_HEADER")
         self.netlist = environment("SIGNOFF_NETLIST")
@@ -189,7 +190,7 @@ class Run:
             raise BenchError("cells/kavrel.spice does not name $ROOT/build/rtl/kv_ctrl.vvp once")
         (self.dir / "kavrel.spice").write_text(top.replace("$ROOT/build/rtl/kv_ctrl.vvp", "./kv_ctrl.vvp"))
         netlist = pathlib.Path(self.netlist).read_text()
-        texts = [(HERE / name).read_text() for name in decks] + [netlist, top]
+        texts = [(self.folder / name).read_text() for name in decks] + [netlist, top]
         need = set().union(*(used_kit_cells(text) for text in texts)) - defined_cells(netlist)
         library = kit_cells(self.pdk / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
         absent = sorted(need - set(library))
@@ -199,10 +200,10 @@ class Run:
                                             + "".join(library[name] for name in sorted(need)))
 
     def render(self, name, own=None):
-        """Writes a deck of benches/model/ with its @FIELDS@ filled."""
+        """Writes a deck of the bench's folder with its @FIELDS@ filled."""
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "KIT": "kit.spice",
                   "KAVREL": "kavrel.spice", "VVP": "./kv_ctrl.vvp", "ROOT": str(ROOT), **(own or {})}
-        text = (HERE / name).read_text()
+        text = (self.folder / name).read_text()
         for key, value in fields.items():
             text = text.replace(f"@{key}@", str(value))
         left = re.findall(r"@[A-Z0-9_]+@", text)

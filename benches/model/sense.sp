@@ -23,7 +23,7 @@ vlo lo 0 0
 * code 16 (T4 high, the others low), HALF off
 xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xclamp vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
-xref vddh 0 sain saref eqh eqhb kv_ref
+xref vddh 0 sain saref eqhb kv_ref
 vt4 t4 0 {vdd}
 vt4b t4b 0 0
 vtlo tlo 0 0

@@ -47,7 +47,7 @@ xtim vddl 0 ibtim vref06 stb eqt saen kv_timer
 * EQ's load: the level shifter and the equaliser, nodes held
 xleq eqt eqh eqhb vddl vddh 0 kv_ls
 vsn sn 0 {vdd-1.5}
-xref vddh 0 sn sn eqh eqhb kv_ref
+xref vddh 0 sn sn eqhb kv_ref
 
 * SAEN's load: the sense amplifier, 50 mV apart at its inputs
 vsr snr 0 {vdd-1.45}
