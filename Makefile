@@ -65,6 +65,15 @@ sweep: rtl layout
 	$(SIGNOFF) sim signoff/kavrel.toml sweep_tran --corner tt --out build/runs/sweep_tran
 	PYTHONPATH=$(PYLIB) $(PYTHON) benches/model/sweep_record.py build/runs/sweep_model build/runs/sweep_tran
 
+# the trim taken at one end of the temperature and supply range and used at
+# the other, over five fixed mismatch samples at tt (doc/trim_drift.rst); a
+# sample that misses the row is recorded, a run that stops fails
+.PHONY: drift
+drift: rtl layout
+	rm -rf build/runs/drift
+	-$(SIGNOFF) sim signoff/kavrel.toml drift --corner tt --samples 5 -j 2 --out build/runs/drift
+	$(PYTHON) benches/drift/drift_record.py build/runs/drift
+
 # the project's own tests (measurement code, generated files)
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -145,6 +145,11 @@ def table(run, values, label):
     _, ty, hi = span(values, "offset_trimmed")
     add("Input-referred offset after trim, magnitude", samples, None, ty, hi, "uA",
         f"offset, {CORE}")
+    if "trim_drift" in values:
+        _, ty, _ = span(values, "trim_drift")
+        add("Input-referred offset after trim, calibrated at one end of the range and read at the other",
+            "-40 C, 3.0 V, 1.08 V against 85 C, 3.6 V, 1.32 V, both ways, tt, typical devices",
+            None, ty, None, "uA", f"drift, {CORE}")
     _, ty, hi = span(values, "calibration_cycles")
     add("Calibration", "read cycles from reset release to READY, " + corners, None, ty, hi,
         "cycles", f"read, {CORE}")
@@ -182,11 +187,20 @@ def table(run, values, label):
         _, ty, hi = span(values, "model_access")
         add("Model access time against transistors", corners, None, ty, hi, "%",
             f"model, model and {CORE}")
-    for name, text in (("slack_slow", "Logic slack, slow Liberty (5 % derate)"),
-                       ("slack_fast", "Logic slack, fast Liberty (5 % derate)")):
+    for name, text, conditions in (
+            ("slack_slow", "Logic slack, slow Liberty (5 % derate)", "25 MHz, 50 % duty, routed"),
+            ("slack_fast", "Logic slack, fast Liberty (5 % derate)", "25 MHz, 50 % duty, routed"),
+            ("slack_slow_duty45", "Logic slack, slow Liberty (5 % derate)", "25 MHz, 45 % duty, routed"),
+            ("slack_fast_duty45", "Logic slack, fast Liberty (5 % derate)", "25 MHz, 45 % duty, routed"),
+            ("slack_slow_duty55", "Logic slack, slow Liberty (5 % derate)", "25 MHz, 55 % duty, routed"),
+            ("slack_fast_duty55", "Logic slack, fast Liberty (5 % derate)", "25 MHz, 55 % duty, routed"),
+            ("dout_trim_slow_duty45", "Setup slack, DOUT at 17 ns to the trim register, slow Liberty",
+             "25 MHz, 45 % duty, routed"),
+            ("dout_trim_fast_duty45", "Setup slack, DOUT at 17 ns to the trim register, fast Liberty",
+             "25 MHz, 45 % duty, routed")):
         if name in values:
             lo, _, _ = span(values, name)
-            add(text, "25 MHz, routed", lo, None, None, "ns", "flow, routed logic")
+            add(text, conditions, lo, None, None, "ns", "flow, routed logic")
 
     head = ("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source")
     out = [f"From {label}. Min and max are over the conditions named; typical is tt, or "

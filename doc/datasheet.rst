@@ -14,8 +14,11 @@ line, and reads one cell a cycle at 25 MHz.
 - A 5-bit current DAC between the two sense nodes, set at power-up by a
   successive-approximation search on a reference cell, trims the channel's
   offset in seven clock cycles.
-- Every unaddressed bit line sits on a held line, DLH, at the data line's
-  idle level, so no line floats however long a burst on another column.
+- Every unaddressed bit line sits on a held line, DLH, at the level a cell
+  at the trip point holds it to in a read, so no line floats however long a
+  burst on another column, and a read near the trip point does not wait for
+  its line to settle. The trim so holds over temperature and supply.
+- TRIM_SAT reports a search that ended at either end of the trim's range.
 - Supplies VDDH 3.0-3.6 V (sg13_hv devices) and VDDL 1.08-1.32 V (logic,
   latch, timer); -40 to 85 C.
 
@@ -33,14 +36,14 @@ Block diagram
    BL0..31, BLCAL -[kv_colsw: hold switch]- DLH - Mch (kv_clamp: follower on VCLAMP) + bleed
                   -[kv_colsw: read switch]-+                          VDDH
                                            |DL - Mcc - SAIN <- Mpm + kv_ref: PMOS mirror 1:1 + Mpd - SAREF
-   bleed 6 uA -----------------------------+  (kv_clamp)      +- EQ (hv transmission gate) ---+
+   bleed 6 uA -----------------------------+  (kv_clamp)      +- EQ (hv PMOS) ----------------+
    BLREF -[kv_colsw: read switch, always on]- DLREF - Mcr ----+-------------------------------+
    bleed 6 uA               VCLAMP <- OTA <- replica: read-switch copy + Mrep <- VREF06 <- kv_bias
    kv_dac: C units into SAIN, 31 - C into SAREF: (C - 15.5) x 0.25 uA on the cell side
                                             |
         SAIN, SAREF -> kv_sa: preamp (VDDH) -> StrongARM (VDDL) -> SR latch -> DOUT
         CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] -> kv_ctrl (SystemVerilog)
-             -> SEL[31:0] SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY
+             -> SEL[31:0] SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY TRIM_SAT
         STB -> kv_timer (VREF06 / R into MIM ramps) -> EQ release, SAEN
         1.2 V -> 3.3 V: kv_ls;   WLREF, WLCAL (and the array's row): kv_wldrv
 
@@ -48,7 +51,7 @@ Leaf cells (``cells/``): kv_bias (beta multiplier on npn13G2 units and rppd,
 VREF06 = 0.60 V, the blocks' bias currents, start-up), kv_ls (level
 shifter), kv_wldrv (row driver), kv_colsw (read, hold and write switches),
 kv_clamp (clamp followers Mcc and Mcr, hold follower Mch, replica leg, OTA,
-bleeds), kv_ref (mirror load and equaliser), kv_dac (trim DAC and the HALF
+bleeds), kv_ref (mirror load and PMOS equaliser), kv_dac (trim DAC and the HALF
 unit), kv_sa (preamplifier, StrongARM latch, SR latch, DOUT driver),
 kv_timer (EQ and SAEN). The logic is ``rtl/kv_ctrl.sv``; ``cells/kavrel.spice``
 joins them.
@@ -95,6 +98,12 @@ Ports
      - out
      - VDDL
      - calibration done; the trim code
+   * - TRIM_SAT
+     - out
+     - VDDL
+     - the search ended at code 0 or 31 with its last trial pointing
+       outward: the offset may lie beyond the trim's reach; valid when READY
+       rises, low in reset and after TRIM_LD
    * - WLEN
      - out
      - VDDL
@@ -118,7 +127,11 @@ Operation
 
 Power-up and reset
    kv_bias starts from zero through its start-up branch; VREF06 and VCLAMP
-   settle within the start-up time below. Hold RST_N low until then. In
+   settle within the start-up time below, counted from the later of VDDH
+   reaching 3.0 V and VDDL reaching 1.08 V. Hold RST_N low until then.
+   Either supply may come first. While VDDH is up and VDDL is not, the
+   level shifters' outputs are undefined and the calibration row may be on;
+   the reset state returns within 0.2 us of VDDL reaching its range. In
    reset TRIM = 10000, every read switch is open and every hold switch
    closed (every bit line on DLH), EQ is on, SAEN low, READY low, and the
    reference row is on, so the reference side is settled before
@@ -135,6 +148,28 @@ Calibration
    DAC settles in the idle half. READY rises at the end of cycle 7.
    TRIM_LD high at a rising edge ends calibration at once; while high, each
    falling edge loads TRIM_IN.
+
+Calibration status
+   TRIM_SAT rises with the last trial when the search ends at code 31 with
+   DOUT low or at code 0 with DOUT high: the channel's offset, or the
+   calibration cell's distance from the reference cell, lies beyond the
+   trim's reach of 3.875 uA, and every read trips off the reference by the
+   excess. READY still rises in cycle 7. TRIM_SAT is low after a good
+   search, in reset and while a code is loaded through TRIM_LD. A host that
+   sees it high should treat the calibration or reference column as
+   suspect.
+
+Recalibration
+   The code found at power-up holds over the whole temperature and supply
+   range: calibrated at one end (-40 C, 3.0 V, 1.08 V) and read at the other
+   (85 C, 3.6 V, 1.32 V), or the reverse, the offset stays within the
+   drift figure in the table below. Recalibrate (RST_N low for at least one
+   CLK cycle, then seven cycles to READY) after every power-up, after the
+   calibration or reference cells are rewritten, and when TRIM_SAT is high
+   after a rewrite of those cells. An application that needs the offset
+   nearer the trimmed residual than the drift figure recalibrates when the
+   die temperature has moved by more than 60 C since the last calibration
+   (about half of the drift).
 
 Read
    RD high at CLK's rise reads column A. For the CLK-high half the addressed
@@ -176,7 +211,10 @@ run (clock, DOUT, the trim code, READY).
        CLK's fall to its rise
    * - DOUT valid after CLK's rise
      - the access time below (at most 17 ns by design, so that the search
-       samples it on CLK's fall at the shortest high half, 18 ns)
+       samples it on CLK's fall at the shortest high half, 18 ns); with DOUT
+       at 17 ns the logic's setup slack from DOUT to the trim register is
+       0.77 ns at 45 % duty and 2.77 ns at 50 % (flow, slow Liberty, 5 %
+       derate)
    * - Calibration
      - 7 cycles from the CLK rise that samples RST_N high to READY
    * - Start-up
@@ -580,10 +618,14 @@ its output VCLO, drives VCLAMP until the replica's bit-line node RBL equals
 VREF06. The replica carries the 6 uA bleed and 4 uA, which centres the
 erased line's window, from its idle level to its settled level, on VREF06
 (doc/notes/clamp_window_centre.md). Bleeds of 6 uA on DL and DLREF keep
-the followers on between reads. The hold follower Mch, half of Mcc at half
-its idle current (a 3 uA bleed), holds DLH, and every unaddressed bit line
-with it, at DL's idle level; a PMOS diode at Mpd's current density puts its
-drain where Mcc's sits. VCLO and VCLAMP are joined at the top and apart in
+the followers on between reads. The hold follower Mch, half of Mcc, holds
+DLH, and every unaddressed bit line with it, on a 7 uA bleed: at 14/11 of
+Mcc's current density in a read at the trip point (6 uA of bleed and 5 uA
+of cell), so that a line arriving on DL is where a 5 uA cell holds it, less
+about the charge that DL brings down from its own idle level. The line's
+charge then does not flow in the sense window of a read near the trip,
+and the trip holds over temperature (doc/notes/trim_drift.md). A PMOS diode
+at Mpd's current density puts Mch's drain where Mcc's sits. VCLO and VCLAMP are joined at the top and apart in
 the cell so that a bench can break the loop.
 
 .. list-table::
@@ -599,7 +641,8 @@ the cell so that a bench can break the loop.
      - 0.576-0.581 V, VCLAMP 1.33-1.51 V
      - tb_clamp_level
    * - DLH less DL at the end of the idle half
-     - -5.5 to -7.3 mV (codes 0 and 31)
+     - -34.7 to -45.5 mV (codes 0 and 31): DLH at the trip level, DL at its
+       idle level
      - tb_clamp
    * - Clamp loop: phase margin, unity-gain frequency
      - 66.8-70.0 deg, 0.79-1.09 MHz
@@ -627,8 +670,10 @@ release. The mirror's long
 devices (W*L 24 um2, ratio sigma near 0.5 %) are interdigitated with a
 dummy at each end; W/L = 2 keeps SAREF 1.70-2.42 V above VSS at 13 uA
 (tb_ref), where Mcc stays saturated and the preamplifier's pair works. The equaliser is an hv
-transmission gate, about 3 kOhm near 2 V, on EQ and EQB (VDDH levels,
-from a kv_ls); EQ high shorts SAIN to SAREF.
+PMOS, about 3 kOhm near 2 V, on EQB (VDDH levels, from a kv_ls); EQB low
+shorts SAIN to SAREF. It has no NMOS half: at 3.0 V an NMOS there is near
+its threshold, so its share of the release charge came and went with VDDH
+and moved the trip by 0.22 uA a volt (doc/notes/trim_drift.md).
 
 The mirror's copy error at 11-15 uA, SAIN held at SAREF's voltage, is
 0.00018 % at most (tb_ref, row mirror_copy, at most 1 %); its mismatch is
@@ -698,7 +743,7 @@ the equalisation and the sense window (doc/notes/kv_sa_recovery.md).
    * - Wrong decisions, 17 reads of +-20 mV to +-1 V
      - 0 at every corner
    * - SAEN to DOUT
-     - 0.435-0.775 ns
+     - 0.41-0.75 ns (SAIN driven by a current into 115 fF)
    * - Preamplifier gain, lower input common mode
      - 7.22-8.73
    * - Preamplifier output common mode
@@ -803,7 +848,9 @@ falling edge, so that the trim DAC settles in the idle half.
   calibration column: cycle 1 settles, cycles 2-6 are the five trials (MSB
   first, HALF on), cycle 7 settles the final code; READY rises at the end
   of cycle 7. A trial keeps its bit only if DOUT stayed low (the cell side
-  below the reference side).
+  below the reference side). TRIM_SAT is set with the last trial when the
+  code ends at 31 with DOUT low or at 0 with DOUT high, and cleared by reset
+  and TRIM_LD.
 - Run: a cycle with RD high at its rising edge is a read of column A; a
   cycle with RD low is standby.
 - TRIM_LD (test port) loads TRIM_IN on each falling edge while it is high

@@ -45,11 +45,14 @@ COLUMNS = {
               "access_programmed_model_ns", "access_programmed_tran_ns", "access_error_pct"],
     "logic": ["failures", "unknown_outputs"],
     "flow": ["slack_slow_ns", "slack_fast_ns", "violations", "logic_iavg_ua"],
+    "drift": ["code_cold", "code_hot", "trip_hot_cold_code_ua", "trip_cold_hot_code_ua", "trim_drift_ua",
+              "ibias_ua"],
+    "saturation": ["trim_code", "trim_sat", "ready_cycles", "ibias_ua"],
 }
-LOGS = {"offset": "run.log", "clamp": "run.log", "noise": "run.log",
-        "model": "command.log", "logic": "command.log", "flow": "command.log"}
+LOGS = {"offset": "run.log", "clamp": "run.log", "noise": "run.log", "saturation": "run.log",
+        "model": "command.log", "logic": "command.log", "flow": "command.log", "drift": "command.log"}
 SOURCES = {"model": "benches/model/model_bench.py", "logic": "benches/logic/run.sh",
-           "flow": "flow/run.sh"}
+           "flow": "flow/run.sh", "drift": "benches/drift/drift_bench.py"}
 
 
 def die(message):

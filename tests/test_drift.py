@@ -4,6 +4,7 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "drift"))
+sys.path.insert(0, str(ROOT / "doc"))
 import drift_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
@@ -78,6 +79,11 @@ class FiguresTest(unittest.TestCase):
                                         {"hot": search(5.98, offset=1), "cold": search(5.0)})
         self.assertEqual(out["trim_drift_ua"], 1)
 
+    def test_printed_rounding_passes(self):
+        out = drift_bench.drift_figures({"cold": 16, "hot": 16},
+                                        {"hot": search(5.10938, offset=0.109375), "cold": search(5.0)})
+        self.assertAlmostEqual(out["trim_drift_ua"], 0.109375)
+
     def test_offset_below_the_trip_fails(self):
         with self.assertRaises(BenchError):
             drift_bench.drift_figures({"cold": 16, "hot": 16},
@@ -95,3 +101,56 @@ class FiguresTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+import drift_record  # noqa: E402
+import tempfile  # noqa: E402
+
+
+def record_run(base, name, drift, code_cold=15):
+    folder = pathlib.Path(base) / "spec" / "drift" / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        f"code_cold = {code_cold}\ncode_hot = 16\ntrip_hot_cold_code_ua = {5 + drift:g}\n"
+        f"trip_cold_hot_code_ua = 4.98\ntrim_drift_ua = {drift:g}\nibias_ua = 75.5\n")
+
+
+class RecordTest(unittest.TestCase):
+    def test_worst_and_counts_in_both_orders(self):
+        for drifts in ((0.12, 0.31, 0.2), (0.31, 0.2, 0.12)):
+            with tempfile.TemporaryDirectory() as base:
+                for k, drift in enumerate(drifts):
+                    record_run(base, "tt" if k == 0 else f"tt_sample_{k}", drift)
+                runs = drift_record.runs_of(base)
+                text = drift_record.page(runs, "now", "abc1234")
+                self.assertIn("Worst: 0.3100 uA", text)
+                self.assertIn("0.3 uA: 2 of 3 runs", text)
+                self.assertIn("0.15 uA: 1 of 3", text)
+                self.assertIn("commit abc1234", text)
+
+    def test_samples_in_order(self):
+        with tempfile.TemporaryDirectory() as base:
+            for name in ("tt_sample_10", "tt_sample_2", "tt"):
+                record_run(base, name, 0.1)
+            self.assertEqual(list(drift_record.runs_of(base)), ["tt", "tt_sample_2", "tt_sample_10"])
+
+    def test_missing_run_folder_fails(self):
+        with tempfile.TemporaryDirectory() as base:
+            with self.assertRaises(SystemExit):
+                drift_record.runs_of(base)
+
+    def test_missing_figure_fails(self):
+        with tempfile.TemporaryDirectory() as base:
+            record_run(base, "tt", 0.1)
+            log = pathlib.Path(base) / "spec" / "drift" / "tt" / "command.log"
+            log.write_text(log.read_text().replace("trim_drift_ua = 0.1\n", ""))
+            with self.assertRaises(SystemExit):
+                drift_record.runs_of(base)
+
+    def test_garbled_figure_fails(self):
+        with tempfile.TemporaryDirectory() as base:
+            record_run(base, "tt", 0.1)
+            log = pathlib.Path(base) / "spec" / "drift" / "tt" / "command.log"
+            log.write_text(log.read_text().replace("trim_drift_ua = 0.1", "trim_drift_ua = 0.1x"))
+            with self.assertRaises(SystemExit):
+                drift_record.runs_of(base)

@@ -68,7 +68,7 @@ def drift_figures(codes, searches):
         trip, offset = searches[end]["trip_trimmed_ua"], searches[end]["offset_trimmed_ua"]
         if not 0 < trip < 2 * IREF_UA or offset < 0:
             raise BenchError(f"the {end} end's search: trip {trip:g} uA, offset {offset:g} uA")
-        if offset < abs(trip - IREF_UA) - 1e-6:
+        if offset < abs(trip - IREF_UA) - 1e-4:  # both printed to six digits
             raise BenchError(f"the {end} end's search: offset {offset:g} uA is less than |{trip:g} - 5| uA")
         out[f"trip_{end}_{other}_code_ua"] = trip
         worst.append(offset)

@@ -126,7 +126,9 @@ KLayout's Python module), `make logic` (the logic's self-checking bench and
 reset test in Icarus), `make flow` (the logic through the kit's OpenROAD
 flow: slack, violations, current), `make sweep` (access time against cell
 current on the model at the five corners and on transistors at tt, into
-`doc/sweep.csv` and `doc/sweep.png`), `make test` (only the project's own
+`doc/sweep.csv` and `doc/sweep.png`), `make drift` (the trim taken at one end
+of the temperature and supply range and used at the other, over five
+mismatch samples at tt, into `doc/trim_drift.rst`), `make test` (only the project's own
 tests), `make column` (regenerates the bench's bit-line column model),
 `make results` (writes `doc/results.rst` from the last sign-off run) and
 `make datasheet LABEL="..."` (the datasheet's tables and curves from the
@@ -186,6 +188,7 @@ registry when Python has none.
 | TRIM_LD, TRIM_IN[4:0] | in | VDDL | test port: load a trim code instead of searching |
 | DOUT | out | VDDL | read data, 1 = erased (more current than the reference) |
 | READY, TRIM[4:0] | out | VDDL | calibration done; the trim code |
+| TRIM_SAT | out | VDDL | the search ended at code 0 or 31 pointing outward: the offset may lie beyond the trim's reach |
 | WLEN | out | VDDL | row timing for the array's row decoder |
 | BL[31:0], BLCAL, BLREF | inout | ≤ 0.7 V | bit lines of the group, calibration and reference columns |
 | WLREF, WLCAL | out | VDDH | select lines of the reference and calibration cells |
