@@ -34,6 +34,12 @@ xdsa ibsa ibsa 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=
 xpsi 0 sain 0 0 sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
 xpsr 0 saref 0 0 sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
 csaen saen 0 20f
+cwsi sain 0 4.4f
+cwsr saref 0 3.8f
+cwss sain saref 3.8f
+cweb eqhb 0 1.5f
+cwse saen 0 2.0f
+cweq eq 0 2.4f
 
 * the addressed column and 31 more on the hold line
 xc0 seld bl0 dl dlh 0 vddl vddh 0 kv_col

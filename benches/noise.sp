@@ -24,6 +24,9 @@ xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
 * sense amplifier: SAEN low (latch in reset, off the noise path); DOUT loaded by 22 fF, a flip-flop D and 20 fF of wire
 xsa vddh vddl 0 ibsa sain saref 0 dout kv_sa
 cdout dout 0 22f
+cwsi sain 0 4.4f
+cwsr saref 0 3.8f
+cwss sain saref 3.8f
 
 * column 0 on DL, 31 lines on DLH, the reference column on DLREF
 xsw bl dl dlh vddh 0 0 0 0 kv_colsw

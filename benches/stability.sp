@@ -23,6 +23,9 @@ xdtm ibtim ibtim 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u 
 xcl vddh 0 ibcl vref06 vclo vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref vddh kv_ref
 xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
+cwsi sain 0 4.4f
+cwsr saref 0 3.8f
+cwss sain saref 3.8f
 
 * loop break at VCLAMP
 lbrk vclo vclamp 1g

@@ -116,13 +116,15 @@ cwtm IBTIM VSS 10f
 * between the drawn leaves, until the sense core's top cell is drawn: kv_dac at the bottom with
 * SAIN and SAREF rising from it on two Metal4 tracks 1.6 um apart along kv_clamp's left edge,
 * kv_ref and kv_sa mirrored left of them, kv_timer and xleq left of kv_ref. SAIN 72 um and
-* SAREF 66 um, 62 um of it side by side; EQHB 32 um; SAEN 32 um. Magic's rules give
-* Metal4 0.04-0.12 fF/um to VSS and 0.1 fF/um to a track 0.8 um away.
+* SAREF 66 um, 62 um of it side by side; EQHB 32 um; SAEN 32 um; EQ 30 um of Metal2 or Metal3
+* from kv_timer to xleq. Magic's rules give Metal4 0.04-0.12 fF/um to VSS and 0.1 fF/um to a
+* track 0.8 um away, Metal2 and Metal3 at their minimum width 0.065-0.11 fF/um to VSS.
 cwsi SAIN VSS 4.4f
 cwsr SAREF VSS 3.8f
 cwss SAIN SAREF 3.8f
 cweb EQHB VSS 1.5f
 cwse SAEN VSS 2.0f
+cweq EQ VSS 2.4f
 .ends kavrel_core
 
 * kavrel: the IP, kavrel_core and the 32 column slices

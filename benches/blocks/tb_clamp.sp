@@ -38,6 +38,9 @@ vt3b t3b 0 {vdd*(1-b3)}
 vt2b t2b 0 {vdd*(1-b2)}
 vt1b t1b 0 {vdd*(1-b1)}
 vt0b t0b 0 {vdd*(1-b0)}
+cwsi sain 0 4.4f
+cwsr saref 0 3.8f
+cwss sain saref 3.8f
 
 * column 0: select through a kv_ls, on DL at 1-20 ns and 41-60 ns
 vsel sels 0 pulse(0 {vddl} 1n 100p 100p 19n 40n)

@@ -28,6 +28,7 @@ crf srf 0 60f
 * SAEN: high 8-11.5 ns of each read, through the timer's output gate
 ven en 0 pulse(0 {vddl} 7.95n 100p 100p 3.4n 15n)
 xen saen en vddla vddla 0 sg13g2_and2_1
+cwse saen 0 2.0f
 
 xsa vddh vddl 0 ibsa sin srf saen dout kv_sa
 xff ffq ffqn vddla dout vddla vddla 0 sg13g2_dfrbp_1

@@ -38,6 +38,11 @@ cwvr vref06 0 10f
 cwcl ibcl 0 10f
 cwda ibdac 0 10f
 cwsa ibsa 0 10f
+cwsi sain 0 4.4f
+cwsr saref 0 3.8f
+cwss sain saref 3.8f
+cweb eqhb 0 1.5f
+cwse saen 0 2.0f
 
 * the logic's outputs at 1 ns: STB to the timer, EQ to the equaliser
 vlogic stbd 0 pwl(0 0 1n 0 1.1n {vddl})
@@ -45,6 +50,7 @@ xbst stb stbd vddl 0 sg13g2_buf_2
 xtim vddl 0 ibtim vref06 stb eqt saen kv_timer
 xleq eqt eqh eqhb vddl vddh 0 kv_ls
 cwtm ibtim 0 10f
+cweq eqt 0 2.4f
 
 * column 0 and its row
 xc0 stbd bl0 dl dlh wren vddl vddh 0 kv_col

@@ -43,16 +43,19 @@ cwvr vref06 0 10f
 cwtm ibtim 0 10f
 cwsa ibsa 0 10f
 xtim vddl 0 ibtim vref06 stb eqt saen kv_timer
+cweq eqt 0 2.4f
 
 * EQ's load: the level shifter and the equaliser, nodes held
 xleq eqt eqh eqhb vddl vddh 0 kv_ls
 vsn sn 0 {vdd-1.5}
 xref vddh 0 sn sn eqhb kv_ref
+cweb eqhb 0 1.5f
 
 * SAEN's load: the sense amplifier, 50 mV apart at its inputs
 vsr snr 0 {vdd-1.45}
 xsa vddh vddl 0 ibsa sn snr saen dout kv_sa
 cdout dout 0 20f
+cwse saen 0 2.0f
 
 .control
 tran 20p 36n 0 50p
