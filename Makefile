@@ -1,15 +1,9 @@
-# Kavrel read channel.
-#   make         the main job: build the logic, then the read bench at the
-#                typical corner (prints its figures)
-#   make check   the project's tests, then the sign-off of every configuration
-#                in signoff/, then the list of open items (signoff/pending)
-
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/kv_ctrl.sv rtl/kv_ctrl_cosim.sv
 
-.PHONY: all read rtl layout layout-png test column check signoff pending results datasheet clean logic flow
+.PHONY: all read rtl layout layout-png test column check signoff pending results datasheet clean logic flow sweep
 
 all: read
 
@@ -19,17 +13,17 @@ build/rtl/kv_ctrl.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ rtl/kv_ctrl_cosim.sv rtl/kv_ctrl.sv
 
-# the drawn leaves: one Magic Tcl script each in layout/, built into build/layout/
+# drawn leaves, each from its own script and the shared procs
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kv_*.tcl))
 layout: $(LAYOUTS)
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 </dev/null; \
 	  test -f $*.gds || (tail -20 $*.log; exit 1)
 
-# small pictures of the drawn leaves, doc/NAME_layout.png (KLayout's Python module)
+# layout pictures, doc/NAME_layout.png
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py
@@ -37,27 +31,24 @@ layout-png: layout
 read: rtl layout
 	$(SIGNOFF) sim signoff/kavrel.toml read --corner tt
 
-# the logic's self-checking bench around the channel model, and its reset test (Icarus)
+# logic bench and reset test
 logic:
 	bash benches/logic/run.sh
 
-# the logic through ORFS to route, its slack, violations and current
+# logic through ORFS
 flow:
 	bash flow/run.sh
 
-# the bench model of a bit-line column is generated
+# bench column model
 column:
 	$(PYTHON) benches/cells/gen_column.py
 
-# access time against cell current, 0.5-12 uA (doc/sweep.csv, doc/sweep.png):
-# the model at the five corners, its parameters from the model bench's fits
-# there, and the transistors at tt; matplotlib from the registry into
-# build/pylib when Python has none
+# access time against cell current (doc/sweep.csv, doc/sweep.png)
+# matplotlib is installed into build/pylib when Python has none.
 PYLIB   := build/pylib
 PLOTLIB  = PYTHONPATH=$(PYLIB) $(PYTHON) -c "import matplotlib" 2>/dev/null || \
            $(PYTHON) -m pip install --quiet --target $(PYLIB) matplotlib
 SWEEP_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
-.PHONY: sweep
 sweep: rtl layout
 	@$(PLOTLIB)
 	rm -rf build/runs/sweep_model build/runs/sweep_tran
@@ -65,11 +56,11 @@ sweep: rtl layout
 	$(SIGNOFF) sim signoff/kavrel.toml sweep_tran --corner tt --out build/runs/sweep_tran
 	PYTHONPATH=$(PYLIB) $(PYTHON) benches/model/sweep_record.py build/runs/sweep_model build/runs/sweep_tran
 
-# the project's own tests (measurement code, generated files)
+# project tests
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# every configuration, whole; the open items are printed even when one fails
+# every configuration; the open items are printed even when one fails
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -77,12 +68,11 @@ signoff: rtl layout
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# doc/results.rst, generated from the last whole sign-off run's report
+# doc/results.rst from the last sign-off run
 results:
 	$(PYTHON) doc/results.py
 
-# the datasheet's tables and curves (doc/datasheet.rst between its markers,
-# doc/*.png) from the last whole sign-off run, named by LABEL
+# datasheet tables and curves from the last sign-off run
 LABEL ?= the last sign-off run in build/signoff
 datasheet:
 	@$(PLOTLIB)

@@ -1,10 +1,4 @@
 clamp: one erased read through the clamp path, from the operating point
-* vbl_erased_min_v  lowest voltage at the erased cell, its row at 90 % to SAEN (50 %)
-* vbl_erased_max_v  highest, the same window
-* vref06_v          VREF06 at the operating point
-* The clamp path alone, one erased read from the operating point: bias, clamp, reference branch,
-* DAC at code 16, timer, the addressed column slice, the row driver and line, the reference column;
-* 31 more lines on DLH; STB, WLEN and the select rise at 2 ns. Every line leaks ileak_na.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -13,45 +7,49 @@ clamp: one erased read through the clamp path, from the operating point
 .param vddl=1.2
 .param ileak_na=10
 
+* supply sources
 vdh vddh 0 {vdd}
 vdl vddl 0 {vddl}
 
-* strobe, row and column select: one source, 100 ps edge at 2 ns, 100 ohm into three kit buffers
-vstb strobe_source 0 pwl(0 0 2n 0 2.1n {vddl})
-rstb strobe_source strobe_buffer_in 100
-xbst stb strobe_buffer_in vddl 0 sg13g2_buf_2
-xbwl wlen strobe_buffer_in vddl 0 sg13g2_buf_2
-xbsl seld strobe_buffer_in vddl 0 sg13g2_buf_2
+* strobe, row and column select
+vstrobe strobe_source 0 pwl(0 0 2n 0 2.1n {vddl})
+rstrobe strobe_source strobe_buffer_in 100
+xstrobe_buffer stb strobe_buffer_in vddl 0 sg13g2_buf_2
+xrow_enable_buffer wlen strobe_buffer_in vddl 0 sg13g2_buf_2
+xselect_buffer seld strobe_buffer_in vddl 0 sg13g2_buf_2
 
+* sense core, code 16
 xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xclamp vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref eqhb kv_ref
 xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
 xtim vddl 0 ibtim vref06 stb eq saen kv_timer
 xleq eq eqh eqhb vddl vddh 0 kv_ls
-* the sense amplifier's bias diode and its input load on the sense nodes
-xdsa ibsa ibsa 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-xpsi 0 sain 0 0 sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
-xpsr 0 saref 0 0 sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
-csaen saen 0 20f
-cwsi sain 0 4.4f
-cwsr saref 0 3.8f
-cwss sain saref 3.8f
-cweb eqhb 0 1.5f
-cwse saen 0 2.0f
-cweq eq 0 2.4f
 
-* the addressed column and 31 more on the hold line
+* sense amplifier loads
+xsa_diode ibsa ibsa 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+xsa_gate_sain 0 sain 0 0 sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
+xsa_gate_saref 0 saref 0 0 sg13_hv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
+cload_saen saen 0 20f
+
+* wire estimates, as in kavrel_core
+cwire_sain sain 0 4.4f
+cwire_saref saref 0 3.8f
+cwire_sain_saref sain saref 3.8f
+cwire_eqhb eqhb 0 1.5f
+cwire_saen saen 0 2.0f
+cwire_eq eq 0 2.4f
+
+* addressed and held columns
 xc0 seld bl0 dl dlh 0 vddl vddh 0 kv_col
 xcx 0 blx dl dlh 0 vddl vddh 0 kv_col cols=31
 cblx blx 0 {31*512f}
 rlkx blx 0 {0.6/(31*ileak_na*1n)}
-* reference column, its select on
 xswr blref dlref dlh vddh 0 0 0 0 kv_colsw
 
-* the array: the row driver on WLEN, the erased cell on row 0, the reference cell always on
-xwla wlen wla vddl vddh 0 kv_wldrv
-xrla wla wlaf 0 row_line
+* array model
+xrow_driver wlen wla vddl vddh 0 kv_wldrv
+xrow_line wla wlaf 0 row_line
 vone one 0 1
 xg0 wlaf one g0 0 eeprom_row
 xgr vddh one gref 0 eeprom_row

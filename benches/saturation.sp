@@ -1,6 +1,4 @@
 saturation: the power-up search against a calibration cell beyond the trim DAC's reach
-* Reset is released at 5 ns and calibration runs from the edge at 10 ns (CLK 45 % duty);
-* no read follows. The figures are taken from READY's rise to the end of the run.
 
 .include ../cells/kavrel.spice
 .include cells/eeprom_cell.spice
@@ -14,24 +12,25 @@ saturation: the power-up search against a calibration cell beyond the trim DAC's
 .csparam p_tend={tend}
 .csparam p_tper={tper}
 
+* supply sources
 vdh vddh 0 {vdd}
 vdl vddl 0 {vddl}
-vdha vddha 0 {vdd}
-vdla vddla 0 {vddl}
-vwr wren 0 0
+vbench_vddh bench_vddh 0 {vdd}
+vbench_vddl bench_vddl 0 {vddl}
+vwren wren 0 0
 
-* digital inputs: 100 ps edges through 100 ohm into the bench's kit buffers
-vclk clock_source 0 pulse(0 {vddl} 10n 100p 100p {0.45*tper-100p} {tper})
-rclk clock_source clock_buffer_in 100
-xbclk clk clock_buffer_in vddla 0 sg13g2_buf_2
-vrst reset_source 0 pwl(0 0 5n 0 5.1n {vddl})
-rrst reset_source reset_buffer_in 100
-xbrst rst_n reset_buffer_in vddla 0 sg13g2_buf_2
-vlo low_source 0 0
-rlo low_source low_buffer_in 100
-xblo lo low_buffer_in vddla 0 sg13g2_buf_2
+* digital inputs
+vclock clock_source 0 pulse(0 {vddl} 10n 100p 100p {0.45*tper-100p} {tper})
+rclock clock_source clock_buffer_in 100
+xclock_buffer clk clock_buffer_in bench_vddl 0 sg13g2_buf_2
+vreset reset_source 0 pwl(0 0 5n 0 5.1n {vddl})
+rreset reset_source reset_buffer_in 100
+xreset_buffer rst_n reset_buffer_in bench_vddl 0 sg13g2_buf_2
+vlow low_source 0 0
+rlow low_source low_buffer_in 100
+xlow_buffer lo low_buffer_in bench_vddl 0 sg13g2_buf_2
 
-* the channel: core, column 0, and columns 1-31 lumped on one select
+* channel, columns 1-31 lumped
 xcore vddh vddl 0 clk rst_n lo lo lo lo lo lo lo lo lo lo lo lo
 + dout ready trim_sat trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
@@ -43,20 +42,20 @@ xcx seld1 blx dl dlh wren vddl vddh 0 kv_col cols=31
 cblx blx 0 {31*512f}
 rlkx blx 0 {0.6/(31*ileak_na*1n)}
 
-* outputs' loads
-xff ffq ffqn clk dout vddla vddla 0 sg13g2_dfrbp_1
-cdout dout 0 20f
-crdy ready 0 10f
-csat trim_sat 0 10f
-ctr4 trim4 0 10f
-ctr3 trim3 0 10f
-ctr2 trim2 0 10f
-ctr1 trim1 0 10f
-ctr0 trim0 0 10f
+* output loads
+xdout_flop flop_q flop_qn clk dout bench_vddl bench_vddl 0 sg13g2_dfrbp_1
+cload_dout dout 0 20f
+cload_ready ready 0 10f
+cload_trim_sat trim_sat 0 10f
+cload_trim4 trim4 0 10f
+cload_trim3 trim3 0 10f
+cload_trim2 trim2 0 10f
+cload_trim1 trim1 0 10f
+cload_trim0 trim0 0 10f
 
-* the array: calibration and reference rows; the calibration cell at ical_ua
-xrlc wlcal wlcf 0 row_line
-xrlr wlref wlrf 0 row_line
+* array model
+xcal_row_line wlcal wlcf 0 row_line
+xref_row_line wlref wlrf 0 row_line
 vone one 0 1
 xgc wlcf one gcal 0 eeprom_row
 xgr wlrf one gref 0 eeprom_row
@@ -65,7 +64,7 @@ xblc blcal gcal 0 eeprom_column1 ion0={ical_ua*1u} ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .control
-* steps of at most 0.2 ns (doc/notes/metastable_timestep.md)
+* Steps are held to 0.2 ns because longer ones stopped runs as the timer's comparator switched.
 tran 0.5n $&p_tend 0 0.2n
 let half = v(vddl)[0] / 2
 meas tran t_start when v(clk) = $&half rise=1
@@ -77,7 +76,7 @@ meas tran trim2_v find v(trim2) at=$&p_tend
 meas tran trim1_v find v(trim1) at=$&p_tend
 meas tran trim0_v find v(trim0) at=$&p_tend
 
-* ngspice reads > as a redirect: gt compares
+* ngspice reads > as a redirect, so gt compares.
 let trim_sat = sat_low gt half
 let ready_cycles = floor((t_ready - t_start) / p_tper + 0.5)
 let trim_code = 16 * (trim4_v gt half) + 8 * (trim3_v gt half) + 4 * (trim2_v gt half) + 2 * (trim1_v gt half) + (trim0_v gt half)

@@ -8,24 +8,25 @@ startup: the channel's bias, VREF06 and VCLAMP from zero supplies, ramped togeth
 .param ramp_us=1
 .param ileak_na=10
 
-* VDDL's ramp starts this long after VDDH's; negative, before it
+* vddl ramp delay
 .param vddl_delay_us=0
-* abs(), not a minus sign, after '?': ngspice misreads '? -x' and VDDH never rose
+* abs() stands in for a minus sign after '?', because ngspice misread '? -x' and VDDH never rose.
 .param vddh_start_us={vddl_delay_us < 0 ? abs(vddl_delay_us) : 0}
 .param vddl_start_us={vddl_delay_us > 0 ? vddl_delay_us : 0}
 .param tend_us={max(vddh_start_us, vddl_start_us) + ramp_us + 20}
 .csparam p_tend={tend_us*1u}
 
-* supplies from 0 V, every node at 0 V, RST_N and CLK low
+* supplies ramped from zero
 vdh vddh 0 pwl(0 0 {ramp_us*1u} {vdd}) td={vddh_start_us*1u}
 vdl vddl 0 pwl(0 0 {ramp_us*1u} {vddl}) td={vddl_start_us*1u}
 
-* every input held low through one kit buffer
-vlo los 0 0
-rlo los loa 100
-xblo lo loa vddl 0 sg13g2_buf_2
-vwr wren 0 0
+* inputs held low
+vlow low_source 0 0
+rlow low_source low_buffer_in 100
+xlow_buffer lo low_buffer_in vddl 0 sg13g2_buf_2
+vwren wren 0 0
 
+* channel, columns 1-31 lumped
 xcore vddh vddl 0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + dout ready trim_sat trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
@@ -36,11 +37,11 @@ xc0 seld0 bl0 dl dlh wren vddl vddh 0 kv_col
 xcx seld1 blx dl dlh wren vddl vddh 0 kv_col cols=31
 cblx blx 0 {31*512f}
 rlkx blx 0 {0.6/(31*ileak_na*1n)}
-cdout dout 0 20f
+cload_dout dout 0 20f
 
-* the array: reference and calibration rows, three columns of bench cells
-xrlc wlcal wlcf 0 row_line
-xrlr wlref wlrf 0 row_line
+* array model
+xcal_row_line wlcal wlcf 0 row_line
+xref_row_line wlref wlrf 0 row_line
 vone one 0 1
 xgc wlcf one gcal 0 eeprom_row
 xgr wlrf one gref 0 eeprom_row
@@ -48,7 +49,6 @@ xbl0 bl0 0 0 eeprom_column1 ileak={ileak_na*1n}
 xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
-* the figures come from startup.dat through benches/figures.py
 .control
 tran 10n $&p_tend 0 50n
 set wr_vecnames

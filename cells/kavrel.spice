@@ -1,18 +1,18 @@
-* kavrel -- top of the read channel: the nine leaf cells, the logic and 32 column slices
+* kavrel: top of the read channel
 * Not a leaf: benches .include it after the leaves.
 
-* kv_col: one column slice, its select through a kit buffer and kv_ls to the switches
-* cols = 1 in the IP; a bench lumps columns that share one select waveform (m on each part)
+* column slice
+* cols is 1 in the IP. A bench lumps columns that share one select waveform with it (m on each part).
 .subckt kv_col SELD BL DL DLH WREN VDDL VDDH VSS cols=1
 xbuf SELL SELD VDDL VSS sg13g2_buf_2 m={cols}
 xls SELL SELH SELHB VDDL VDDH VSS kv_ls m={cols}
 xsw BL DL DLH SELH SELHB WREN VSS VSS kv_colsw m={cols}
-* wire estimates: select lines, about 20 um each
-cwsh SELH VSS {cols*2f}
-cwsb SELHB VSS {cols*2f}
+* select line wires
+cwire_selh SELH VSS {cols*2f}
+cwire_selhb SELHB VSS {cols*2f}
 .ends kv_col
 
-* kavrel_core: everything but the 32 column slices
+* channel core
 .subckt kavrel_core VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
 + TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF DLH
@@ -20,27 +20,27 @@ cwsb SELHB VSS {cols*2f}
 + SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
 + SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
 
-* digital inputs: one bridge into the logic
+* logic inputs
 aadc [CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT]
 + [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout] kv_adc
 .model kv_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
-* the logic's input pins: about 3 fF of standard-cell input and wire each
-ccki CLK VSS 3f
-crsi RST_N VSS 3f
-crdi RD VSS 3f
-ca4i A4 VSS 3f
-ca3i A3 VSS 3f
-ca2i A2 VSS 3f
-ca1i A1 VSS 3f
-ca0i A0 VSS 3f
-cldi TRIM_LD VSS 3f
-ct4i TRIM_IN4 VSS 3f
-ct3i TRIM_IN3 VSS 3f
-ct2i TRIM_IN2 VSS 3f
-ct1i TRIM_IN1 VSS 3f
-ct0i TRIM_IN0 VSS 3f
+* input pin loads
+cload_clk CLK VSS 3f  $ about 3 fF of standard-cell input and wire each
+cload_rst_n RST_N VSS 3f
+cload_rd RD VSS 3f
+cload_a4 A4 VSS 3f
+cload_a3 A3 VSS 3f
+cload_a2 A2 VSS 3f
+cload_a1 A1 VSS 3f
+cload_a0 A0 VSS 3f
+cload_trim_ld TRIM_LD VSS 3f
+cload_trim_in4 TRIM_IN4 VSS 3f
+cload_trim_in3 TRIM_IN3 VSS 3f
+cload_trim_in2 TRIM_IN2 VSS 3f
+cload_trim_in1 TRIM_IN1 VSS 3f
+cload_trim_in0 TRIM_IN0 VSS 3f
 
-* the logic: one d_cosim instance, one input and one output vector
+* logic in d_cosim
 actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 + [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
@@ -48,8 +48,8 @@ actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 + dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready dtsat] kv_ctrl_sim
 .model kv_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kv_ctrl.vvp"] delay=200p
 
-* logic outputs: bridges, then kit buffers, or inverters for the active-low ones, so that
-* all zeros, the operating point before the logic first runs, is the reset state
+* logic outputs
+* The active-low outputs go through inverters so that all zeros, the operating point before the logic first runs, is the reset state.
 adac [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
@@ -73,15 +73,15 @@ xbr0 TRIM0 TRD0 VDDL VSS sg13g2_buf_2
 xbrdy READY READYD VDDL VSS sg13g2_buf_2
 xbsat TRIM_SAT TSATD VDDL VSS sg13g2_buf_2
 
-* bias
+* bias block
 xbias VDDH VSS VREF06 IBCL IBDAC IBSA IBTIM kv_bias
 
-* calibration column (a column slice on SELCAL) and reference column
+* calibration and reference columns
 xcal SELDCAL BLCAL DL DLH WREN VDDL VDDH VSS kv_col
 xlsr SELREFL SELREFH SELREFHB VDDL VDDH VSS kv_ls
 xswr BLREF DLREF DLH SELREFH SELREFHB WREN VSS VSS kv_colsw
 
-* reference and calibration rows: kv_wldrv, the array's row driver
+* reference and calibration rows
 xwlr WLRENL WLREF VDDL VDDH VSS kv_wldrv
 xwlc WLCENL WLCAL VDDL VDDH VSS kv_wldrv
 
@@ -89,7 +89,7 @@ xwlc WLCENL WLCAL VDDL VDDH VSS kv_wldrv
 xclamp VDDH VSS IBCL VREF06 VCLAMP VCLAMP DL DLREF DLH SAIN SAREF kv_clamp
 xref VDDH VSS SAIN SAREF EQHB kv_ref
 
-* trim DAC, its code and HALF shifted to VDDH
+* trim dac and its shifters
 xlt4 TRIM4 T4 T4B VDDL VDDH VSS kv_ls
 xlt3 TRIM3 T3 T3B VDDL VDDH VSS kv_ls
 xlt2 TRIM2 T2 T2B VDDL VDDH VSS kv_ls
@@ -103,31 +103,31 @@ xtim VDDL VSS IBTIM VREF06 STB EQ SAEN kv_timer
 xleq EQ EQH EQHB VDDL VDDH VSS kv_ls
 xsa VDDH VDDL VSS IBSA SAIN SAREF SAEN DOUT kv_sa
 
-* wire estimates: DL, DLH and DLREF along the 33 column switches, about 120 um of Metal2;
-* VREF06 and the bias currents, about 100 um
-cwdl DL VSS 20f
-cwdr DLREF VSS 20f
-cwdh DLH VSS 20f
-cwvr VREF06 VSS 10f
-cwcl IBCL VSS 10f
-cwda IBDAC VSS 10f
-cwsa IBSA VSS 10f
-cwtm IBTIM VSS 10f
-* between the drawn leaves, until the sense core's top cell is drawn: kv_dac at the bottom with
-* SAIN and SAREF rising from it on two Metal4 tracks 1.6 um apart along kv_clamp's left edge,
-* kv_ref and kv_sa mirrored left of them, kv_timer and xleq left of kv_ref. SAIN 72 um and
-* SAREF 66 um, 62 um of it side by side; EQHB 32 um; SAEN 32 um; EQ 30 um of Metal2 or Metal3
-* from kv_timer to xleq. Magic's rules give Metal4 0.04-0.12 fF/um to VSS and 0.1 fF/um to a
-* track 0.8 um away, Metal2 and Metal3 at their minimum width 0.065-0.11 fF/um to VSS.
-cwsi SAIN VSS 4.4f
-cwsr SAREF VSS 3.8f
-cwss SAIN SAREF 3.8f
-cweb EQHB VSS 1.5f
-cwse SAEN VSS 2.0f
-cweq EQ VSS 2.4f
+* wire estimates
+* DL, DLH and DLREF run along the 33 column switches (about 120 um of Metal2), VREF06 and the bias currents about 100 um.
+cwire_dl DL VSS 20f
+cwire_dlref DLREF VSS 20f
+cwire_dlh DLH VSS 20f
+cwire_vref06 VREF06 VSS 10f
+cwire_ibcl IBCL VSS 10f
+cwire_ibdac IBDAC VSS 10f
+cwire_ibsa IBSA VSS 10f
+cwire_ibtim IBTIM VSS 10f
+
+* sense core wiring
+* These follow a planned placement until the sense core's top cell is drawn: kv_dac at the bottom, SAIN and SAREF
+* rising from it on two Metal4 tracks 1.6 um apart along kv_clamp's left edge, kv_ref and kv_sa mirrored left of them,
+* and kv_timer and xleq left of kv_ref. Magic's rules give Metal4 0.04-0.12 fF/um to VSS and 0.1 fF/um to a track
+* 0.8 um away, and Metal2 or Metal3 at minimum width 0.065-0.11 fF/um.
+cwire_sain SAIN VSS 4.4f  $ 72 um
+cwire_saref SAREF VSS 3.8f  $ 66 um
+cwire_sain_saref SAIN SAREF 3.8f  $ 62 um side by side
+cwire_eqhb EQHB VSS 1.5f  $ 32 um
+cwire_saen SAEN VSS 2.0f  $ 32 um
+cwire_eq EQ VSS 2.4f  $ 30 um of Metal2 or Metal3, kv_timer to xleq
 .ends kavrel_core
 
-* kavrel: the IP, kavrel_core and the 32 column slices
+* channel with columns
 .subckt kavrel VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
 + TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN

@@ -1,4 +1,4 @@
-* kv_colsw -- column read, hold and write switches
+* kv_colsw: column read, hold and write switches
 .subckt kv_colsw BL DL DLH SEL SELB WREN WBL VSS
 
 XMS BL SEL DL VSS sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1  $ read switch: Ron 0.5-0.9 kOhm over the corners; minimum L for the least channel charge

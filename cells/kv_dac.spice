@@ -1,13 +1,12 @@
-* kv_dac -- 5-bit binary current-steering trim DAC and the HALF unit
+* kv_dac: 5-bit current-steering trim DAC with the HALF unit
 * No unit ever turns off: the code steers groups between the sense nodes and leaves the data lines alone.
 .subckt kv_dac VDDH VSS IB SAIN SAREF T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B HF HFB
 
-* mirror input: 8 units in one diode, so IB = 1 uA sets 0.125 uA a unit
-* long L for output resistance and matching (8 um2 a unit)
-XMB IB IB VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=8
+* mirror input
+XMB IB IB VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=8  $ 8 units in one diode: IB 1 uA sets 0.125 uA a unit; long L for output resistance and matching, 8 um2 a unit
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* unit sinks, groups of 1, 2, 4, 8, 16: one instance each, m = units, one mismatch draw a group
+* unit groups
 XMU0 N0 IB VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMU1 N1 IB VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=2
@@ -18,13 +17,11 @@ XMU3 N3 IB VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=8
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMU4 N4 IB VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=16
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* HALF unit
 XMUH NH IB VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1 m=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * steering switches
-* 0.5/0.45 um passes the 16-unit group's 2 uA with under 0.3 fF of junction on SAIN and SAREF
-XS0A N0 T0 SAIN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+XS0A N0 T0 SAIN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1  $ 0.5/0.45 um passes the 16-unit group's 2 uA with under 0.3 fF of junction on SAIN and SAREF
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS0B N0 T0B SAREF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -44,7 +41,8 @@ XS4A N4 T4 SAIN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS4B N4 T4B SAREF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* HALF unit: to SAREF, or into VDDH so that it never turns off
+
+* half unit steering
 XSHA NH HF SAREF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XSHB NH HFB VDDH VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1

@@ -1,22 +1,22 @@
-* kv_timer -- read-strobe timer: EQ and SAEN from two MIM ramps charged by IBTIM
+* kv_timer: read-strobe timer, EQ and SAEN from two MIM ramps charged by IBTIM
 * A ramp holds its charge after its phase, so a and b stay set without latches until STB falls.
 .subckt kv_timer VDDL VSS IBTIM VREF06 STB EQ SAEN
 
 XIstb stbn STB VDDL VSS sg13g2_inv_1  $ drives the two ramp resets
 
-* steering: hv PMOS common gate, source and n-well on the IBTIM pin
-XS1 R1 g1 IBTIM IBTIM sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ narrow: VSG ~1.1 V at 2 uA keeps the pin above the 0.6 V ramps
-XS2 R2 g2 IBTIM IBTIM sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as XS1: the same pin voltage in each phase
+* ibtim steering
+XS1 ramp_eq g1 IBTIM IBTIM sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ narrow: VSG ~1.1 V at 2 uA keeps the pin above the 0.6 V ramps
+XS2 ramp_sa g2 IBTIM IBTIM sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as XS1: the same pin voltage in each phase
 XSd VSS gd IBTIM IBTIM sg13_hv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ dump path: the pin never floats
 
-* ramps
-XC1  R1 VSS cap_cmim w=2.58u l=2.58u  $ 10.0 fF, ~3 fF more of devices and wire: t_eq ~5.5 ns at tt
-XC2  R2 VSS cap_cmim w=2.8u l=2.8u  $ 11.8 fF, ~3 fF more of devices and wire: t_sa 13.8 ns at ss_cold, 9.9 ns at ff_hot
-XMr1 R1 stbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ reset: 10 fF to 0 V in ~0.2 ns; small drain cap on the ramp
-XMr2 R2 stbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* timing ramps
+XC1  ramp_eq VSS cap_cmim w=2.58u l=2.58u  $ 10.0 fF, ~3 fF more of devices and wire: t_eq ~5.5 ns at tt
+XC2  ramp_sa VSS cap_cmim w=2.8u l=2.8u  $ 11.8 fF, ~3 fF more of devices and wire: t_sa 13.8 ns at ss_cold, 9.9 ns at ff_hot
+XMr1 ramp_eq stbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ reset: 10 fF to 0 V in ~0.2 ns; small drain cap on the ramp
+XMr2 ramp_sa stbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
-* comparator A: R1 against VREF06
-XMa1 oa R1 ca VSS sg13_lv_nmos w=0.6u l=0.2u ad=0.2p as=0.2p pd=1.88u ps=1.88u  $ input pair: short L for a small output node, W for gm at ~2 uA
+* comparator a, ramp_eq against vref06
+XMa1 oa ramp_eq ca VSS sg13_lv_nmos w=0.6u l=0.2u ad=0.2p as=0.2p pd=1.88u ps=1.88u  $ input pair: short L for a small output node, W for gm at ~2 uA
 XMa2 da VREF06 ca VSS sg13_lv_nmos w=0.6u l=0.2u ad=0.2p as=0.2p pd=1.88u ps=1.88u  $ matches XMa1
 XMa3 da da VDDL VDDL sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ mirror load, L=0.3u for output resistance
 XMa4 oa da VDDL VDDL sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ matches XMa3
@@ -28,8 +28,8 @@ XMa9 da STB VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.
 XIan a oa VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ small inverter: ~1 fF on the comparator output
 XIap a oa VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ PMOS 5/3 of NMOS: threshold near VDDL/2
 
-* comparator B, as A: R2 against VREF06, enabled by a
-XMb1 ob R2 cb VSS sg13_lv_nmos w=0.6u l=0.2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
+* comparator b, ramp_sa against vref06
+XMb1 ob ramp_sa cb VSS sg13_lv_nmos w=0.6u l=0.2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 XMb2 db VREF06 cb VSS sg13_lv_nmos w=0.6u l=0.2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 XMb3 db db VDDL VDDL sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMb4 ob db VDDL VDDL sg13_lv_pmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -41,7 +41,7 @@ XMb9 db a VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28
 XIbn b ob VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XIbp b ob VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* control logic; a switch is on while its gate is low
+* control logic
 XGeq EQ STB a VDDL VSS sg13g2_nand2_1  $ EQ = !(STB & a): high while idle, falls at a, rises with STB
 XG1  g1 a STB VDDL VSS sg13g2_nand2b_1  $ g1 = !(STB & !a): S1 on in phase 1
 XG2  g2 b STB a VDDL VSS sg13g2_nand3b_1  $ g2 = !(STB & a & !b): S2 on in phase 2
@@ -49,21 +49,21 @@ XGd  gd b STB VDDL VSS sg13g2_nor2b_1  $ gd = STB & !b: dump off in phases 1 and
 XGsa SAEN STB b VDDL VSS sg13g2_and2_1  $ SAEN = STB & b: 20 fF latch clock
 
 * wire estimates
-CwP  IBTIM VSS 2f
-CwR1 R1 VSS 1f
-CwR2 R2 VSS 1f
-CwVR VREF06 VSS 2f
-CwST STB VSS 3f
-CwA  a    VSS 1f
-CwB  b    VSS 1f
-CwOA oa   VSS 0.5f
-CwOB ob   VSS 0.5f
-CwCA ca   VSS 0.5f
-CwCB cb   VSS 0.5f
-CwDA da   VSS 0.5f
-CwDB db   VSS 0.5f
-CwG1 g1   VSS 0.5f
-CwG2 g2   VSS 0.5f
-CwGD gd   VSS 0.5f
-CwSN stbn VSS 1f
+Cwire_ibtim  IBTIM VSS 2f
+Cwire_ramp_eq ramp_eq VSS 1f
+Cwire_ramp_sa ramp_sa VSS 1f
+Cwire_vref06 VREF06 VSS 2f
+Cwire_stb STB VSS 3f
+Cwire_a  a    VSS 1f
+Cwire_b  b    VSS 1f
+Cwire_oa oa   VSS 0.5f
+Cwire_ob ob   VSS 0.5f
+Cwire_ca ca   VSS 0.5f
+Cwire_cb cb   VSS 0.5f
+Cwire_da da   VSS 0.5f
+Cwire_db db   VSS 0.5f
+Cwire_g1 g1   VSS 0.5f
+Cwire_g2 g2   VSS 0.5f
+Cwire_gd gd   VSS 0.5f
+Cwire_stbn stbn VSS 1f
 .ends kv_timer

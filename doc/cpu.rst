@@ -17,7 +17,7 @@ Measured
 --------
 
 Two clean-clone CI runs of 2026-12-21 on eight cores (sign-off running
-eight simulations at once), each timed by ``/usr/bin/time`` around
+eight simulations at once), each timed by GNU ``time`` around
 ``.ci/run`` (user and system time of every process of the run):
 
 - started 10:02 UTC, commit f354f05: 30.4 minutes of wall time, 218.9

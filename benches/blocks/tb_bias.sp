@@ -1,29 +1,21 @@
-tb_bias -- kv_bias block bench: VREF06, output currents, supply current, compliance, start-up from zero
-* vref06_v                           VREF06 at the operating point
-* ibcl_ua ibdac_ua ibsa_ua ibtim_ua  output currents into NMOS diode loads
-* idd_ua                             VDDH current, outputs included
-* icomp_pct                          worst output change, pin at 0.5 V against 1.2 V
-* isu_na                             start-up injector's residual current at the operating point
-* isk_pa                             start-up kick's residual current there
-* settle_us                          end of the VDDH ramp until VREF06 and the four currents stay within 1 %
-* ramp_us is 1, or 100 with --at ramp_us=100.
+tb_bias: kv_bias at its operating point, its output compliance and its start-up from zero
 
 .param vdd=3.3
 .param ramp_us=1
 
-* VDDH: dc for the operating point; the transient (uic) ramps it from 0 V
+* vddh, dc and ramp
 VDDH vddh 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 Vru  ru 0 {ramp_us}
 
 XDUT vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 
-* VREF06 load: the clamp OTA's input gate, the timer's two comparator gates, and wire
+* vref06 gate load
 XGcl 0 vref06 0 0 sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XGt1 0 vref06 0 0 sg13_lv_nmos w=0.6u l=0.2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 XGt2 0 vref06 0 0 sg13_lv_nmos w=0.6u l=0.2u ad=0.2p as=0.2p pd=1.88u ps=1.88u
 Cwvr vref06 0 20f
 
-* each output through a 0 V ammeter into the NMOS diode the next block presents
+* outputs into the blocks' diodes
 Vmcl ibcl lcl 0
 Vmda ibdac lda 0
 Vmsa ibsa lsa 0
@@ -38,7 +30,7 @@ Cwsa ibsa 0 10f
 Cwti ibtim 0 10f
 
 .control
-* values carried across analyses are kept in variables: each analysis makes a new plot
+* Values carried across analyses are kept in variables, since each analysis makes a new plot.
 op
 let vr = v(vref06)
 let i1 = i(vmcl)*1e6
@@ -63,7 +55,7 @@ set tstop = $&tstop
 set tmax = $&tmax
 set tend = $&tend
 
-* compliance: each pin moved to 0.5 V, then to 1.2 V, by its ammeter
+* output compliance
 set worst = 0
 foreach k cl da sa ti
   op
@@ -87,7 +79,7 @@ foreach k cl da sa ti
 end
 echo "icomp_pct = $worst"
 
-* start-up from the zero state
+* start-up from zero
 tran 5n $tstop 0 $tmax uic
 let n = length(time) - 1
 let bad = abs(v(vref06)/v(vref06)[n] - 1) gt 0.01

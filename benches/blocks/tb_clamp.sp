@@ -1,14 +1,8 @@
-tb_clamp -- kv_clamp with kv_ref, kv_dac and the column switches around one read column
-* dlh_dl_mv          DLH less DL at the end of the idle half (39 ns)
-* vbl_erased_min_v   lowest V(BL) at the erased cell, from the row at 90 % to 11 ns (the channel's SAEN)
-* vbl_erased_max_v   highest, the same window
-* dv_erased_mv       SAREF - SAIN at 11 ns, erased
-* dv_prog_mv         SAIN - SAREF at 51 ns, programmed
-* vbl_return_mv      column 0's bit line less DLH 5 ns after it returns (25 ns)
-* Each at trim code 0 and 31 (suffix _c0, _c31), HALF off. IB and VREF06 are ideal here;
-* column 0 reads row 0 (erased) at 0 ns and row 1 (programmed) at 40 ns, 31 more lines sit on DLH.
+tb_clamp: kv_clamp with kv_ref, kv_dac and the column switches around one read column
+
 .include ../cells/eeprom_cell.spice
 .include ../cells/eeprom_column.spice
+
 .param vddl=1.2
 .param ierased_ua=10
 .param ileak_na=10
@@ -19,12 +13,14 @@ tb_clamp -- kv_clamp with kv_ref, kv_dac and the column switches around one read
 .param b1={floor(code/2)-2*floor(code/4)}
 .param b0={code-2*floor(code/2)}
 
-vh vddh 0 {vdd}
-vl vddl 0 {vddl}
+* supplies, ideal bias
+vdh vddh 0 {vdd}
+vdl vddl 0 {vddl}
 vref vref06 0 0.6
 ibcl vddh ibcl 2u
 ibdac vddh ibdac 1u
 
+* sense core at code
 xcl vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref eqhb kv_ref
 xdac vddh 0 ibdac sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b 0 vddh kv_dac
@@ -38,25 +34,25 @@ vt3b t3b 0 {vdd*(1-b3)}
 vt2b t2b 0 {vdd*(1-b2)}
 vt1b t1b 0 {vdd*(1-b1)}
 vt0b t0b 0 {vdd*(1-b0)}
-cwsi sain 0 4.4f
-cwsr saref 0 3.8f
-cwss sain saref 3.8f
 
-* column 0: select through a kv_ls, on DL at 1-20 ns and 41-60 ns
+* wire estimates, as in kavrel_core
+cwire_sain sain 0 4.4f
+cwire_saref saref 0 3.8f
+cwire_sain_saref sain saref 3.8f
+
+* column 0 and hold lines
 vsel sels 0 pulse(0 {vddl} 1n 100p 100p 19n 40n)
 rsel sels sel 1k
 xls sel selh selhb vddl vddh 0 kv_ls
 xsw bl dl dlh selh selhb 0 0 0 kv_colsw
 xcol bl g0 g1 0 0 0 0 0 0 0 eeprom_column ion0={ierased_ua*1u} ion1=1u ileak={ileak_na*1n}
-* 31 bit lines on DLH
 xswx blx dl dlh 0 vddh 0 0 0 kv_colsw m=31
 cblx blx 0 {31*512f}
 rlkx blx 0 {0.6/(31*ileak_na*1n)}
-* reference column, always on DLREF
 xswr blref dlref dlh vddh 0 0 0 0 kv_colsw
 xcolr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
-* rows: 1.5 ns edges from 1 ns, row 0 then row 1
+* rows 0 and 1
 vwl wl 0 pulse(0 {vdd} 1n 1.5n 1.5n 17.5n 40n)
 vr0 r0 0 pwl(0 1 39n 1 39.1n 0)
 vr1 r1 0 pwl(0 0 39n 0 39.1n 1)
@@ -64,7 +60,7 @@ xrow0 wl r0 g0 0 eeprom_row
 xrow1 wl r1 g1 0 eeprom_row
 vrr rr 0 1
 xrowr vddh rr gref 0 eeprom_row
-* equaliser: released at 5 ns, on again at 20 ns
+* equaliser, released 5-20 ns
 veqb eqhb 0 pulse(0 {vdd} 5n 0.2n 0.2n 15n 40n)
 
 .control

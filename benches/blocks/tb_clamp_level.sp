@@ -1,35 +1,32 @@
-tb_clamp_level -- kv_clamp: the level at which it holds an erased bit line
-* vbl_erased_v  an erased cell's line (10 uA) through a read-switch copy, settled (10-12 us)
-* vclamp_v      VCLAMP there
-* idd_ua        VDDH current there
-* VCLAMP starts at VSS.
+tb_clamp_level: kv_clamp, the level at which it holds an erased bit line
 
 VH vddh 0 {vdd}
-* the bias block's outputs: IB 2 uA (50 MOhm), VREF06 through 20 kOhm
+
+* bias, ib and vref06
 IIB vddh ib 2u
 RIB vddh ib 50Meg
 VREF vr 0 0.6
 RREF vr vref06 20k
 
-* the loop closed as at the top (VCLO on VCLAMP)
+* loop closed
 XDUT vddh 0 ib vref06 vcl vcl dl dlref dlh sain saref kv_clamp
 .ic v(vcl)=0
 
-* sense nodes: the reference branch's PMOS diode on each
+* diodes on sense nodes
 XPI sain sain vddh vddh sg13_hv_pmos w=8u l=3u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XPR saref saref vddh vddh sg13_hv_pmos w=8u l=3u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* addressed line: read switch (gate on vddh), 512 fF, erased cell
+* addressed line, erased cell
 XSW dl vddh bl 0 sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 CBL bl 0 512f
 BCELL bl 0 i = 10u * tanh(v(bl)/0.6) / tanh(1)
 
-* reference line: its switch, 512 fF, reference cell
+* reference line
 XSWR dlref vddh blr 0 sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 CBLR blr 0 512f
 BREF blr 0 i = 5u * tanh(v(blr)/0.6) / tanh(1)
 
-* hold line: 32 lines leaking 10 nA each
+* hold line leakage
 RLKH dlh 0 1.875Meg
 CLH dlh 0 1p
 

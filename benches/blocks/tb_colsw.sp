@@ -1,15 +1,11 @@
-tb_colsw -- kv_colsw block bench: on-resistance, off leakage, charge injection
-* ron_ohm     read switch on, SEL at VDDH: (V(BL) - V(DL)) / 15 uA with BL at 0.60 V
-* ileak_pa    read switch off, DL at 0.60 V, BL at 0 V: the current leaving DL
-* q_lsdrv_fc  charge onto DL's 150 fF as a kv_ls turns the read switch off and the hold switch on
-* WREN is low throughout and WBL at 0 V, as in the channel.
+tb_colsw: kv_colsw on-resistance, off leakage and charge injection
 
 .param vddl=1.2
 .param vbl=0.6
 
 VDDH vddh 0 {vdd}
 
-* Ron: gate at VDDH through the select driver's 1 kOhm
+* read switch on-resistance
 RSELR vddh selr 1k
 VBLR blr 0 {vbl}
 IDLR dlr 0 15u
@@ -25,10 +21,9 @@ RSELOB 0 selob 1k
 VDLHO dlho 0 {vbl}
 XOFF blo dlo dlho selo selob 0 0 0 kv_colsw
 
-* bit line 512 fF, held at 0.60 V through 10 MOhm (5 us, still over 8 ns)
+* charge injection through kv_ls
+* bit line held weakly
 VBIAS vb 0 {vbl}
-
-* charge injection, the switches driven by a kv_ls
 VDDL vddl 0 {vddl}
 VIN in_s 0 pwl(0 {vddl} 2n {vddl} 2.1n 0)
 RIN in_s in 1k
@@ -49,7 +44,7 @@ meas tran v_dl find v(dlr) at=1.5n
 meas tran i_off find i(VDLO) at=1.5n
 meas tran ql integ i(VQL) from=1.5n to=7n
 let ron_ohm = (v_bl - v_dl)/15e-6
-* current leaving DL into the off switch (VDLO delivers it: i() < 0)
+* current leaving dl
 let ileak_pa = -i_off*1e12
 let q_lsdrv_fc = ql*1e15
 echo "ron_ohm = $&ron_ohm"

@@ -1,14 +1,4 @@
-tb_dac -- kv_dac block bench: transfer, step, DNL, HALF unit, headroom
-* step_ua       mean step of I(SAIN) - I(SAREF), sense nodes at 1.8 V
-* dnl_lsb       worst step against that mean
-* span_ua       code 31 less code 0
-* half_ua       the HALF unit's current into SAREF, from the total, 300 ns after HF rises
-* itot_ua       total of all 32 units
-* monotonic     1 when every step is positive
-* code0_ua code31_ua  I(SAIN) - I(SAREF) at the end codes
-* step_low_ua dnl_low_lsb  the same with the sense nodes at 0.75 V, an erased read's lowest
-* sat_loss_pct  span lost from 1.8 V down to 0.75 V
-* The code counts up, 20 ns a code, from sources through 1 kOhm with 100 ps edges; HF rises at 640 ns.
+tb_dac: kv_dac transfer, step, DNL, HALF unit and headroom
 
 .param vddl=1.2
 .param vsn=1.8
@@ -17,10 +7,11 @@ tb_dac -- kv_dac block bench: transfer, step, DNL, HALF unit, headroom
 VDDH vddh 0 {vdd}
 IIB vddh ib 1u
 
+* sense nodes
 VDL sain 0 {vsn}
 VDLR saref 0 {vsn}
 
-* code bits: bit k toggles every 2^k codes; 100 ps edges
+* code bits
 VT0 t0s 0 pulse(0 {vdd} {tc} 100p 100p {tc-100p} {2*tc})
 VT1 t1s 0 pulse(0 {vdd} {2*tc} 100p 100p {2*tc-100p} {4*tc})
 VT2 t2s 0 pulse(0 {vdd} {4*tc} 100p 100p {4*tc-100p} {8*tc})
@@ -54,10 +45,10 @@ XDUT vddh 0 ib sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb kv_dac
 * sense nodes at 1.8 V
 run
 linearize i(VDL) i(VDLR)
-* sink currents drawn from SAIN and SAREF (the sources deliver them)
+* sink currents
 let idl = -i(VDL)
 let idr = -i(VDLR)
-* sample k at k*20 ns + 18 ns: index 40 k + 36 on the 0.5 ns grid
+* sample 2 ns before each step
 let d = vector(32)
 let k = 0
 while k < 32
@@ -80,7 +71,7 @@ while k < 31
   end
   let k = k + 1
 end
-* total with HF low (code 31, 638 ns) and HF high (938 ns)
+* total, hf low and high
 let half = (idl[1876] + idr[1876]) - (idl[1276] + idr[1276])
 let itot = idl[1876] + idr[1876]
 let step_ua = stp*1e6
@@ -99,7 +90,7 @@ let code0_ua = d[0]*1e6
 let code31_ua = d[31]*1e6
 echo "code0_ua = $&code0_ua"
 echo "code31_ua = $&code31_ua"
-* keep the 1.8 V span past the next run (vectors stay with their plot)
+* span kept past reset
 set spanmid = $&span
 
 * sense nodes at 0.75 V

@@ -1,12 +1,8 @@
-tb_dac_dnl -- kv_dac: steps of the trim current over all 32 codes (DC)
-* dnl_ua     worst |step - mean step| of I(SAIN) - I(SAREF)
-* step_ua    the mean step
-* monotonic  1 when every step is positive
-* itot_ua    current of the 31 steered units
-* DC, the code swept as a voltage (1 V a code), HALF off; SAIN at 0.75 V, SAREF at the mirror diode's level.
+tb_dac_dnl: kv_dac, steps of the trim current over all 32 codes (DC)
 
 VH vddh 0 {vdd}
-* IB from the bias block: 1 uA, 50 MOhm
+
+* bias current
 IIB vddh ib 1u
 RIB vddh ib 50Meg
 
@@ -14,7 +10,7 @@ RIB vddh ib 50Meg
 VSI sain 0 0.75
 VSR saref 0 {vdd-1.5}
 
-* code lines: kv_ls outputs, 1 kOhm
+* code lines
 VC code 0 0
 BT4 t4s 0 v = {vdd} * (floor((v(code) + 0.25)/16) - 2*floor((v(code) + 0.25)/32))
 BT3 t3s 0 v = {vdd} * (floor((v(code) + 0.25)/8) - 2*floor((v(code) + 0.25)/16))

@@ -1,25 +1,20 @@
-tb_ls -- kv_ls block bench: delay, charge per transition, static current
-* out_rise_ns out_fall_ns    IN to OUT, 50 % to 50 %
-* outb_fall_ns outb_rise_ns  IN to OUTB
-* delay_max_ns               the worst of the four
-* q_rise_fc q_fall_fc        charge from VDDH and VDDL together for each transition; q_max_fc the larger
-* istat_na                   settled supply current, the larger of IN high and IN low
+tb_ls: kv_ls delay, charge a transition and static current
 
 .param vddl=1.2
-* copies for the .control block (a bare 'vddl' there is the node)
+* parameter copies for control
 .csparam p_vdd={vdd}
 .csparam p_vddl={vddl}
 
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
 
-* IN: VDDL levels through 1 kOhm (a kit cell's output), 100 ps edges; high 2.1-7 ns
+* input, high 2.1-7 ns
 VSRC src 0 pwl(0 0 2n 0 2.1n {vddl} 7n {vddl} 7.1n 0)
 RSRC src in 1k
 
 XDUT in out outb vddl vddh 0 kv_ls
 
-* loads: one steering or select input each
+* output loads
 COUT out 0 10f
 COUTB outb 0 10f
 
@@ -33,11 +28,11 @@ meas tran t_or trig v(in) val=$&vl50 rise=1 targ v(out) val=$&vh50 rise=1
 meas tran t_of trig v(in) val=$&vl50 fall=1 targ v(out) val=$&vh50 fall=1
 meas tran t_bf trig v(in) val=$&vl50 rise=1 targ v(outb) val=$&vh50 fall=1
 meas tran t_br trig v(in) val=$&vl50 fall=1 targ v(outb) val=$&vh50 rise=1
-* charge drawn from both supplies in a window around each transition
+* charge a transition
 let isup = -i(VDDH) - i(VDDL)
 meas tran q_r integ isup from=1.9n to=6n
 meas tran q_f integ isup from=6.9n to=11n
-* settled supply current, IN high and IN low
+* static current
 meas tran i_h avg isup from=5.5n to=6.5n
 meas tran i_l avg isup from=11.5n to=12n
 let out_rise_ns = t_or*1e9

@@ -1,4 +1,4 @@
-tb_sa -- kv_sa sense amplifier: 17 reads of +-20 mV to +-1 V on a current-driven sense node
+tb_sa: kv_sa, 17 reads of +-20 mV to +-1 V on a current-driven sense node
 
 .param vddl=1.2
 .param cmlo={vdd-1.7} cmhi={vdd-0.7}
@@ -10,26 +10,25 @@ VLB vlb 0 {vddl}
 IIB vh ib 2u
 
 * sense nodes
-* 115 fF each and kv_sa's own 11 fF: the least the model bench fits on the extracted core (127 fF)
+* 115 fF each with kv_sa's own 11 fF stays below the least C_SAIN that the model bench fits on the extracted core.
 .param csense=115f
 .param kdv={(csense + 11f) / 6.9n}
 CSI  sin 0 {csense}
 CSR  srf 0 {csense}
-* SAREF: the mirror diode, about 15 kOhm, at the lower common mode until read 8, then the upper
+* saref mirror diode
 VOFS acm 0 0
 VREF aref acm PWL(0 {cmlo} 300n {cmlo} 301n {cmhi})
 RRF  aref srf 15k
-* the common mode moves while the equaliser is closed; hold both nodes to it through 100 Ohm for
-* 16 ns, as the diode alone leaves 2 mV of the step to settle after read 8's release
+* Both nodes are held to the new common mode through 100 Ohm for 16 ns, as the diode alone leaves 2 mV of the step to settle after read 8's release.
 VCM  cmc 0 PULSE(0 1 300n 100p 100p 16n 1)
 SCM  aref srf cmc 0 stiff
 .model stiff sw vt=0.5 vh=0.1 ron=100 roff=1e12
-* equaliser: 3 kOhm, released 4 ns into each read and closed again at 20 ns, as STB falls
+* equaliser, 3 kOhm switch
 VEQ  eqc 0 PULSE(1 0 4n 100p 100p 15.9n 40n)
 SEQ  sin srf eqc 0 equaliser
 .model equaliser sw vt=0.5 vh=0.1 ron=3k roff=1e12
-* SAIN: the difference current from the release until SAEN, dv = i 6.9 ns / 126 fF, then held;
-* the channel's node would run on to a rail instead. DOUT = 1 expected where dv < 0.
+* signal current into sain
+* The signal is held after SAEN, where the channel's node would run on to a rail.
 ISIG 0 sin PWL(0 0
 + 4n 0 4.1n {20m*kdv} 10.9n {20m*kdv} 11n 0
 + 44n 0 44.1n {-20m*kdv} 50.9n {-20m*kdv} 51n 0
@@ -48,20 +47,21 @@ ISIG 0 sin PWL(0 0
 + 564n 0 564.1n {(vdd-cmhi)*kdv} 570.9n {(vdd-cmhi)*kdv} 571n 0
 + 604n 0 604.1n {-20m*kdv} 610.9n {-20m*kdv} 611n 0
 + 644n 0 644.1n {-20m*kdv} 650.9n {-20m*kdv} 651n 0)
-* 0 V for the transient; the AC analyses drive the pin through it
+* ac drive of the pin
 VPRB sin sinp DC 0 AC 1
 
+* saen driver
 VEN  en 0 PULSE(0 {vddl} 10.95n 100p 100p 8.9n 40n)
 XEN  saen en vlb 0 sg13g2_buf_2
 
 XDUT vh vl 0 ib sinp srf saen dout kv_sa
 
-* DOUT load
+* dout load
 XFF  q qn 0 dout vlb vlb 0 sg13g2_dfrbp_1
 CDO  dout 0 20f
 
 .control
-* preamp small signal at both common modes: gain at 10 kHz, SAIN's capacitance at 10 MHz
+* preamp gain and capacitance
 op
 let vcm = (v(xdut.op) + v(xdut.on)) / 2
 let vod = v(xdut.op) - v(xdut.on)
@@ -85,9 +85,9 @@ set s_ghi = $&ghi
 set s_chi = $&chi
 alter vofs dc = 0
 
-* 5 ps output grid for the delay reading, 100 ps largest step
+* transient reads
 tran 5p 680n 0 100p
-* current of the cell's supplies over reads 1-16
+* supply current over reads 1-16
 let qsup = integ(-(i(vh) + i(vl)))
 let nt = length(time)
 let n40 = mean(time le 40n) * nt - 1
@@ -98,7 +98,7 @@ if vecmax(v(xdut.on)) > vout_max
   let vout_max = vecmax(v(xdut.on))
 end
 set s_vmax = $&vout_max
-* the decisions, on a uniform 5 ps grid
+* decisions, 5 ps grid
 linearize v(dout) v(saen) v(xdut.xa) v(xdut.xb)
 let vth = vddl / 2
 let tt = time
@@ -111,7 +111,7 @@ let nerr = 0
 let tdmax = 0
 let k = 0
 while k < 17
-  * SAEN 50% of read k: the first grid point above vth after 5 ns into the read
+  * saen of read k
   let tf = k * 40n + 5n
   let tse = 1 - vecmax((tt gt tf) * en * (1 - tt))
   let tend = tse + 40n
@@ -119,7 +119,7 @@ while k < 17
     let tend = 680n
   end
   let e = expd[k]
-  * the StrongARM's own decision 2 ns after SAEN: XA low for a 1, XB low for a 0
+  * latch decision after saen
   let at2 = (tt ge tse + 2n) * (tt lt tse + 2n + 5p)
   let xak = vecmax(at2 * xa)
   let xbk = vecmax(at2 * xb)
@@ -128,19 +128,19 @@ while k < 17
     let nerr = nerr + 1
     echo "read $&k: the latch has not decided for $&e 2 ns after SAEN"
   end
-  * DOUT as the read starts (what the last decision left, right or wrong)
+  * dout as the read starts
   let pre = vecmax(dq * (tt ge tse) * (tt lt tse + 5p))
-  * wrong-side points of DOUT from SAEN to the next read's SAEN
+  * wrong-side points of dout
   let win = (tt ge tse) * (tt lt tend)
   let wrong = win * (dq ne e)
   if pre = e
-    * DOUT already right: it must not cross at all
+    * dout already right, no crossing
     if vecmax(wrong) > 0
       let nerr = nerr + 1
       echo "read $&k: DOUT moved (a wrong decision or a glitch)"
     end
   else
-    * a change: the last wrong-side point is the crossing, then DOUT holds
+    * dout changes once, then holds
     let tdo = vecmax(wrong * tt) + 5p
     let td = tdo - tse
     if td > 5n
@@ -170,7 +170,7 @@ if $s_chi * 1e15 > cin_ff
   let cin_ff = $s_chi * 1e15
 end
 let i_avg_ua = $s_iavg * 1e6
-* the preamp's offset: its output difference at equal inputs over its gain
+* preamp offset
 let vos_mv = floor(abs($s_vod / $s_glo) * 1e5 + 0.5) / 100
 echo "errors = $&errors"
 echo "t_dec_ns = $&t_dec_ns"

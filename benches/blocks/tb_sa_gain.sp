@@ -1,7 +1,4 @@
-tb_sa_gain -- kv_sa preamplifier: differential gain at two input common modes
-* gain       OP - ON over SAIN - SAREF at 10 kHz, the lower of the common modes vdd-1.7 and vdd-0.7
-* vout_cm_v  preamplifier output common mode at the lower input common mode
-* SAEN low (StrongARM in reset); inputs through 20 kOhm and 60 fF, the mirror nodes' impedance.
+tb_sa_gain: kv_sa preamplifier, differential gain at two input common modes
 
 .param vddl=1.2
 .param cmlo={vdd-1.7} cmhi={vdd-0.7}
@@ -12,7 +9,7 @@ VL  vl  0 {vddl}
 VLB vlb 0 {vddl}
 IIB vh ib 2u
 
-* inputs: common mode VCM, difference VDIF (AC), through the source impedance
+* inputs through mirror impedance
 VCM acm 0 {cmlo}
 VDIF ain acm 0 AC 1
 RIN  ain  sin  20k
@@ -20,6 +17,7 @@ CIN  sin  0    60f
 RRF  acm  srf  20k
 CRF  srf  0    60f
 
+* latch in reset
 VEN  en 0 0
 XEN  saen en vlb 0 sg13g2_buf_2
 

@@ -1,33 +1,26 @@
-tb_timer -- kv_timer block bench: EQ and SAEN timing from STB, fed by kv_bias, four 40 ns cycles
-* t_eq_ns         STB rise to EQ fall, last cycle
-* t_sa_ns         STB rise to SAEN rise, last cycle
-* t_sa_spread_ns  largest less smallest t_sa over the four cycles, the first from idle
-* t_eqr_ns        STB fall to EQ rise, worst cycle
-* t_saf_ns        STB fall to SAEN fall, worst cycle
-* itimer_ua       VDDL current of the timer plus IBTIM, over two cycles (45 % and 55 % duty)
-* Delays are 50 % to 50 % at the timer's pins; STB's duty is 50, 45, 55 and 50 %.
+tb_timer: kv_timer, EQ and SAEN timing from STB over four 40 ns cycles
 
 .param vdd=3.3
 .param vddl=1.2
 
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
-* the STB driver and the EQ load run from their own VDDL source: not the timer's current
+* separate supply for stb and eq
 VDRV vdrv 0 {vddl}
 
-* bias: the real cell, its other outputs loaded by their blocks' NMOS diodes
+* bias current
 XBIAS vddh 0 vref06 ibcl ibdac ibsa ibtb kv_bias
 XLcl ibcl ibcl 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XLda ibdac ibdac 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XLsa ibsa ibsa 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* VREF06 also feeds the clamp's OTA gate; wire estimate along the channel
+* vref06 load
 XGcl 0 vref06 0 0 sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Cwvr vref06 0 20f
-* IBTIM through a 0 V ammeter; wire estimate bias to timer
+* ibtim through an ammeter
 Cwit ibtb 0 5f
 Vit ibtb ibtim 0
 
-* STB: 100 ps edges into a kit buffer
+* stb, four cycles
 Vsrc src 0 pwl(0 0 5n 0 5.1n {vddl} 25n {vddl} 25.1n 0
 + 45n 0 45.1n {vddl} 63n {vddl} 63.1n 0
 + 85n 0 85.1n {vddl} 107n {vddl} 107.1n 0
@@ -36,7 +29,7 @@ XBUF stb src vdrv 0 sg13g2_buf_2
 
 XDUT vddl 0 ibtim vref06 stb eqo saen kv_timer
 
-* loads: EQ drives a level shifter's lv inverter plus wire; SAEN the latch clock
+* eq and saen loads
 XLS eqb eqo vdrv 0 sg13g2_inv_1
 Cweq eqo 0 3f
 Csa saen 0 20f

@@ -1,25 +1,20 @@
-tb_wldrv -- kv_wldrv block bench: WL edges and delays into one row's line
-* wl_rise_ns wl_fall_ns                  WL edges, 10-90 %, at the WL pin
-* delay_rise_ns delay_fall_ns            IN to WL at the pin, 50 % to 50 %
-* far_rise_ns far_fall_ns                the line's far end, for reference
-* far_delay_rise_ns far_delay_fall_ns    IN to the far end
-* q_pulse_pc                             charge from both supplies over one pulse
+tb_wldrv: kv_wldrv edges and delays into one row's line
 
 .param vddl=1.2
-* copies for the .control block (a bare 'vddl' there is the node)
+* parameter copies for control
 .csparam p_vdd={vdd}
 .csparam p_vddl={vddl}
 
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
 
-* IN: VDDL levels through 1 kOhm, 100 ps edges; high 2.1-12 ns
+* input, high 2.1-12 ns
 VSRC src 0 pwl(0 0 2n 0 2.1n {vddl} 12n {vddl} 12.1n 0)
 RSRC src in 1k
 
 XDUT in wl vddl vddh 0 kv_wldrv
 
-* the row's line: 512 fF over 8 kOhm, 8 segments
+* row line, 8 segments
 C0 wl 0 32f
 R1 wl w1 1k
 C1 w1 0 64f
@@ -54,7 +49,7 @@ meas tran fe_r trig v(w8) val=$&vh10 rise=1 targ v(w8) val=$&vh90 rise=1
 meas tran fe_f trig v(w8) val=$&vh90 fall=1 targ v(w8) val=$&vh10 fall=1
 meas tran fd_r trig v(in) val=$&vl50 rise=1 targ v(w8) val=$&vh50 rise=1
 meas tran fd_f trig v(in) val=$&vl50 fall=1 targ v(w8) val=$&vh50 fall=1
-* charge drawn from both supplies over one full pulse, per edge pair
+* charge a pulse
 let isup = -i(VDDH) - i(VDDL)
 meas tran q_p integ isup from=1.9n to=21.9n
 let wl_rise_ns = e_r*1e9

@@ -1,23 +1,23 @@
 model bench, trim DAC: its step and its HALF unit at the sense nodes' idle level
-* sense nodes held at @VCM@ V; operating points at codes 0, 31, 16 and 16 with HALF;
-* cell side = I(SAIN) - I(SAREF), since the mirror copies SAREF's current into SAIN
 
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
 
+* supply and bias
 vdh vddh 0 {vdd}
 
 xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xlcl ibcl ibcl 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlsa ibsa ibsa 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlt ibtim ibtim 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-cwda ibdac 0 10f
+cwire_ibdac ibdac 0 10f
 
+* sense nodes at idle
 vsain sain 0 @VCM@
 vsref saref 0 @VCM@
 
-* code lines at VDDH levels (kv_ls outputs); HALF on HF
+* code lines
 vt4 t4 0 0
 vt3 t3 0 0
 vt2 t2 0 0
@@ -64,7 +64,7 @@ alter vt0b dc = $&vh
 op
 let d = (-i(vsain) + i(vsref)) * 1e6
 echo "d_c16_ua = $&d"
-* code 16, HALF on
+* code 16, half unit on
 alter vhf dc = $&vh
 alter vhfb dc = 0
 op

@@ -1,27 +1,25 @@
 model bench, timer: CLK through the logic to kv_timer's STB, EQ to the equaliser, SAEN to the sense amplifier
-* one read from the operating point, CLK high 3-33 ns so that SAEN fires however late;
-* model_bench.py takes from timer.dat CLK to STB, STB to EQH falling, to SAEN, STB falling to SAEN falling
 
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
 
+* supply sources
 vdh vddh 0 {vdd}
 vdl vddl 0 {vddl}
-vdla vddla 0 {vddl}
+vbench_vddl bench_vddl 0 {vddl}
 
-* clock: source, 100 ohm, the bench's kit buffer, the pin's 3 fF
-vclk clock_source 0 pwl(0 0 3n 0 3.1n {vddl} 33n {vddl} 33.1n 0)
-rclk clock_source clock_buffer_in 100
-xbclk clk clock_buffer_in vddla 0 sg13g2_buf_2
-ccki clk 0 3f
-* reset released at 1 ns; the edge reads column 0 with the trim loaded
-* (TRIM_LD high, TRIM_IN 10000), so no calibration
-vrst rst_n 0 pwl(0 0 1n 0 1.1n {vddl})
-vhi hi 0 {vddl}
-vlo lo 0 0
+* long clock high
+vclock clock_source 0 pwl(0 0 3n 0 3.1n {vddl} 33n {vddl} 33.1n 0)
+rclock clock_source clock_buffer_in 100
+xclock_buffer clk clock_buffer_in bench_vddl 0 sg13g2_buf_2
+cload_clk clk 0 3f
+* reset, trim loaded
+vreset rst_n 0 pwl(0 0 1n 0 1.1n {vddl})
+vhigh hi 0 {vddl}
+vlow lo 0 0
 
-* the logic, bridged as in cells/kavrel.spice
+* logic, bridged as in kavrel_core
 aadc [clk rst_n hi lo lo lo lo lo hi hi lo lo lo lo lo]
 + [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout] kv_adc
 .model kv_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
@@ -35,27 +33,27 @@ adac [dstb] [stbd] kv_dac_br
 .model kv_dac_br dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 xbst stb stbd vddl 0 sg13g2_buf_2
 
-* bias and timer, with the top's wire estimates
+* bias and timer
 xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xlcl ibcl ibcl 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlda ibdac ibdac 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-cwvr vref06 0 10f
-cwtm ibtim 0 10f
-cwsa ibsa 0 10f
+cwire_vref06 vref06 0 10f
+cwire_ibtim ibtim 0 10f
+cwire_ibsa ibsa 0 10f
 xtim vddl 0 ibtim vref06 stb eqt saen kv_timer
-cweq eqt 0 2.4f
+cwire_eq eqt 0 2.4f
 
-* EQ's load: the level shifter and the equaliser, nodes held
+* eq load
 xleq eqt eqh eqhb vddl vddh 0 kv_ls
 vsn sn 0 {vdd-1.5}
 xref vddh 0 sn sn eqhb kv_ref
-cweb eqhb 0 1.5f
+cwire_eqhb eqhb 0 1.5f
 
-* SAEN's load: the sense amplifier, 50 mV apart at its inputs
+* saen load
 vsr snr 0 {vdd-1.45}
 xsa vddh vddl 0 ibsa sn snr saen dout kv_sa
-cdout dout 0 20f
-cwse saen 0 2.0f
+cload_dout dout 0 20f
+cwire_saen saen 0 2.0f
 
 .control
 tran 20p 36n 0 50p
