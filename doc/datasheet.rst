@@ -768,19 +768,19 @@ wire and the bias cell's drain are not charged with the ramps:
      - IBTIM charges
    * - idle
      - STB low
-     - VSS (dump); ramps R1 and R2 held at 0 V
+     - VSS (dump); ramps ramp_eq and ramp_sa held at 0 V
    * - 1
      - STB high, a low
-     - C1 (ramp R1)
+     - C1 (ramp_eq)
    * - 2
      - a high, b low
-     - C2 (ramp R2); R1 holds above VREF06
+     - C2 (ramp_sa); ramp_eq holds above VREF06
    * - 3
      - b high
-     - VSS again; R2 holds above VREF06
+     - VSS again; ramp_sa holds above VREF06
 
-Comparator A (R1 against VREF06) gives a, and EQ falls; comparator B (R2
-against VREF06), enabled from phase 2, gives b, and SAEN rises. So
+Comparator A (ramp_eq against VREF06) gives a, and EQ falls; comparator B
+(ramp_sa against VREF06), enabled from phase 2, gives b, and SAEN rises. So
 t_eq = C1 VREF06/IBTIM and t_sa = (C1 + C2) VREF06/IBTIM, plus delays, and
 with IBTIM = VREF06/R4 both follow R4 (C1 + C2), rppd in kv_bias times the
 MIM here. A ramp holds its charge after its phase, so a and b stay set

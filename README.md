@@ -30,22 +30,24 @@ over its budget, the logic's current over the plan's 20 uA budget for it
  BL0..31, BLCAL ─[kv_colsw: hold switch]─ DLH ─ Mch (kv_clamp: follower on VCLAMP) + bleed
                 ─[kv_colsw: read switch]─┐                          VDDH
                                          │DL ─ Mcc ─ SAIN ◄─ Mpm ┐ kv_ref: PMOS mirror 1:1 ┌ Mpd ─ SAREF
- bleed 6 uA ─────────────────────────────┘  (kv_clamp)      ├─ EQ (hv transmission gate) ───┤
+ bleed 6 uA ─────────────────────────────┘  (kv_clamp)      ├─ EQ (hv PMOS) ────────────────┤
  BLREF ─[kv_colsw: read switch, always on]─ DLREF ─ Mcr ────┼───────────────────────────────┘
  bleed 6 uA               VCLAMP ◄ OTA ◄ replica: read-switch copy + Mrep ◄ VREF06 ◄ kv_bias
  kv_dac: C units into SAIN, 31 - C into SAREF: (C - 15.5) x 0.25 uA on the cell side
                                           ▼
       SAIN, SAREF ► kv_sa: preamp (VDDH) ► StrongARM (VDDL) ► SR latch ► DOUT
       CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] ► kv_ctrl (SystemVerilog)
-           ► SEL[31:0] SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY
+           ► SEL[31:0] SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY TRIM_SAT
       STB ► kv_timer (t = R·C: VREF06/R_rppd into MIM) ► EQ release, SAEN
       1.2 V → 3.3 V: kv_ls;   WLREF, WLCAL (and the benches' array row): kv_wldrv
 ```
 
 Every bit line sits on the hold line DLH between reads, which the hold
-follower keeps at DL's idle level; a read moves the addressed line onto DL
-for the CLK-high half, calibration reads included, so every read carries
-the same switch event and the trim removes it.
+follower keeps where a cell at the trip point holds a line in a read; a
+read moves the addressed line onto DL for the CLK-high half, calibration
+reads included, so every read carries the same switch event, the trim
+removes it, and a read near the trip point does not wait for its line to
+settle, which keeps the trim over temperature and supply.
 
 Leaf cells, one hand-written SPICE subcircuit each in `cells/`:
 `kv_bias` (sub-bandgap beta multiplier with start-up, VREF06 = 0.60 V and the

@@ -27,8 +27,8 @@ when hot (gm / I falls), so the cell side lost 0.33 uA more at 85 C than at
 ## Fix
 Two changes, both in kv_clamp's and kv_ref's netlists and layouts.
 
-The hold follower idles at the trip level. XMBH sinks 7 uA instead of
-3 uA, so the half-size Mch runs at 14/11 of Mcc's current density at the
+The hold follower idles at the trip level. XMbleed_dlh sinks 7 uA instead
+of 3 uA, so the half-size Mch runs at 14/11 of Mcc's current density at the
 trip (bleed + 5 uA), and XMHD is scaled to 7 uA so that Mch's drain still
 sits where Mcc's does. An arriving line is then where a 5 uA cell holds it,
 less about the charge that DL brings from its own idle level, so a read near
