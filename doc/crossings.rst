@@ -413,3 +413,476 @@ mismatch samples (the VREF06 and DLH budgets are 3 sigma figures; these are
 nominal); slow and hot at low supplies (ss, 85 C, 3.0 V), which is not among
 the specification's crossings and is where the read switch's Ron would be
 highest.
+
+
+The read bench over the whole range
+-----------------------------------
+
+The specification's five corners do not hold every worst case of the whole
+channel, so the read bench (benches/read.sp, the whole channel with the
+extracted sense core) was also run under each condition below. The runs were
+made once, outside CI, on 2026-12-21, at commit
+4f6dd5f396e2377fd4687177ac93f9908d49bc9e, after ``make rtl layout``. Each
+process runs through the corner that carries it, which also sets the passives
+(ss with wcs, ff with bcs, the others nominal). Temperature and supplies are
+set with ``--at``, for example:
+
+.. code-block:: sh
+
+   signoff sim signoff/kavrel.toml read -j 1 --corner ss_cold --at temp=85 \
+       --at vdd=3.0 --at vddl=1.08 --out build/cross/ss_85_3v0_1v08
+
+Every process was run at -40 and 85 C, once with both supplies at their low
+ends (3.0 V, 1.08 V) and once with both at their high ends (3.6 V, 1.32 V).
+Mixed supply pairs were added at sf_cold's and fs_hot's own supplies, at slow
+and hot, where access and the clamp's low end are worst, and at fast and
+cold, where SAEN comes earliest. Typical (27 C, 3.3 V, 1.2 V) completes the
+27 conditions. Each condition is two decks, with the erased cell at 10 uA
+and at 6 uA. Each deck ran on one ngspice thread, with four decks at a time.
+A condition took 273-391 CPU seconds (user), and all of them together took
+9089 s. No run stopped, and none of the 54 decks logged an ngspice error or
+"timestep too small". Devices are nominal (no mismatch).
+
+Results
+~~~~~~~
+
+The figures are those of the 10 uA deck, except the second error count,
+which is that of the 6 uA deck. Every run calibrated in 7 cycles and left
+TRIM_SAT low.
+
+.. list-table:: Read bench, extracted core, 2026-12-21, commit 4f6dd5f
+   :header-rows: 1
+
+   * - process
+     - temperature (C)
+     - VDDH (V)
+     - VDDL (V)
+     - errors (10, 6 uA)
+     - access_erased_ns
+     - access_programmed_ns
+     - vbl_erased_min_v
+     - vbl_erased_max_v
+     - trim_code
+   * - tt
+     - -40
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 12.40
+     - 12.48
+     - 0.5738
+     - 0.5973
+     - 15
+   * - tt
+     - -40
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 12.24
+     - 12.27
+     - 0.5773
+     - 0.6012
+     - 15
+   * - tt
+     - 27
+     - 3.3
+     - 1.2
+     - 0, 0
+     - 12.43
+     - 12.48
+     - 0.5739
+     - 0.6000
+     - 15
+   * - tt
+     - 85
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 12.73
+     - 12.81
+     - 0.5700
+     - 0.5985
+     - 15
+   * - tt
+     - 85
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 12.67
+     - 12.71
+     - 0.5725
+     - 0.6013
+     - 15
+   * - ss (wcs)
+     - -40
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 14.88
+     - 14.98
+     - 0.5722
+     - 0.5971
+     - 15
+   * - ss (wcs)
+     - -40
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 14.55
+     - 14.59
+     - 0.5759
+     - 0.6009
+     - 15
+   * - ss (wcs)
+     - 85
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 15.18
+     - 15.27
+     - 0.5687
+     - 0.5993
+     - 15
+   * - ss (wcs)
+     - 85
+     - 3.0
+     - 1.32
+     - 0, 0
+     - 14.98
+     - 15.03
+     - 0.5686
+     - 0.5998
+     - 15
+   * - ss (wcs)
+     - 85
+     - 3.6
+     - 1.08
+     - 0, 0
+     - 15.15
+     - 15.25
+     - 0.5715
+     - 0.6021
+     - 15
+   * - ss (wcs)
+     - 85
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 14.96
+     - 15.00
+     - 0.5714
+     - 0.6020
+     - 15
+   * - ff (bcs)
+     - -40
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 10.31
+     - 10.36
+     - 0.5765
+     - 0.5982
+     - 15
+   * - ff (bcs)
+     - -40
+     - 3.0
+     - 1.32
+     - 0, 0
+     - 10.27
+     - 10.29
+     - 0.5764
+     - 0.5982
+     - 15
+   * - ff (bcs)
+     - -40
+     - 3.6
+     - 1.08
+     - 0, 0
+     - 10.29
+     - 10.34
+     - 0.5798
+     - 0.6026
+     - 16
+   * - ff (bcs)
+     - -40
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 10.25
+     - 10.27
+     - 0.5799
+     - 0.6022
+     - 15
+   * - ff (bcs)
+     - 85
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 10.64
+     - 10.70
+     - 0.5732
+     - 0.5989
+     - 15
+   * - ff (bcs)
+     - 85
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 10.67
+     - 10.70
+     - 0.5753
+     - 0.6017
+     - 16
+   * - sf
+     - -40
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 12.51
+     - 12.60
+     - 0.5737
+     - 0.5974
+     - 15
+   * - sf
+     - -40
+     - 3.6
+     - 1.08
+     - 0, 0
+     - 12.47
+     - 12.57
+     - 0.5773
+     - 0.6018
+     - 15
+   * - sf
+     - -40
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 12.36
+     - 12.40
+     - 0.5772
+     - 0.6013
+     - 15
+   * - sf
+     - 85
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 12.81
+     - 12.89
+     - 0.5699
+     - 0.5986
+     - 15
+   * - sf
+     - 85
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 12.77
+     - 12.81
+     - 0.5723
+     - 0.6014
+     - 15
+   * - fs
+     - -40
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 12.34
+     - 12.40
+     - 0.5738
+     - 0.5972
+     - 15
+   * - fs
+     - -40
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 12.13
+     - 12.16
+     - 0.5774
+     - 0.6012
+     - 15
+   * - fs
+     - 85
+     - 3.0
+     - 1.08
+     - 0, 0
+     - 12.70
+     - 12.76
+     - 0.5701
+     - 0.5984
+     - 15
+   * - fs
+     - 85
+     - 3.0
+     - 1.32
+     - 0, 0
+     - 12.61
+     - 12.64
+     - 0.5700
+     - 0.5986
+     - 15
+   * - fs
+     - 85
+     - 3.6
+     - 1.32
+     - 0, 0
+     - 12.59
+     - 12.62
+     - 0.5727
+     - 0.6012
+     - 15
+
+Worst points
+~~~~~~~~~~~~
+
+Over the whole range every row of the read bench is met, and its worst
+points lie off the five corners. Slow and hot is the slowest read, about
+0.3 ns slower than ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - worst over the range
+     - where
+     - worst at the five corners
+   * - errors (10 uA, 6 uA)
+     - 0
+     - 0, 0
+     - every condition
+     - 0, 0
+   * - access_erased_ns
+     - 30 (stretch 20)
+     - 15.18
+     - ss, wcs, 85 C, 3.0 V, 1.08 V
+     - 14.88 (ss_cold)
+   * - access_programmed_ns
+     - 30 (stretch 20)
+     - 15.27
+     - ss, wcs, 85 C, 3.0 V, 1.08 V
+     - 14.98 (ss_cold)
+   * - vbl_erased_min_v
+     - at least 0.54
+     - 0.5686
+     - ss, wcs, 85 C, 3.0 V, 1.32 V
+     - 0.5700 (fs_hot)
+   * - vbl_erased_max_v
+     - at most 0.66
+     - 0.6026
+     - ff, bcs, -40 C, 3.6 V, 1.08 V
+     - 0.6018 (sf_cold)
+   * - trim_code
+     - 0-31, TRIM_SAT low
+     - 15-16
+     - 16 at ff, bcs, 85 C, 3.6 V, 1.32 V and at ff, bcs, -40 C, 3.6 V,
+       1.08 V
+     - 15-16
+   * - cal_cycles
+     - at most 8
+     - 7
+     - every condition
+     - 7
+
+doc/range.csv gives each figure's least, typical and greatest value with the
+condition of each extreme, for the datasheet. It is written by
+``python3 doc/range.py`` from the run folders under build/cross.
+
+SAEN over the range
+~~~~~~~~~~~~~~~~~~~
+
+In the read bench, access follows SAEN. CLK to SAEN ran from 9.84 ns (ff,
+bcs, -40 C, 3.6 V, 1.08 V) to 14.58 ns (ss, wcs, 85 C, 3.0 V, 1.08 V), and
+DOUT followed SAEN by 0.34-0.74 ns. tb_timer (kv_timer with kv_bias,
+schematic) was therefore run under every process at -40 and 85 C with all
+four supply pairs, and at typical, on the same day and commit. Each run took
+13-18 CPU seconds. t_sa (ns), against the 9.5-14 ns window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - temperature (C)
+     - 3.0 V, 1.08 V
+     - 3.0 V, 1.32 V
+     - 3.6 V, 1.08 V
+     - 3.6 V, 1.32 V
+   * - tt
+     - -40
+     - 11.46
+     - 11.44
+     - 11.44
+     - 11.42
+   * - tt
+     - 85
+     - 11.82
+     - 11.88
+     - 11.81
+     - 11.87
+   * - ss (wcs)
+     - -40
+     - 13.80
+     - 13.70
+     - 13.77
+     - 13.67
+   * - ss (wcs)
+     - 85
+     - **14.14**
+     - **14.11**
+     - **14.12**
+     - **14.08**
+   * - ff (bcs)
+     - -40
+     - **9.46**
+     - 9.51
+     - **9.44**
+     - **9.49**
+   * - ff (bcs)
+     - 85
+     - 9.82
+     - 9.94
+     - 9.81
+     - 9.93
+   * - sf
+     - -40
+     - 11.58
+     - 11.57
+     - 11.55
+     - 11.55
+   * - sf
+     - 85
+     - 11.90
+     - 11.99
+     - 11.89
+     - 11.97
+   * - fs
+     - -40
+     - 11.38
+     - 11.32
+     - 11.36
+     - 11.30
+   * - fs
+     - 85
+     - 11.77
+     - 11.79
+     - 11.76
+     - 11.78
+
+Typical (27 C, 3.3 V, 1.2 V) gives 11.58 ns. The window is missed at both
+ends, at slow and hot (by 0.14 ns at most) and at fast and cold (by 0.06 ns
+at most). The read bench nevertheless read right under both conditions, the
+weak erased cell included. The two worst crossings are rows of
+signoff/kavrel.toml (timer_window_slow_hot at ss_cold, 85 C, 3.0 V, 1.08 V,
+and timer_window_fast_cold at ff_hot, -40 C, 3.6 V, 1.08 V), and both fail.
+No circuit was changed. The cause, t_sa rising with temperature at each
+process, and the options are in doc/notes/timer_window_crossings.md.
+
+The read bench itself gained no rows. It met every limit with room (28.6 mV
+above the clamp's floor, 57 mV below its ceiling and 4.7 ns inside the
+stretch access), and a condition adds about 5.5 CPU minutes to CI.
+
+Not run at these conditions: mismatch samples, the other whole-channel
+benches (pattern, startup, offset, stability), tb_sa, and temperatures other
+than -40, 27 and 85 C.
