@@ -13,8 +13,8 @@ crossings that the specification's ranges allow beyond its five corners. No
 mismatch (one run, seed 1); one ngspice thread a run. kv_clamp, kv_ref, kv_sa
 and kv_dac are their extracted layouts (capacitance, from build/layout/*.gds
 as ``make layout`` builds it from layout/*.tcl of commit 5a14c15); every other
-leaf is its schematic. The budgets are the plan's (its section 4 and each
-bench's header).
+leaf is its schematic. Each block's design budget stands beside its figures
+in the table of results.
 
 .. list-table:: The crossings
    :header-rows: 1
@@ -385,7 +385,7 @@ Results
      - met
 
 DOUT by 17 ns is a whole-channel figure and was not run. From the block
-figures (0.5 ns CLK to STB from the plan, t_sa, tb_sa's SAEN to DOUT at the
+figures (0.5 ns CLK to STB as budgeted, t_sa, tb_sa's SAEN to DOUT at the
 same crossing) it comes to 15.8 ns at A and at most 14.6 ns elsewhere: an
 estimate.
 

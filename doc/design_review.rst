@@ -203,7 +203,7 @@ Second round (S1-S7, T1-T4)
 ---------------------------
 
 The first circuit met every transistor row on the schematic. Its review,
-and a review of the revised plan (architecture revision 3) by hand from
+and a review of the revised plan (architecture revision 3) by calculation from
 the kit's model cards, found the cases below. S1-S3 are also the three
 cases of a second reading of the plan (unselected lines floating through a
 burst; a signed offset against a row with only a maximum; the first read
@@ -366,3 +366,120 @@ Faults found while building revision 3 and drawing the sense core (F10-F16)
      - margin of access and of the SAR's sampling
      - C2 11.8 fF (doc/notes/kv_timer.md)
      - tb_timer: 9.8-13.8 ns over the corners and crossings
+
+Third round (U1-U12)
+--------------------
+
+With every row of the specification met on the extracted core, a review of
+what had been built read the netlists, benches, layout scripts, logic,
+timing constraints and records, ran the read and offset benches beyond the
+five corners, and read the plan's revision for verify reads (U9-U12). The
+fixes below are built; the runs that cover them are named in each entry,
+all on 2026-12-21, at tt with typical devices unless the entry says
+otherwise, with the sense core extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, as built
+     - covered by
+   * - U1
+     - calibrated at -40 C, 3.0 V and 1.08 V the search chose code 16, at
+       85 C, 3.6 V and 1.32 V code 18; the cold code read hot tripped near
+       5.5 uA
+     - degrades offset_trimmed where the part is used (0.5 of 0.6 uA)
+     - Cause found at a loaded code: temperature moved the trip 0.44 uA,
+       VDDH 0.03 uA. The arriving bit line came from DL's idle level and
+       still settled inside the sense window, more when hot; the reference
+       column never moves. DLH now idles at the trip level (the hold
+       follower's bleed 3 to 7 uA, its diode scaled); the remaining VDDH
+       slope, 0.22 uA a volt, came from the equaliser's NMOS half, which is
+       removed (doc/notes/trim_drift.md). The plan's own proposal, the
+       reference column switched with each read, spent 1.6 uA of trim on
+       the mirror's lag and left -0.25 uA of drift.
+     - drift bench, row trim_drift (at most 0.3 uA, goal 0.15 uA): 0.141 uA;
+       make drift, five mismatch samples: 0.047-0.234 uA
+       (doc/trim_drift.rst)
+   * - U2
+     - a calibration cell at 1 uA pins the search at code 31 and READY
+       still rises; the host cannot tell
+     - a failed calibration reads every cell against the wrong level
+     - TRIM_SAT: set with the last trial when the code ends at 31 with DOUT
+       low or at 0 with DOUT high; cleared by reset and TRIM_LD
+     - logic bench (1.0, 1.5 and 8.5 uA with offsets that pin and offsets
+       that do not, 5 and 9.0 uA): 0 failures; reset test: 0 unknown
+       outputs; saturation bench at 1.0 uA: code 31, TRIM_SAT high, READY in
+       cycle 7; read bench: TRIM_SAT low at every corner. At 1.5 uA the
+       channel trims 3.5 uA, inside its reach, to code 29, and TRIM_SAT
+       stays low as it must; that row stays listed (signoff/pending)
+   * - U3
+     - the start-up figure of a bias stuck at zero was 0 us, which passes
+     - requirement not shown
+     - startup_figures fails on a flat or zero-state waveform; rows on the
+       final VREF06 (0.58-0.62 V) and VDDH current (at least 20 uA); runs
+       with VDDH and with VDDL 10 us first; start-up counted from both
+       supplies in range (doc/notes/startup_figure.md)
+     - startup bench at the five corners; tests/test_figures.py (a flat
+       waveform and a zero state fail). Counted from VDDH at 3.0 V alone,
+       VDDH first misses 10 us, because without VDDL the shifters' outputs
+       are undefined (signoff/pending)
+   * - U4
+     - SAIN, SAREF, EQ and SAEN had no wiring between the drawn leaves;
+       tb_sa drove SAIN from a voltage; Mch stood outside the followers'
+       centroid
+     - degrades signal and offset by an unmeasured share
+     - estimates from a planned placement of the leaves in kavrel_core and
+       in every deck that builds the core from its leaves (SAIN 4.4 fF, SAREF
+       3.8 fF, 3.8 fF between them); tb_sa drives a current into 115 fF;
+       kv_clamp's row is d a b c h c b a d with Mch at the centre
+     - model bench: C_SAIN fit 144 to 155 fF at tt; tb_sa: 0 wrong
+       decisions at the five corners and at ff_hot with 3.0 V and 1.08 V;
+       kv_clamp's own sign-off (DRC, LVS, erased-line row)
+   * - U5
+     - the flow timed CLK at 50 % duty; at 45 % the DOUT sample on CLK's
+       fall comes 2 ns earlier
+     - hides the path that sizes the timer
+     - the routed logic is timed at 45, 50 and 55 % duty, slow and fast
+       Liberty, the DOUT-to-TRIM path reported by name
+     - flow: DOUT-to-TRIM setup slack 0.765 ns at 45 % (slow), 2.765 ns at
+       50 %; no negative slack at either end (rows slack_*_duty45/55)
+   * - U6
+     - slow and hot at low supplies reads slower than ss_cold; the five
+       corners do not hold every worst case
+     - datasheet limits not over the range
+     - the read bench at 27 crossings of process, temperature and the
+       supplies (doc/crossings.rst); the datasheet gives the whole range
+     - read: 0 errors at every crossing, access at most 15.27 ns (ss, wcs,
+       85 C, 3.0 V, 1.08 V), clamp 0.569-0.603 V. tb_timer's window misses
+       there (14.14 ns) and at ff, bcs, -40 C (9.44 ns): two rows of the
+       project's own (signoff/pending, doc/notes/timer_window_crossings.md)
+   * - U7
+     - the datasheet took the 100 us start-up runs as 1 us runs; this
+       page's figures were older than the run it named; results named no
+       commit
+     - wrong figures in the records
+     - doc/datasheet.py reads each run's conditions; doc/results.py names
+       the checked-out commit; this page names the run of each figure
+     - tests/test_datasheet.py, tests/test_results.py
+   * - U8
+     - 13 % of comments were bare labels; decks opened with figure lists;
+       the layout scripts' drawing procs were copied four times and two no
+       longer stopped on a missing label
+     - a missing pin label could pass unseen
+     - one shared file of drawing procs (layout/draw.tcl) that stops on a
+       label off paint; decks open with their circuit, their figures in
+       doc/testbenches.rst; whole-word names for new nets
+     - LVS of every drawn leaf (their own sign-off runs)
+   * - U9-U12
+     - verify reads: a mirror ratio trips off its target by up to 0.94 uA
+       (U9), a mode change inside the read leaves charge on SAREF (U10),
+       the reference column on DLH with WLREF on pulls DLH down (U11), the
+       new rows as first planned cost 52-85 core-minutes (U12)
+     - blocks the verify rows
+     - not built yet. U11 concerns the reference column moving with each
+       read, which the fix of U1 did not take
+     - the verify reads are the next part of the plan

@@ -22,7 +22,7 @@ Reset is released at 5 ns and calibration starts at the CLK edge at 10 ns.
 Steps are held to 0.2 ns at most, because longer ones stopped runs as the
 timer's comparator switched (``doc/notes/metastable_timestep.md``).
 
-The decks that build the sense core by hand (clamp, noise, stability,
+The decks that build the sense core from its leaves (clamp, noise, stability,
 tb_clamp and the model bench's sense and timer decks) carry the same wire
 estimates on SAIN, SAREF, EQHB, SAEN and EQ as ``kavrel_core``, on each of
 these nets that the deck contains and does not hold by a source. The model

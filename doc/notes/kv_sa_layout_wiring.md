@@ -1,7 +1,7 @@
 # Extracted kv_sa: ON and OP run short and apart, or small reads after large ones go wrong
 
 ## Failure
-The first kv_sa layout, with tb_sa's deck run by hand on the extracted
+The first kv_sa layout, with tb_sa's deck run alone (ngspice -b) on the extracted
 netlist at tt (the deck of benches/blocks/tb_sa.sp, which kavrel.toml then
 ran on the schematic): 4 wrong decisions of 17, all 20 mV reads right after
 a 1 V read of the other sign; SAEN to DOUT 0.90 ns. The schematic: none,
@@ -57,7 +57,7 @@ schematic's 54 mV; of the 1.17 fF left between ON and OP about 0.3 fF lies
 inside the clamp, the cross-coupled loads and the latch pair. tb_sa's SAEN
 to DOUT covers only the reads on which DOUT changes: reads 0, 6, 14 and 16
 were checked apart on XA and XB (the latch decided right within 195 to 325
-ps of SAEN at the five corners). The deck run by hand at ss, 85 C, 3.3 V and
+ps of SAEN at the five corners). The deck run alone at ss, 85 C, 3.3 V and
 1.2 V (crossing C2 of doc/crossings.rst, outside the five corners) decides
 reads 7 and 13 right with 11 and 13 mV at SAEN. Mismatch was not run on the
 extracted netlist. The channel's signal at SAEN is 150 mV or more.
