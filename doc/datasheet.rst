@@ -768,42 +768,73 @@ wire and the bias cell's drain are not charged with the ramps:
      - IBTIM charges
    * - idle
      - STB low
-     - VSS (dump); ramps ramp_eq and ramp_sa held at 0 V
+     - the dump diode; ramps ramp_eq and ramp_sa held at 0 V
    * - 1
      - STB high, a low
      - C1 (ramp_eq)
    * - 2
      - a high, b low
-     - C2 (ramp_sa); ramp_eq holds above VREF06
+     - C2 (ramp_sa); ramp_eq holds above its trip point
    * - 3
      - b high
-     - VSS again; ramp_sa holds above VREF06
+     - the dump diode again; ramp_sa holds above its trip point
 
 Comparator A (ramp_eq against VREF06) gives a, and EQ falls; comparator B
-(ramp_sa against VREF06), enabled from phase 2, gives b, and SAEN rises. So
-t_eq = C1 VREF06/IBTIM and t_sa = (C1 + C2) VREF06/IBTIM, plus delays, and
-with IBTIM = VREF06/R4 both follow R4 (C1 + C2), rppd in kv_bias times the
-MIM here. A ramp holds its charge after its phase, so a and b stay set
-without latches until STB falls; EQ then rises and SAEN falls within one
-cell delay, and the ramps reset in under 1 ns. An idle comparator's nodes
-are held at VDDL, so every read starts from the same state
-(doc/notes/kv_timer.md).
+(ramp_sa against VREF06), enabled from phase 2, gives b, and SAEN rises.
+Each comparator's ramp-side input device is four times as wide as its
+VREF06 side, so it trips at VREF06 - V_off, and
+
+   t_eq = C1 (VREF06 - V_off) / IBTIM + t_A
+
+   t_sa = (C1 + C2) (VREF06 - V_off) / IBTIM + t_A + t_B + t_SAEN
+
+where t_A and t_B are the comparators' delays and t_SAEN is that of the
+SAEN gate. With IBTIM = VREF06/R4 both times follow R4 (C1 + C2), rppd in
+kv_bias times the MIM here. V_off is 55-100 mV and grows with temperature,
+which cancels R4's +170 ppm/K and the comparators' slowdown when hot. It is
+also larger at ss than at ff, which narrows the spread over process.
+
+The comparators' tails copy IBTIM. While IBTIM is dumped it flows through
+the diode XMt, whose gate is sampled on a 37.5 fF MIM and held while a ramp
+charges. Each tail is two units of the diode, so its current follows R4
+like the ramps rather than the NMOS threshold, at no extra current.
+
+A ramp holds its charge after its phase, so a and b stay set without
+latches until STB falls; EQ then rises and SAEN falls within one cell
+delay, and the ramps reset in under 1 ns. An idle comparator's nodes are
+held at VDDL, so every read starts from the same state
+(doc/notes/kv_timer.md, doc/notes/timer_window_crossings.md).
+
+The figures below are from tb_timer (kv_timer and kv_bias schematics) at
+the five corners. The range over every crossing is from 41 runs of
+tb_timer, every process corner at -40 and 85 C under the four supply
+pairs, and typical (``signoff sim signoff/kavrel.toml tb_timer --corner
+CORNER --at temp=T --at vdd=V --at vddl=L``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Five corners
+     - Every crossing
    * - STB to EQ fall, t_eq
-     - 4.77-6.61 ns
+     - 4.84-6.32 ns
+     - 4.72-6.32 ns
    * - STB to SAEN, t_sa
-     - 9.93-13.80 ns; 9.82 ns at ff, 85 C, 3.0 V and 1.08 V
+     - 10.26-13.56 ns
+     - 10.00-13.56 ns
+   * - Sense window, t_sa - t_eq
+     - 5.42-7.24 ns
+     - 5.28-7.24 ns
    * - t_sa, first read from idle against later ones
-     - 0.011 ns at most
+     - 0.009 ns at most
+     - 0.009 ns at most
    * - STB fall to EQ rise, to SAEN fall
      - 0.083 ns, 0.193 ns at most
+     - 0.083 ns, 0.193 ns at most
    * - VDDL current plus IBTIM, 25 MHz
-     - 6.8-12.7 uA (9.5 uA at tt)
+     - 6.5-10.3 uA (8.2 uA at tt)
+     - 6.5-10.3 uA
 
 kavrel: the top
 ~~~~~~~~~~~~~~~
