@@ -409,7 +409,7 @@ read leaves it in after EQ opens, sets the cell current to the trip point,
 and takes from ngspice's ``.noise`` the input-referred noise current density
 S_i(f) (from the cell's source) and the output density S_o(f) (at the
 preamplifier's output). A read integrates the difference current on the
-sense node over the window T = t_sa - t_eq (5.2 ns at ff_hot to 7.2 ns at
+sense node over the window T = t_sa - t_eq (5.4 ns at ff_hot to 7.2 ns at
 ss_cold in tb_timer; the bench takes 5 ns at every corner, the shortest
 window and so the most noise), and the latch samples the preamplifier's
 output at SAEN. The estimate is

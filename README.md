@@ -106,7 +106,7 @@ over the sense window (an estimate from .noise, extracted core; at most 57,
 ss_cold and ff_hot 0.565-0.638 V (clamp bench, extracted clamp path); the
 bias loop's gain margin 7.3 dB (at least 6 dB); the sense amplifier's
 decisions 0 wrong at the five corners and at ff, 85 C, 3.0 V, 1.08 V
-(tb_sa, extracted); SAEN 9.8-13.8 ns after STB (tb_timer, schematic); the
+(tb_sa, extracted); SAEN 10.0-13.6 ns after STB over every crossing of process, temperature and supplies (tb_timer, schematic); the
 bias at each whole-channel bench's operating point 67-79 uA. The four
 planted faults are caught (fault_timer_cap, fault_sar_polarity in kavrel;
 fault_ota_swap, fault_dac_lvs in their leaves). The drawn leaves (their
