@@ -69,6 +69,20 @@ cured the pnp's stops either; the benches now use ngspice's default gmin and
 steps of at most 0.2 ns.
 
 ## Open
+Two more stops on 2026-12-21, in a whole run of the configuration before the
+timer's change (commit 1cb8593): offset sample 26 at 422.19 ns, "cause
+unrecorded", as comparator B switched (ob at 0.38 V, b at 0.54 V, SAEN
+starting), the same at 40 Newton iterations a step (itl4 40) as at 10; and
+the startup bench at sf_cold with VDDH 10 us first, at 10.72 us, while VDDL
+came up through 0.78 V, where ngspice reported DOUT's node as NaN in the
+failing iterations (set ngdebug). Each stop repeats at its instant, and any
+change of step, tolerance or integration method moved the run past it
+(reltol 1e-4, trapezoidal, steps of 10 ns, gmin 1e-10, abstol 1e-14, no
+rshunt, maxord 1 each ran the startup deck to its end). A DC sweep of the
+kit's buf_4 driving DOUT, and of its output devices across zero drain
+voltage, gave no NaN. After the timer's change the same 30 offset samples
+and the 20 startup runs all ran to the end.
+
 Not proven gone (pending: sim_robustness). One clean run does not prove it:
 every deck is deterministic, so a run of the same decks repeats the same
 result, and only new decks (other mismatch seeds, other corners) are new

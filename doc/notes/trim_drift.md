@@ -62,6 +62,15 @@ and 3.30 uA at -40, 27 and 85 C: 1.6 uA of the trim's range spent, and
 -0.25 uA of drift left.
 
 ## Open
+The offset over the 30 mismatch samples at a fixed condition (offset bench,
+tt) moved with these changes and the timer's: the worst trimmed offset is
+0.234 uA (sample 4) against 0.109 uA before, and two more samples lie above
+half a step (0.203 and 0.141 uA). In sample 4 the search keeps code 15,
+where the array's columns trip at 5.23 uA and code 16 would trip near
+4.98 uA, so the calibration column and the array's columns differ there by
+about 0.1 uA (the plan budgets 0.15 uA for calibration against read). The
+cause of the larger difference in that sample was not looked for.
+
 The drift bench (benches/drift/) measures the row trim_drift. What is
 left at a loaded code is temperature, about +0.1 uA from -40 to 85 C on the
 extracted core; the trim's own residual (up to half a step) adds to it at
