@@ -13,17 +13,23 @@ R1-R10 are the findings of the plan's design review (architecture revision
 failing case, and what the circuit does about each. F1-F9 are the faults that
 building the first circuit found. S1-S7 and T1-T4 are the second round
 (the first circuit's review and the review of revision 3), F10-F16 what
-building revision 3 and drawing the sense core found; their figures are in
-the section "Second round" at the end, from the extracted sense core where
-it says so. Figures are from the schematic (no layout
-is drawn yet): the whole-channel figures from the run that
-``doc/results.rst`` names, the block benches' (tb_*) from their runs while
-designing (2026-12-20). tb_bias, tb_sa, tb_clamp and tb_dac were rerun at
-tt and tb_timer at the five corners on 2026-12-21 with the netlists of that
-run; a block figure below is from the design runs unless its text gives the
-later one (tb_timer's t_sa in R3 and F9); "read", "pattern",
-"offset", "startup" and "stability" are the whole-channel benches in
-``benches/``, "tb_*" the block benches in ``benches/blocks/``.
+building revision 3 and drawing the sense core found, and U1-U12 the third
+round, after every row of the specification was met on the extracted core.
+
+Where the figures come from: a failing case's figures are the review's own
+estimates from the kit's model cards, or the design run that the entry
+names. In R1-R10 and F1-F9 the figures under "fix" and "covered by" are from
+the first circuit's runs on the schematic (every leaf as its netlist, no
+layout drawn yet) of 2026-12-20: the whole-channel benches of the whole run
+of that day, the block benches (tb_*) of the design runs, tb_bias, tb_sa,
+tb_clamp and tb_dac rerun at tt and tb_timer at the five corners on
+2026-12-21 where an entry says so (tb_timer's t_sa in R3 and F9). In S1-S7,
+T1-T4 and F10-F16 they are from the runs of 2026-12-21 before the third
+round, with the sense core extracted where the entry says so. In U1-U12
+each entry names its run. The rows' present figures, from the whole
+sign-off run that it names with its commit, are in ``doc/results.rst``;
+"read", "pattern", "offset", "startup" and "stability" are the whole-channel
+benches in ``benches/``, "tb_*" the block benches in ``benches/blocks/``.
 
 Findings of the review (R1-R10)
 -------------------------------
