@@ -407,9 +407,9 @@ otherwise, with the sense core extracted from its layout.
        removed (doc/notes/trim_drift.md). The plan's own proposal, the
        reference column switched with each read, spent 1.6 uA of trim on
        the mirror's lag and left -0.25 uA of drift.
-     - drift bench, row trim_drift (at most 0.3 uA, goal 0.15 uA): 0.141 uA;
-       make drift, five mismatch samples: 0.047-0.234 uA
-       (doc/trim_drift.rst)
+     - drift bench, row trim_drift (at most 0.3 uA, goal 0.15 uA): 0.141 uA
+       with typical devices; make drift, five mismatch samples:
+       0.016-0.234 uA (doc/trim_drift.rst)
    * - U2
      - a calibration cell at 1 uA pins the search at code 31 and READY
        still rises; the host cannot tell
@@ -459,10 +459,13 @@ otherwise, with the sense core extracted from its layout.
      - datasheet limits not over the range
      - the read bench at 27 crossings of process, temperature and the
        supplies (doc/crossings.rst); the datasheet gives the whole range
-     - read: 0 errors at every crossing, access at most 15.27 ns (ss, wcs,
-       85 C, 3.0 V, 1.08 V), clamp 0.569-0.603 V. tb_timer's window misses
-       there (14.14 ns) and at ff, bcs, -40 C (9.44 ns): two rows of the
-       project's own (signoff/pending, doc/notes/timer_window_crossings.md)
+     - read at commit 828159d: 0 errors at every crossing, access at most
+       14.73 ns (ss_cold), clamp 0.569-0.603 V. The first crossing runs
+       found tb_timer's window missed at ss, wcs, 85 C (14.14 ns) and at ff,
+       bcs, -40 C (9.44 ns); the comparators' tails now copy IBTIM and their
+       pairs are 4:1, and the grid of 41 crossings gives 10.00-13.57 ns
+       (rows timer_window_slow_hot and timer_window_fast_cold,
+       doc/notes/timer_window_crossings.md)
    * - U7
      - the datasheet took the 100 us start-up runs as 1 us runs; this
        page's figures were older than the run it named; results named no
