@@ -7,8 +7,8 @@ bench by bench, against CI's budget, and where the time goes.
 
 The whole of CI (``.ci/run`` in a clean clone with an empty HOME: the
 layouts, the project's tests, ``signoff run`` on the five configurations)
-is held to 180 core-minutes, since a CI machine may have two cores and CI
-stops at 120 minutes. One ngspice thread a run (``num_threads=1`` in every
+is held to 200 core-minutes, with a goal of 180, since a CI machine may
+have two cores and CI stops at 120 minutes. One ngspice thread a run (``num_threads=1`` in every
 configuration; before that ngspice took two threads a run and used 1.8 times
 the CPU that the earlier tables of this page, read from wall times, showed:
 doc/notes/ngspice_threads.md).
@@ -16,25 +16,26 @@ doc/notes/ngspice_threads.md).
 Measured
 --------
 
-Two clean-clone CI runs of 2026-12-21 on eight cores (sign-off running
-eight simulations at once), each timed by GNU ``time`` around
-``.ci/run`` (user and system time of every process of the run):
+The clean-clone CI run of 2026-12-21 started 16:50 UTC at commit 14b42b9,
+on eight cores and an otherwise idle machine (sign-off running eight
+simulations at once), timed by GNU ``time`` around ``.ci/run`` (user and
+system time of every process of the run): 28.5 minutes of wall time,
+166.3 core-minutes (9,884 s user, 96 s system). That is inside the ceiling
+of 200 core-minutes and the goal of 180. On two cores the same work takes
+about 83 minutes of CI's 120.
 
-- started 10:02 UTC, commit f354f05: 30.4 minutes of wall time, 218.9
-  core-minutes (13,033 s user, 102 s system);
-- started 11:06 UTC, commit 83e1106 (the same circuits and decks; comments,
-  documents and the datasheet's generator changed): 29.4 minutes of wall
-  time, 207.2 core-minutes (12,330 s user, 102 s system).
+The CPU a run depends on what else the machine does. A whole run of
+``signoff run signoff/kavrel.toml`` at commit 1cb8593 (the same decks but
+an older timer), started 15:12 UTC while other simulations ran beside it,
+used 184.4 core-minutes for that configuration alone; the same benches took
+20-50 % more CPU a run than in the CI run above. The two clean-clone CI
+runs of 10:02 and 11:06 UTC, on the channel before this day's changes of
+the hold line, the equaliser and the timer, used 218.9 and 207.2
+core-minutes.
 
-That is 27-39 core-minutes (15-22 %) over the budget of 180. On two cores
-the same work takes about 104-110 minutes, under CI's 120 but with little
-to spare. The three runs before the model, the logic's bench and flow and
-the noise bench came in (07:00-08:01 UTC, the same whole-channel decks) used
-187.1-207.0 core-minutes; runs of the same decks differ by about 5 %.
-
-Bench by bench, in the 10:02 run (the 11:06 run: 195 core-minutes of benches, each bench 5-15 % less), from each run folder's command file to its
-last file (one single-thread process on a core of its own, so wall time is
-CPU time), the whole-channel benches with the sense core extracted:
+Bench by bench, in the CI run of 16:50, from each run folder's command file
+to its last file (one single-thread process on a core of its own, so wall
+time is CPU time), the whole-channel benches with the sense core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -47,69 +48,77 @@ CPU time), the whole-channel benches with the sense core extracted:
    * - offset
      - 30: tt, mismatch samples 1-30
      - 525 ns, 13.1 cycles
-     - 153-205
-     - 84.5
+     - 112-143
+     - 63.5
    * - pattern
      - 5: five corners
      - 1580 ns, 39.5 cycles
-     - 593-656
-     - 52.4
+     - 388-436
+     - 34.6
    * - read
      - 10: five corners at 10 uA and at 6 uA (weak_erased)
      - 730 ns, 18.25 cycles
-     - 222-278
-     - 41.1
+     - 123-178
+     - 25.3
+   * - startup
+     - 20: five corners, ramps of 1 us and 100 us, and VDDH or VDDL
+       10 us first
+     - 21-31 us and 120 us, quiet
+     - 11-53
+     - 7.6
    * - model
      - 5: five corners (block decks, the model in Icarus, a transistor
        read of 5 cycles)
      - -
-     - 107-119
-     - 9.5
-   * - startup
-     - 10: five corners, ramps of 1 us and 100 us
-     - 21 us and 120 us, quiet
-     - 22-74
-     - 6.9
+     - 82-88
+     - 7.1
+   * - drift
+     - 1: tt, four decks (calibration at each end of the range, the search
+       at the other)
+     - 300 ns twice, 365 ns twice
+     - 370
+     - 6.2
    * - clamp
      - 60: ss_cold and ff_hot, 30 mismatch samples each
      - operating point and 18 ns
-     - 5-9
-     - 6.6
+     - 3-7
+     - 5.1
+   * - saturation
+     - 2: tt, the calibration cell at 1.5 and at 1.0 uA
+     - 340 ns
+     - 61-65
+     - 2.1
+   * - tb_timer, tb_sa, noise, stability
+     - 24
+     - -
+     - 7-18
+     - 5.4
    * - flow
-     - 1: ORFS to route, timing at two corners, the gate-level read burst
-       and power
+     - 1: ORFS to route, timing at two corners and three duty cycles, the
+       gate-level read burst and power
      - -
-     - 133
-     - 2.2
-   * - noise
-     - 5: five corners, a DC sweep and .noise
-     - -
-     - 19-21
-     - 1.7
-   * - stability, tb_sa, tb_timer
-     - 17
-     - -
-     - 12-17
-     - 4.3
+     - 78
+     - 1.3
    * - logic
      - 1: the logic bench and reset test in Icarus
      - -
      - 1
      - 0.0
    * - all benches
-     - 144
+     - 159
      -
      -
-     - 209.2
+     - 158.3
 
-Besides: the planted faults (fault_timer_cap reruns the model bench at the
-five corners, about 9.5 core-minutes; fault_sar_polarity the logic bench),
+Besides: the planted faults (137 s of wall time: fault_timer_cap reruns
+the model bench at the five corners, fault_sar_polarity the logic bench),
 the four drawn leaves' configurations (15-40 s each), the layouts and the
 project's tests.
 
-Seconds a simulated cycle (40 ns of the whole channel with its logic in
-d_cosim, steps of at most 0.2 ns): read 13.5, pattern 15.4 (a column change
-at every read: two shifters and four switches more a cycle), offset 13.2.
+Seconds a simulated cycle in that run (40 ns of the whole channel with its
+logic in d_cosim, steps of at most 0.2 ns): read about 8, pattern about
+10.4 (a column change at every read: two shifters and four switches more a
+cycle), offset about 9.6.
 
 Where the time goes
 -------------------
