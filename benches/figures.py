@@ -126,7 +126,13 @@ def settle_time(t, y, band, t_from):
 # the addressed bit line.
 READ_PLAN = [(290e-9, 1, "v(xbl0.s8)"), (330e-9, 0, "v(xbl0.s8)"), (370e-9, 1, "v(xbl0.s8)"),
              (410e-9, 0, "v(xbl0.s8)"), (450e-9, 1, "v(xbl0.s8)"), (570e-9, 0, "v(xbl0.s8)"),
-             (610e-9, 1, "v(xbl0.s8)"), (650e-9, 0, "v(xbl1.s8)"), (690e-9, 1, "v(xbl2.s8)")]
+             (610e-9, 1, "v(xbl0.s8)"), (650e-9, 0, "v(xbl1.s8)"), (690e-9, 1, "v(xbl2.s8)"),
+             (810e-9, 0, "v(xbl3.s8)")]
+# verify reads of the same run, on column 3: program-verify of 1.0 and
+# 4.0 uA cells (trip 2.5 uA), erase-verify of 10 uA and, after a standby
+# cycle, of 6.0 uA (trip 7.5 uA); the read at 810 ns lies between them
+VERIFY_PLAN = [(730e-9, 0, "v(xbl3.s8)"), (770e-9, 1, "v(xbl3.s8)"), (850e-9, 1, "v(xbl3.s8)"),
+               (930e-9, 0, "v(xbl3.s8)")]
 CAL_START = 10e-9
 PERIOD = 40e-9
 # pattern (benches/pattern.sp): 32 strobes from 290 ns; read k is column
@@ -162,6 +168,10 @@ def read_figures(data, vdd, vddl):
             window.append(span(t, vector(data, line), start, end))
     figures["access_erased_ns"] = max(access[1]) * 1e9
     figures["access_programmed_ns"] = max(access[0]) * 1e9
+    figures["verify_errors"] = errors_of(data, VERIFY_PLAN, half)
+    verify = [access_time(t, dout, half, crossing(t, clk, half, strobe - 1e-9, rising=True), want)
+              for strobe, want, _ in VERIFY_PLAN]
+    figures["access_verify_ns"] = max(verify) * 1e9
     figures["vbl_erased_min_v"] = min(low for low, _ in window)
     figures["vbl_erased_max_v"] = max(high for _, high in window)
     figures["cal_cycles"] = calibration_cycles(data, half)

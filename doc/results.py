@@ -31,8 +31,8 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) +=  ?(\S+)(?: +at= +\S+)?$")
 
 # per bench: the figures shown in the per-run table, in order
 COLUMNS = {
-    "read": ["errors", "access_erased_ns", "access_programmed_ns", "vbl_erased_min_v",
-             "vbl_erased_max_v", "cal_cycles", "trim_code", "ibias_ua"],
+    "read": ["errors", "access_erased_ns", "access_programmed_ns", "verify_errors", "access_verify_ns",
+             "vbl_erased_min_v", "vbl_erased_max_v", "cal_cycles", "trim_code", "ibias_ua"],
     "pattern": ["errors", "iavg_ua", "ibias_ua"],
     "startup": ["settle_us", "settle_ibias_us", "settle_vref06_us", "settle_vclamp_us",
                 "vddh_low_us", "vddl_low_us", "vref06_final_v", "vclamp_final_v", "ivddh_final_ua"],

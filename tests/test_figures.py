@@ -175,22 +175,35 @@ class ReadBench(unittest.TestCase):
     READS = len(figures.READ_PLAN)
 
     def run_of(self, access, vbl_dip=0.58, dips=None, glitch=None, ready_at=290.5e-9, trim_late=None,
-               sat_high=None):
+               sat_high=None, verify=(11e-9, 12e-9, 13e-9, 14e-9), verify_glitch=None):
         """access: one time a read; dips: {read number: lowest V(BL)} where
         given, else every erased read dips to vbl_dip; sat_high: (from, to)
         of a TRIM_SAT pulse, else TRIM_SAT stays low."""
         step = 0.1e-9
-        times = [i * step for i in range(int(740e-9 / step) + 1)]
+        times = [i * step for i in range(int(980e-9 / step) + 1)]
         vddl, vdd = 1.2, 3.3
         clk_pts = [(0, 0)]
-        for k in range(19):
+        for k in range(25):
             edge = 10e-9 + k * 40e-9
             clk_pts += [(edge, 0), (edge + 0.1e-9, vddl), (edge + 18e-9, vddl), (edge + 18.1e-9, 0)]
         dout_pts, wl_pts, saen_pts = [(0, 0)], [(0, 0)], [(0, 0)]
-        lines = {line: [(0, 0.66)] for _, _, line in figures.READ_PLAN}
+        lines = {line: [(0, 0.66)] for _, _, line in figures.READ_PLAN + figures.VERIFY_PLAN}
         level = 0
-        for number, (strobe, want, line) in enumerate(figures.READ_PLAN):
+        reads = [(strobe, want, line, access[number], number) for number, (strobe, want, line)
+                 in enumerate(figures.READ_PLAN)]
+        reads += [(strobe, want, line, verify[number], None) for number, (strobe, want, line)
+                  in enumerate(figures.VERIFY_PLAN)]
+        for strobe, want, line, delay, number in sorted(reads):
             edge = strobe + 0.05e-9
+            if number is None:
+                if verify_glitch is not None and strobe == figures.VERIFY_PLAN[verify_glitch][0]:
+                    want = 1 - want
+                if want != level:
+                    dout_pts += [(edge + delay - 0.05e-9, level * vddl), (edge + delay + 0.05e-9, want * vddl)]
+                    level = want
+                wl_pts += [(edge + 1e-9, 0), (edge + 3e-9, vdd), (edge + 18e-9, vdd), (edge + 19e-9, 0)]
+                saen_pts += [(edge + 11e-9, 0), (edge + 11.1e-9, vddl), (edge + 18e-9, vddl), (edge + 18.1e-9, 0)]
+                continue
             if want != level:
                 cross = edge + access[number]
                 dout_pts += [(cross - 0.05e-9, level * vddl), (cross + 0.05e-9, want * vddl)]
@@ -229,13 +242,30 @@ class ReadBench(unittest.TestCase):
         return figures.read_figures(cols, 3.3, 1.2)
 
     def test_plan(self):
-        # E P E P E in a burst, P E after standby, P on column 1, E on column 2
-        self.assertEqual([want for _, want, _ in figures.READ_PLAN], [1, 0, 1, 0, 1, 0, 1, 0, 1])
+        # E P E P E in a burst, P E after standby, P on column 1, E on column 2, then on
+        # column 3 a read (P) between the verify reads
+        self.assertEqual([want for _, want, _ in figures.READ_PLAN], [1, 0, 1, 0, 1, 0, 1, 0, 1, 0])
         self.assertAlmostEqual(figures.READ_PLAN[5][0] - figures.READ_PLAN[4][0], 120e-9, delta=1e-12)
-        self.assertEqual([line for _, _, line in figures.READ_PLAN[-2:]], ["v(xbl1.s8)", "v(xbl2.s8)"])
+        self.assertEqual([line for _, _, line in figures.READ_PLAN[-3:]], ["v(xbl1.s8)", "v(xbl2.s8)", "v(xbl3.s8)"])
+        # program-verify 1.0 uA (0) and 4.0 uA (1), erase-verify 10 uA (1), and after a standby cycle 6.0 uA (0)
+        self.assertEqual([want for _, want, _ in figures.VERIFY_PLAN], [0, 1, 1, 0])
+        self.assertAlmostEqual(figures.VERIFY_PLAN[3][0] - figures.VERIFY_PLAN[2][0], 80e-9, delta=1e-12)
+        # DOUT moves at every read of the run, so every access can be timed
+        merged = sorted(figures.READ_PLAN + figures.VERIFY_PLAN)
+        self.assertTrue(all(a[1] != b[1] for a, b in zip(merged, merged[1:])))
+
+    def test_verify_figures(self):
+        got = self.figures_of(self.run_of([9e-9] * self.READS, verify=(11e-9, 17e-9, 13e-9, 12e-9)))
+        self.assertEqual(got["verify_errors"], 0)
+        self.assertAlmostEqual(got["access_verify_ns"], 17.0, delta=0.01)
+        got = self.figures_of(self.run_of([9e-9] * self.READS, verify=(11e-9, 12e-9, 13e-9, 17.5e-9)))
+        self.assertAlmostEqual(got["access_verify_ns"], 17.5, delta=0.01)
+        got = self.figures_of(self.run_of([9e-9] * self.READS, verify_glitch=1))
+        self.assertEqual(got["verify_errors"], 1)
+        self.assertEqual(got["errors"], 0)
 
     def test_known_answers(self):
-        access = [9e-9, 12e-9, 14e-9, 13e-9, 16e-9, 11e-9, 15e-9, 10e-9, 12e-9]
+        access = [9e-9, 12e-9, 14e-9, 13e-9, 16e-9, 11e-9, 15e-9, 10e-9, 12e-9, 10e-9]
         got = self.figures_of(self.run_of(access))
         self.assertEqual(got["errors"], 0)
         # worst erased of reads 3, 5, 7 and 9 (the first read is not judged), worst programmed of 2, 4, 6, 8
@@ -250,8 +280,8 @@ class ReadBench(unittest.TestCase):
         self.assertAlmostEqual(got["vbl_erased_max_v"], 0.66 - 0.08 * 0.85 / 4, delta=2e-3)
 
     def test_worst_in_both_orders(self):
-        early = self.figures_of(self.run_of([9e-9, 12e-9, 17e-9, 13e-9, 10e-9, 11e-9, 10e-9, 14e-9, 10e-9]))
-        late = self.figures_of(self.run_of([9e-9, 12e-9, 10e-9, 13e-9, 10e-9, 11e-9, 10e-9, 14e-9, 17e-9]))
+        early = self.figures_of(self.run_of([9e-9, 12e-9, 17e-9, 13e-9, 10e-9, 11e-9, 10e-9, 14e-9, 10e-9, 10e-9]))
+        late = self.figures_of(self.run_of([9e-9, 12e-9, 10e-9, 13e-9, 10e-9, 11e-9, 10e-9, 14e-9, 17e-9, 10e-9]))
         self.assertAlmostEqual(early["access_erased_ns"], 17.0, delta=0.01)
         self.assertAlmostEqual(late["access_erased_ns"], 17.0, delta=0.01)
         self.assertAlmostEqual(early["access_programmed_ns"], 14.0, delta=0.01)
@@ -270,7 +300,7 @@ class ReadBench(unittest.TestCase):
     def test_read_that_never_flips_takes_the_cycle(self):
         # DOUT reaches the fifth read's level only after its cycle: an error and 40 ns
         with redirect_stdout(io.StringIO()) as said:
-            got = self.figures_of(self.run_of([9e-9, 12e-9, 14e-9, 13e-9, 45e-9, 11e-9, 9e-9, 9e-9, 9e-9]))
+            got = self.figures_of(self.run_of([9e-9, 12e-9, 14e-9, 13e-9, 45e-9, 11e-9, 9e-9, 9e-9, 9e-9, 9e-9]))
         self.assertGreaterEqual(got["errors"], 1)
         self.assertAlmostEqual(got["access_erased_ns"], 40.0)
         self.assertIn("never gave DOUT = 1", said.getvalue())
