@@ -38,7 +38,7 @@ rlow low_source low_buffer_in 100
 xlow_buffer lo low_buffer_in bench_vddl 0 sg13g2_buf_2
 
 * channel, columns 3-31 lumped
-xcore vddh vddl 0 clk rst_n rd lo lo lo a1 a0 lo lo lo lo lo lo
+xcore vddh vddl 0 clk rst_n rd lo lo lo a1 a0 lo lo lo lo lo lo lo lo
 + dout ready trim_sat trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
 + seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12

@@ -14,15 +14,15 @@ cwire_selhb SELHB VSS {cols*2f}
 
 * channel core
 .subckt kavrel_core VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
-+ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
++ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 MODE1 MODE0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF DLH
 + SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
 + SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
 + SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
 
 * logic inputs
-aadc [CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT]
-+ [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout] kv_adc
+aadc [CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 MODE1 MODE0 DOUT]
++ [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 dmode1 dmode0 ddout] kv_adc
 .model kv_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
 * input pin loads
 cload_clk CLK VSS 3f  $ about 3 fF of standard-cell input and wire each
@@ -39,13 +39,15 @@ cload_trim_in3 TRIM_IN3 VSS 3f
 cload_trim_in2 TRIM_IN2 VSS 3f
 cload_trim_in1 TRIM_IN1 VSS 3f
 cload_trim_in0 TRIM_IN0 VSS 3f
+cload_mode1 MODE1 VSS 3f
+cload_mode0 MODE0 VSS 3f
 
 * logic in d_cosim
-actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
+actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 dmode1 dmode0 ddout]
 + [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready dtsat] kv_ctrl_sim
++ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dmargin_a_n dmargin_b dtrs4 dtr3 dtr2 dtr1 dtr0 dready dtsat] kv_ctrl_sim
 .model kv_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kv_ctrl.vvp"] delay=200p
 
 * logic outputs
@@ -53,11 +55,11 @@ actrl [dclk drst drd da4 da3 da2 da1 da0 dld dti4 dti3 dti2 dti1 dti0 ddout]
 adac [dsel31 dsel30 dsel29 dsel28 dsel27 dsel26 dsel25 dsel24 dsel23 dsel22
 + dsel21 dsel20 dsel19 dsel18 dsel17 dsel16 dsel15 dsel14 dsel13 dsel12
 + dsel11 dsel10 dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0
-+ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dtrs4 dtr3 dtr2 dtr1 dtr0 dready dtsat]
++ dselcal dselrefn dwlrenn dwlcen dwlen dstb dhalfn dmargin_a_n dmargin_b dtrs4 dtr3 dtr2 dtr1 dtr0 dready dtsat]
 + [SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
 + SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12
 + SELD11 SELD10 SELD9 SELD8 SELD7 SELD6 SELD5 SELD4 SELD3 SELD2 SELD1 SELD0
-+ SELDCAL SELDNREF WLRDN WLCD WLED STBD HALFDN TRSD4 TRD3 TRD2 TRD1 TRD0 READYD TSATD] kv_dac_br
++ SELDCAL SELDNREF WLRDN WLCD WLED STBD HALFDN MARGIN_A_DN MARGIN_B_D TRSD4 TRD3 TRD2 TRD1 TRD0 READYD TSATD] kv_dac_br
 .model kv_dac_br dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 xbsr SELREFL SELDNREF VDDL VSS sg13g2_inv_2
 xbwr WLRENL WLRDN VDDL VSS sg13g2_inv_2
@@ -65,6 +67,8 @@ xbwc WLCENL WLCD VDDL VSS sg13g2_buf_2
 xbwl WLEN WLED VDDL VSS sg13g2_buf_2
 xbst STB STBD VDDL VSS sg13g2_buf_2
 xbhf HALFL HALFDN VDDL VSS sg13g2_inv_2
+xbma MARGIN_AL MARGIN_A_DN VDDL VSS sg13g2_inv_2
+xbmb MARGIN_BL MARGIN_B_D VDDL VSS sg13g2_buf_2
 xbr4 TRIM4 TRSD4 VDDL VSS sg13g2_inv_2
 xbr3 TRIM3 TRD3 VDDL VSS sg13g2_buf_2
 xbr2 TRIM2 TRD2 VDDL VSS sg13g2_buf_2
@@ -89,14 +93,16 @@ xwlc WLCENL WLCAL VDDL VDDH VSS kv_wldrv
 xclamp VDDH VSS IBCL VREF06 VCLAMP VCLAMP DL DLREF DLH SAIN SAREF kv_clamp
 xref VDDH VSS SAIN SAREF EQHB kv_ref
 
-* trim dac and its shifters
+* trim dac, margin steering and their shifters
 xlt4 TRIM4 T4 T4B VDDL VDDH VSS kv_ls
 xlt3 TRIM3 T3 T3B VDDL VDDH VSS kv_ls
 xlt2 TRIM2 T2 T2B VDDL VDDH VSS kv_ls
 xlt1 TRIM1 T1 T1B VDDL VDDH VSS kv_ls
 xlt0 TRIM0 T0 T0B VDDL VDDH VSS kv_ls
 xlhf HALFL HF HFB VDDL VDDH VSS kv_ls
-xdac VDDH VSS IBDAC SAIN SAREF T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B HF HFB kv_dac
+xlma MARGIN_AL MA MAB VDDL VDDH VSS kv_ls
+xlmb MARGIN_BL MB MBB VDDL VDDH VSS kv_ls
+xdac VDDH VSS IBDAC SAIN SAREF T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B HF HFB MA MAB MB MBB kv_dac
 
 * timer, equaliser drive, sense amplifier
 xtim VDDL VSS IBTIM VREF06 STB EQ SAEN kv_timer
@@ -129,13 +135,13 @@ cwire_eq EQ VSS 2.4f  $ 30 um of Metal2 or Metal3, kv_timer to xleq
 
 * channel with columns
 .subckt kavrel VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
-+ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
++ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 MODE1 MODE0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN
 + BL31 BL30 BL29 BL28 BL27 BL26 BL25 BL24 BL23 BL22 BL21 BL20 BL19 BL18
 + BL17 BL16 BL15 BL14 BL13 BL12 BL11 BL10 BL9 BL8 BL7 BL6 BL5 BL4 BL3 BL2
 + BL1 BL0 BLCAL BLREF WLREF WLCAL WREN
 xcore VDDH VDDL VSS CLK RST_N RD A4 A3 A2 A1 A0 TRIM_LD
-+ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
++ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 MODE1 MODE0 DOUT READY TRIM_SAT TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 WLEN BLCAL BLREF WLREF WLCAL WREN DL DLREF DLH
 + SELD31 SELD30 SELD29 SELD28 SELD27 SELD26 SELD25 SELD24 SELD23 SELD22
 + SELD21 SELD20 SELD19 SELD18 SELD17 SELD16 SELD15 SELD14 SELD13 SELD12

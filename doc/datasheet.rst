@@ -85,6 +85,11 @@ Ports
      - VDDL
      - read request and column, set up before CLK's rise; A is taken while
        CLK is low
+   * - MODE[1:0]
+     - in
+     - VDDL
+     - level of the next read, sampled on CLK's fall: 00 read, 01
+       program-verify (trip 2.5 uA), 10 erase-verify (trip 7.5 uA), 11 read
    * - TRIM_LD, TRIM_IN[4:0]
      - in
      - VDDL
@@ -212,12 +217,18 @@ run (clock, DOUT, the trim code, READY).
    * - RD, A, TRIM_LD, TRIM_IN set up before CLK's rise
      - A is taken while CLK is low, RD and TRIM_LD at the rise: stable from
        CLK's fall to its rise
+   * - MODE set up before CLK's fall
+     - half a cycle ahead of the read: MODE is sampled at the CLK fall that
+       precedes the read's rise. It must be settled 8 ns after the CLK rise
+       before that fall (10 ns ahead of the fall at 45 % duty) and held until
+       the next rise, as the flow times it; the setup slack from MODE to the
+       margin registers is then 10.25 ns at 45 % duty (slow Liberty, 5 %
+       derate; flow run of 2026-12-21 with the MODE port)
    * - DOUT valid after CLK's rise
      - the access time below (at most 17 ns by design, so that the search
        samples it on CLK's fall at the shortest high half, 18 ns); with DOUT
        at 17 ns the logic's setup slack from DOUT to the trim register is
-       0.77 ns at 45 % duty and 2.77 ns at 50 % (flow, slow Liberty, 5 %
-       derate)
+       0.87 ns at 45 % duty and 2.87 ns at 50 % (the same run)
    * - Calibration
      - 7 cycles from the CLK rise that samples RST_N high to READY
    * - Start-up
@@ -1013,8 +1024,9 @@ Logic
 
 ``rtl/kv_ctrl.sv`` has one clock, CLK. Its rising edge is the read strobe:
 the logic samples RD and TRIM_LD there, and takes A through a latch that is
-open while CLK is low. DOUT is sampled, and TRIM and HALF change, on the
-falling edge, so that the trim DAC settles in the idle half.
+open while CLK is low. DOUT and MODE are sampled, and TRIM, HALF and the
+margin's steering change, on the falling edge, so that the trim DAC and the
+margin settle in the idle half.
 
 - Reset (RST_N low, asynchronous): TRIM = 10000, HALF on, every bit line on
   the hold line, the reference row on, no strobe.
@@ -1026,9 +1038,57 @@ falling edge, so that the trim DAC settles in the idle half.
   code ends at 31 with DOUT low or at 0 with DOUT high, and cleared by reset
   and TRIM_LD.
 - Run: a cycle with RD high at its rising edge is a read of column A; a
-  cycle with RD low is standby.
+  cycle with RD low is standby. The read's level is the one MODE gave at
+  the falling edge before it (below).
 - TRIM_LD (test port) loads TRIM_IN on each falling edge while it is high
   and, sampled high at a rising edge, ends calibration at once.
+
+Read levels: the margin is 20 units of the trim DAC's 0.125 uA unit in two
+groups of 10, A and B, each steered to SAIN (the cell side) or SAREF as a
+trim group is. With n units on SAIN the cell side gains (2n - 20) x
+0.125 uA, so the trip moves from the reference cell's 5 uA by 2.5 uA either
+way. A programmed cell passes program-verify when it reads 0; an erased
+cell passes erase-verify when it reads 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE
+     - Level
+     - MARGIN_A_N
+     - MARGIN_B
+     - Units on SAIN
+     - Trip
+   * - 00, 11
+     - read
+     - 0
+     - 0
+     - 10 (A)
+     - 5 uA
+   * - 01
+     - program-verify
+     - 0
+     - 1
+     - 20
+     - 2.5 uA
+   * - 10
+     - erase-verify
+     - 1
+     - 0
+     - 0
+     - 7.5 uA
+
+The margin registers take MODE at every falling edge from the one before
+the first run-mode cycle on: the falling edge of calibration cycle 7, or
+the one before a rising edge with TRIM_LD high. Until then they hold the
+read level whatever MODE holds, so the calibration's reads are at the read
+level and the read at READY's rising edge already has its own. A change of
+level therefore comes in the idle half before the read, as a change of
+TRIM does, and never inside a read. The trips above are nominal (10 DAC steps
+of 0.25 uA); the logic bench checks the levels on the model (program-verify
+of 1.0 and 4.0 uA cells reads 0 and 1, erase-verify of 10 and 6.0 uA cells
+reads 1 and 0), and no transistor run of the verify reads has been made at
+this revision.
 
 Strobes: STB is CLK gated by a latch that is open while CLK is low (an
 integrated clock gate), so it is high for the CLK-high half of a read;
@@ -1036,14 +1096,16 @@ WLEN (array row), WLCEN (calibration row) and the selects are STB split by
 mode and address, so every read, calibration reads included, moves its line
 from DLH onto DL for the CLK-high half. Registers: a 4-bit sequence (0
 reset, 1-7 the calibration cycle, 8 run; READY is its top bit), the trim
-code and HALF. Their clocks are gated the same way: the sequence's stops
-once it reaches run, and the trim registers' falling edge passes only in
-the trials and under TRIM_LD, so in run mode CLK reaches only the latches
-(doc/notes/logic_current.md).
+code, HALF and the two margin bits. Their clocks are gated the same way:
+the sequence's stops once it reaches run, the trim registers' falling edge
+passes only in the trials and under TRIM_LD, and the margin registers' only
+when the level changes, so in run mode at one level CLK reaches only the
+latches (doc/notes/logic_current.md).
 
 Every output is 0 in reset, so the channel's all-zero state is its reset
-state: the reference select and row enable and HALF leave active low
-(SELREF_N, WLREN_N, HALF_N), and the trim code leaves as its
+state: the reference select and row enable, HALF and margin group A's
+steering leave active low (SELREF_N, WLREN_N, HALF_N, MARGIN_A_N), so reset
+is the read level, and the trim code leaves as its
 two's-complement offset from mid-scale, TRIM_S = TRIM - 16 (the reset code
 10000 is TRIM_S = 00000); ``cells/kavrel.spice`` restores the polarity in
 the kit cells after the logic. In ngspice the logic runs in one d_cosim

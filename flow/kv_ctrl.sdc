@@ -10,6 +10,11 @@ set_clock_transition 0.5 [get_clocks CLK]
 set ctrl_inputs [get_ports {RST_N RD A[*] TRIM_LD TRIM_IN[*]}]
 set_input_delay -clock CLK -max 8.0 $ctrl_inputs
 set_input_delay -clock CLK -min 1.0 $ctrl_inputs
+# MODE comes from the host's rise-clocked registers as RD does, but the margin
+# registers take it at CLK's fall: delays from the rise make its setup a
+# half-cycle path to the fall, which sta.tcl reports by name
+set_input_delay -clock CLK -max 8.0 [get_ports {MODE[*]}]
+set_input_delay -clock CLK -min 1.0 [get_ports {MODE[*]}]
 set_input_delay -clock CLK -max 17.0 [get_ports DOUT]
 set_input_delay -clock CLK -min 1.0 [get_ports DOUT]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]

@@ -25,7 +25,7 @@ fi
 # the one line 'NAME = number' of a log
 figure() {
   local log=$1 name=$2 line
-  line=$(grep -E "^$name = -?[0-9.]+(e[-+]?[0-9]+)?$" "$log")
+  line=$(grep -E "^$name = -?[0-9]+(\.[0-9]+)?(e[-+]?[0-9]+)?$" "$log")
   [ "$(printf '%s\n' "$line" | grep -c .)" -eq 1 ] || fail "$log has no single line '$name = number'"
   printf '%s\n' "$line"
 }
@@ -40,7 +40,7 @@ for corner in slow fast; do
 done
 slack_slow=$(figure sta_slow.log slack_slow_ns) || exit 1
 slack_fast=$(figure sta_fast.log slack_fast_ns) || exit 1
-# the ends of the duty cycle, and the path from DOUT into the trim code at each duty
+# the ends of the duty cycle, and the paths from DOUT into the trim code and from MODE into the margin at each duty
 duty_figures=()
 for corner in slow fast; do
   for duty in 45 55; do
@@ -50,6 +50,9 @@ for corner in slow fast; do
   for duty in 50 45 55; do
     path=$(grep -E "^dout_trim_path_${corner}_duty$duty: " sta_$corner.log) || fail "sta_$corner.log names no DOUT-to-TRIM path at $duty %"
     line=$(figure sta_$corner.log "dout_trim_slack_${corner}_duty${duty}_ns") || exit 1
+    duty_figures+=("$path" "$line")
+    path=$(grep -E "^mode_path_${corner}_duty$duty: " sta_$corner.log) || fail "sta_$corner.log names no MODE-to-margin path at $duty %"
+    line=$(figure sta_$corner.log "mode_slack_${corner}_duty${duty}_ns") || exit 1
     duty_figures+=("$path" "$line")
   done
 done

@@ -60,6 +60,30 @@ proc dout_trim_slack {} {
   return $worst
 }
 
+# the worst setup path from MODE into the margin registers, which must take
+# it on CLK's fall: {slack_ns endpoint}. The clock gate's latch, open while
+# CLK is high, borrows and is timed by setup_slack.
+proc mode_slack {} {
+  set worst {1e30 none}
+  foreach path [find_timing_paths -from [get_ports {MODE[*]}] -path_delay max -group_path_count 1000 -endpoint_path_count 1] {
+    if {[$path is_latch_check]} {
+      continue
+    }
+    set pin [get_full_name [$path pin]]
+    if {[[$path target_clk_edge] transition] ne "v"} {
+      error "MODE reaches $pin, which is not clocked on CLK's fall"
+    }
+    set slack [expr {[$path slack] * 1e9}]
+    if {$slack < [lindex $worst 0]} {
+      set worst [list $slack $pin]
+    }
+  }
+  if {[lindex $worst 1] eq "none"} {
+    error "no timed path from MODE to a register on CLK's fall"
+  }
+  return $worst
+}
+
 if {$corner ne "typ"} {
   # CLK as routed (50 %), then the datasheet's ends of its duty cycle. A clock
   # defined again under its own name keeps the port delays and its transition
@@ -78,10 +102,13 @@ if {$corner ne "typ"} {
       error "no constrained path at $corner: the sdc has no clock"
     }
     lassign [dout_trim_slack] dout_slack dout_end
+    lassign [mode_slack] mode_slack mode_end
     report_checks -path_delay max -format full_clock_expanded -digits 3 > reports_sta_${tag}_setup.txt
     report_checks -path_delay min -format full_clock_expanded -digits 3 > reports_sta_${tag}_hold.txt
     puts "dout_trim_path_${corner}_duty$duty: DOUT to $dout_end"
     puts [format "dout_trim_slack_${corner}_duty${duty}_ns = %.4f" $dout_slack]
+    puts "mode_path_${corner}_duty$duty: MODE to $mode_end on CLK's fall"
+    puts [format "mode_slack_${corner}_duty${duty}_ns = %.4f" $mode_slack]
     puts [format "setup_slack_${tag}_ns = %.4f" $setup]
     puts [format "hold_slack_${tag}_ns = %.4f" $hold]
     puts [format "slack_${tag}_ns = %.4f" [expr {min($setup, $hold)}]]

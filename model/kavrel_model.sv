@@ -3,8 +3,9 @@
 // kavrel_model: real-number model of the Kavrel read channel's analog part
 // (everything but rtl/kv_ctrl.sv), driven by the logic's outputs.
 //
-//   dI      = Icell - Iref - Ios + Itrim                 signed, cell side
+//   dI      = Icell - Iref - Ios + Itrim + Imargin       signed, cell side
 //   Itrim   = STEP (TRIM_S + 1/2) - HALF IHALF           5-bit DAC, half unit
+//   Imargin = (STEP/2) (2 n - 20)                        n of the 20 margin units on SAIN
 //   dV      = A_PRE dI R (1 - exp(-(t_sa - t_eq) / (R C)))
 //   t_latch = t_0 + tau ln(V_1 / min(|dV|, V_1))         the preamp limits at V_1
 //   t_acc   = t_stb + t_sa + t_latch                     from CLK's rise
@@ -44,6 +45,8 @@ module kavrel_model #(
     input  logic        SELREF_N,
     input  logic        WLREN_N,
     input  logic        HALF_N,
+    input  logic        MARGIN_A_N,
+    input  logic        MARGIN_B,
     input  logic [4:0]  TRIM_S,
     // the array and the channel's own draw
     input  real         icell_ua,   // the addressed array cell
@@ -68,6 +71,15 @@ module kavrel_model #(
 
   function automatic real itrim_ua(input logic [4:0] code, input logic half);
     return STEP_UA * ($itor($signed(code)) + 0.5) - (half ? HALF_UA : 0.0);
+  endfunction
+
+  // margin: group A of 10 units on SAIN unless MARGIN_A_N, group B of 10 on
+  // SAIN while MARGIN_B. n is 10 in a read, 20 in program-verify (trip 10
+  // steps below the reference) and 0 in erase-verify (10 steps above it).
+  function automatic real imargin_ua(input logic a_n, input logic b);
+    int n;
+    n = (a_n ? 0 : 10) + (b ? 10 : 0);
+    return STEP_UA / 2.0 * (2 * n - 20);
   endfunction
 
   // current on DL at SAEN: every array line on DL whose row is up, and the
@@ -109,7 +121,7 @@ module kavrel_model #(
     #(T_SA_NS);
     if (stb_t === 1'b1) begin
       di_ua = idl_ua() - ((!SELREF_N && !WLREN_N) ? iref_ua : 0.0) - ios_ua
-              + itrim_ua(TRIM_S, !HALF_N);
+              + itrim_ua(TRIM_S, !HALF_N) + imargin_ua(MARGIN_A_N, MARGIN_B);
       dv_v  = A_PRE * di_ua * 1e-6 * R_SAIN_KOHM * 1e3
               * (1.0 - $exp(-(T_SA_NS - T_EQ_NS) / tau_sain_ns));
       dout_next = (dv_v > 0.0);

@@ -1,6 +1,3 @@
-// kv_ctrl: control logic of the Kavrel read channel (modes, timing and
-// registers: doc/datasheet.rst, Logic)
-
 `timescale 1ns / 1ps
 
 module kv_ctrl (
@@ -10,6 +7,7 @@ module kv_ctrl (
     input  logic [4:0]  A,
     input  logic        TRIM_LD,
     input  logic [4:0]  TRIM_IN,
+    input  logic [1:0]  MODE,       // level of the next read: 00 and 11 read, 01 program-verify, 10 erase-verify
     input  logic        DOUT,       // 1: the cell side draws more than the reference side
     output logic [31:0] SEL,        // read switches: the addressed one while a read's CLK is high
     output logic        SELCAL,     // calibration column's read switch, in calibration reads
@@ -19,6 +17,8 @@ module kv_ctrl (
     output logic        WLEN,       // array row strobe
     output logic        STB,        // sense strobe (to the timer)
     output logic        HALF_N,     // half-step unit on the reference side during trials, active low
+    output logic        MARGIN_A_N, // margin group A on SAREF (0: on SAIN)
+    output logic        MARGIN_B,   // margin group B on SAIN (0: on SAREF)
     output logic [4:0]  TRIM_S,     // trim code TRIM - 16, two's complement
     output logic        READY,      // calibration done
     output logic        TRIM_SAT    // the search ended pinned at code 0 or 31
@@ -36,9 +36,11 @@ module kv_ctrl (
   logic       gate_run;   // clock-gate latch: array read
   logic       gate_cal;   // clock-gate latch: calibration read
   logic       gate_st;    // clock-gate latch: the sequence counter
-  logic       gate_trim;  // clock-gate latch: trim code and half unit
+  logic       gate_fall;  // clock-gate latch: trim code, half unit and margin
   logic       clk_st;     // gated CLK of the sequence counter
-  logic       clk_trim;   // gated inverted CLK of the trim registers
+  logic       clk_fall;   // gated inverted CLK of the falling-edge registers
+  logic       margin_a_next; // steering for the read at the coming rising edge
+  logic       margin_b_next;
   logic [4:0] addr;       // column address, latched while CLK is low
 
   // Run follows cycle 7, or any cycle with a load request, and stays.
@@ -57,7 +59,7 @@ module kv_ctrl (
   assign READY = run;
 
   // Falling edge: SAR decision and trim update.
-  always_ff @(posedge clk_trim or negedge RST_N) begin
+  always_ff @(posedge clk_fall or negedge RST_N) begin
     if (!RST_N) begin
       TRIM   <= 5'b10000;
       HALF   <= 1'b1;
@@ -82,6 +84,22 @@ module kv_ctrl (
           pinned <= (TRIM[4:1] == 4'b1111 && !DOUT) || (TRIM[4:1] == 4'b0000 && DOUT);
         end
       endcase
+    end
+  end
+
+  // Falling edge: the level of the read at the coming rising edge. MODE
+  // counts only where that edge is in run mode, so every calibration read is
+  // at the read level and the first run read already has its own.
+  assign margin_a_next = to_run && MODE == 2'b10;
+  assign margin_b_next = to_run && MODE == 2'b01;
+
+  always_ff @(posedge clk_fall or negedge RST_N) begin
+    if (!RST_N) begin
+      MARGIN_A_N <= 1'b0;
+      MARGIN_B   <= 1'b0;
+    end else begin
+      MARGIN_A_N <= margin_a_next;
+      MARGIN_B   <= margin_b_next;
     end
   end
 
@@ -110,14 +128,16 @@ module kv_ctrl (
     if (!CLK) addr = A;
   end
 
-  // CLK high: the trim registers' gate, for the falling edge.
+  // CLK high: the falling-edge registers' gate. It passes in the trials,
+  // under TRIM_LD and when the read's level changes, so in a run at one
+  // level CLK still reaches only the latches.
   always_latch begin
-    if (!RST_N)   gate_trim = 1'b1;
-    else if (CLK) gate_trim = TRIM_LD || trial;
+    if (!RST_N)   gate_fall = 1'b1;
+    else if (CLK) gate_fall = TRIM_LD || trial || margin_a_next != MARGIN_A_N || margin_b_next != MARGIN_B;
   end
 
   assign clk_st   = CLK & gate_st;
-  assign clk_trim = ~CLK & gate_trim;
+  assign clk_fall = ~CLK & gate_fall;
   assign WLEN   = CLK & gate_run;
   assign WLCEN  = CLK & gate_cal;
   assign STB    = WLEN | WLCEN;

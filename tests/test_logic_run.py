@@ -42,6 +42,7 @@ def run(tb, reset, status=0, compile_fail=False):
 
 GOOD_TB = ("miss: SAR code 3 (1.0 ns, cycle 1)\\n"
            "trim_sat: calibration cell 1.50 uA, offset +0.30 uA: code 31, TRIM_SAT 1 at READY's rise\\n"
+           "verify: program-verify 1.0 uA reads 0, 4.0 uA reads 1\\n"
            "failures = 1\\n")
 GOOD_RESET = "unknown_outputs = 0\\n"
 
@@ -54,6 +55,7 @@ class RunScript(unittest.TestCase):
         self.assertIn("unknown_outputs = 0\n", out)
         self.assertIn("miss: SAR code 3", out)
         self.assertIn("trim_sat: calibration cell 1.50 uA, offset +0.30 uA: code 31, TRIM_SAT 1", out)
+        self.assertIn("verify: program-verify 1.0 uA reads 0, 4.0 uA reads 1", out)
 
     def test_missing_figure_fails(self):
         self.assertNotEqual(run("miss: x\\n", GOOD_RESET)[0], 0)

@@ -9,6 +9,7 @@ module kv_ctrl_tb;
   localparam real EDGE_UA    = 0.01;   // offsets this far either side of a code's edge
   localparam real I_ERASED   = 10.0;
   localparam real I_PROG     = 1.0;
+  localparam real MARGIN_UA  = 10 * STEP_UA;  // 20 units of STEP_UA/2, all on one side
   localparam int  MAX_CYCLES = 4000;
   localparam int  MAX_LINES  = 100;
 
@@ -19,9 +20,10 @@ module kv_ctrl_tb;
   logic [4:0]  A = 5'd0;
   logic        TRIM_LD = 1'b0;
   logic [4:0]  TRIM_IN = 5'd0;
+  logic [1:0]  MODE = 2'b00;
   logic        DOUT;
   logic [31:0] SEL;
-  logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, READY, TRIM_SAT;
+  logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, MARGIN_A_N, MARGIN_B, READY, TRIM_SAT;
   logic [4:0]  TRIM_S;
   logic [31:0] BL_ON_DL, BL_ON_DLH;
   real         icell_ua = I_PROG;
@@ -31,16 +33,17 @@ module kv_ctrl_tb;
   real         di_ua, dv_v, t_acc_ns;
 
   kv_ctrl u_ctrl (
-      .CLK(CLK), .RST_N(RST_N), .RD(RD), .A(A), .TRIM_LD(TRIM_LD), .TRIM_IN(TRIM_IN),
+      .CLK(CLK), .RST_N(RST_N), .RD(RD), .A(A), .TRIM_LD(TRIM_LD), .TRIM_IN(TRIM_IN), .MODE(MODE),
       .DOUT(DOUT), .SEL(SEL), .SELCAL(SELCAL), .SELREF_N(SELREF_N), .WLREN_N(WLREN_N),
-      .WLCEN(WLCEN), .WLEN(WLEN), .STB(STB), .HALF_N(HALF_N), .TRIM_S(TRIM_S), .READY(READY),
-      .TRIM_SAT(TRIM_SAT)
+      .WLCEN(WLCEN), .WLEN(WLEN), .STB(STB), .HALF_N(HALF_N), .MARGIN_A_N(MARGIN_A_N),
+      .MARGIN_B(MARGIN_B), .TRIM_S(TRIM_S), .READY(READY), .TRIM_SAT(TRIM_SAT)
   );
 
   kavrel_model #(.STEP_UA(STEP_UA), .HALF_UA(HALF_UA)) u_ch (
       .STB(STB), .WLEN(WLEN), .WLCEN(WLCEN), .SEL(SEL), .SELCAL(SELCAL),
-      .SELREF_N(SELREF_N), .WLREN_N(WLREN_N), .HALF_N(HALF_N), .TRIM_S(TRIM_S),
-      .icell_ua(icell_ua), .ical_ua(ical_ua), .iref_ua(iref_ua), .ios_ua(ios_ua),
+      .SELREF_N(SELREF_N), .WLREN_N(WLREN_N), .HALF_N(HALF_N), .MARGIN_A_N(MARGIN_A_N),
+      .MARGIN_B(MARGIN_B), .TRIM_S(TRIM_S), .icell_ua(icell_ua), .ical_ua(ical_ua), .iref_ua(iref_ua),
+      .ios_ua(ios_ua),
       .DOUT(DOUT), .BL_ON_DL(BL_ON_DL), .BL_ON_DLH(BL_ON_DLH),
       .di_ua(di_ua), .dv_v(dv_v), .t_acc_ns(t_acc_ns)
   );
@@ -50,7 +53,7 @@ module kv_ctrl_tb;
   // failures
   int failures = 0;
   int ncyc = 0;
-  int n_cal = 0, n_read = 0, n_sample = 0;
+  int n_cal = 0, n_read = 0, n_sample = 0, n_level = 0;
 
   task automatic miss(input string what);
     failures++;
@@ -67,8 +70,11 @@ module kv_ctrl_tb;
   // scoreboard: what each cycle is, from the header's modes alone
   typedef enum int {K_NONE, K_CAL, K_RUN} kind_t;
   typedef enum int {S_RESET, S_CAL, S_RUN} mode_t;
+  typedef enum int {L_READ, L_PROGRAM_VERIFY, L_ERASE_VERIFY} level_t;
   kind_t      kind = K_NONE;
   mode_t      sb_mode = S_RESET;
+  level_t     sb_level = L_READ;     // set at the falling edge for the coming rising edge
+  level_t     read_level = L_READ;   // the level of the cycle under way
   int         sb_cyc = 0;
   logic [4:0] col = 5'd0;
   logic       sb_ready = 1'b0;
@@ -83,20 +89,47 @@ module kv_ctrl_tb;
       sb_cyc   = 0;
       sb_ready = 1'b0;
       kind     = K_NONE;
+      read_level = L_READ;
     end else if (sb_mode == S_RUN || TRIM_LD || (sb_mode == S_CAL && sb_cyc == 7)) begin
       sb_mode  = S_RUN;
       sb_ready = 1'b1;
       if (RD) kind = K_RUN;
       else kind = K_NONE;
       col = A;
+      read_level = sb_level;
     end else begin
       sb_mode = S_CAL;
       sb_cyc++;
       if (sb_cyc <= 6) kind = K_CAL;
       else kind = K_NONE;
       sb_trim_known = 1'b0;
+      read_level = sb_level;
     end
   end
+
+  // MODE counts from the falling edge before a run-mode cycle: the one in
+  // calibration cycle 7, or the one before TRIM_LD ends calibration
+  function automatic level_t mode_level(input logic [1:0] m);
+    case (m)
+      2'b01:   return L_PROGRAM_VERIFY;
+      2'b10:   return L_ERASE_VERIFY;
+      default: return L_READ;
+    endcase
+  endfunction
+
+  always @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) sb_level = L_READ;
+    else if (sb_mode == S_RUN || TRIM_LD || (sb_mode == S_CAL && sb_cyc == 7)) sb_level = mode_level(MODE);
+    else sb_level = L_READ;
+  end
+
+  function automatic real trip_ua(input level_t level);
+    case (level)
+      L_PROGRAM_VERIFY: return iref_ua - MARGIN_UA;
+      L_ERASE_VERIFY:   return iref_ua + MARGIN_UA;
+      default:          return iref_ua;
+    endcase
+  endfunction
 
   always @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -116,7 +149,7 @@ module kv_ctrl_tb;
   end
 
   // sampled checks, every ns between edges, at most one miss a check a cycle
-  localparam int NCHK = 13;
+  localparam int NCHK = 15;
   int  last_miss[NCHK];
   bit  chk_on = 1'b0;
   initial foreach (last_miss[i]) last_miss[i] = -1;
@@ -156,6 +189,8 @@ module kv_ctrl_tb;
       miss($sformatf("TRIM_S %b, expected %b", TRIM_S, sb_trim));
     end
     expect_bit(11, TRIM_SAT, sb_sat, "TRIM_SAT");
+    expect_bit(12, MARGIN_A_N, sb_level == L_ERASE_VERIFY, "MARGIN_A_N");
+    expect_bit(13, MARGIN_B, sb_level == L_PROGRAM_VERIFY, "MARGIN_B");
   endtask
 
   initial begin
@@ -218,23 +253,41 @@ module kv_ctrl_tb;
 
   task automatic reset_values(input string when);
     if (SEL !== 32'd0 || SELCAL !== 1'b0 || SELREF_N !== 1'b0 || WLREN_N !== 1'b0 ||
-        WLCEN !== 1'b0 || WLEN !== 1'b0 || STB !== 1'b0 || HALF_N !== 1'b0 ||
-        TRIM_S !== 5'd0 || READY !== 1'b0 || TRIM_SAT !== 1'b0)
-      miss($sformatf("outputs not at reset values %s: SEL %h SELCAL %b SELREF_N %b WLREN_N %b WLCEN %b WLEN %b STB %b HALF_N %b TRIM_S %b READY %b TRIM_SAT %b",
-                     when, SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, TRIM_S, READY, TRIM_SAT));
+        WLCEN !== 1'b0 || WLEN !== 1'b0 || STB !== 1'b0 || HALF_N !== 1'b0 || MARGIN_A_N !== 1'b0 ||
+        MARGIN_B !== 1'b0 || TRIM_S !== 5'd0 || READY !== 1'b0 || TRIM_SAT !== 1'b0)
+      miss($sformatf("outputs not at reset values %s: SEL %h SELCAL %b SELREF_N %b WLREN_N %b WLCEN %b WLEN %b STB %b HALF_N %b MARGIN_A_N %b MARGIN_B %b TRIM_S %b READY %b TRIM_SAT %b",
+                     when, SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, MARGIN_A_N, MARGIN_B,
+                     TRIM_S, READY, TRIM_SAT));
   endtask
 
-  // a calibration from a reset; READY's cycle, the final code and TRIM_SAT checked
+  // MODE moved 5 ns after every edge while stirred, to values from a 16-bit LFSR
+  bit          stir = 1'b0;
+  logic [15:0] stir_lfsr = 16'hace1;
+
+  task automatic stir_mode();
+    stir_lfsr = {stir_lfsr[14:0], stir_lfsr[15] ^ stir_lfsr[13] ^ stir_lfsr[12] ^ stir_lfsr[10]};
+    MODE      = stir_lfsr[1:0];
+  endtask
+
+  always @(CLK) begin
+    #5;
+    if (stir) stir_mode();
+  end
+
+  // a calibration from a reset, MODE stirred throughout; READY's cycle, the
+  // final code and TRIM_SAT checked
   logic sat_at_ready;
 
   task automatic calibrate(input real ios);
-    int want, got;
+    int          want, got;
+    logic [47:0] outputs;  // a variable: Icarus misjudges system functions of a wide concatenation
     ios_ua  = ios;
     RD      = 1'b0;
     TRIM_LD = 1'b0;
     RST_N   = 1'b0;
     next_low();
     RST_N = 1'b1;
+    stir  = 1'b1;
     for (int k = 1; k <= 7; k++) begin
       @(posedge CLK);
       #1;
@@ -245,13 +298,16 @@ module kv_ctrl_tb;
     @(posedge CLK);
     #1;
     if (READY !== 1'b1) miss($sformatf("READY %b after the end of cycle 7 (offset %0.3f uA)", READY, ios));
+    stir = 1'b0;
+    MODE = 2'b00;
     sat_at_ready = TRIM_SAT;
     if (TRIM_SAT !== pinned(ios))
       miss($sformatf("TRIM_SAT %b when READY rose, expected %b (calibration cell %0.2f uA, offset %0.3f uA)",
                      TRIM_SAT, pinned(ios), ical_ua, ios));
-    if ($isunknown({SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, TRIM_S, READY, TRIM_SAT}))
-      miss($sformatf("an output unknown when READY rose: SEL %h SELCAL %b WLCEN %b WLEN %b STB %b HALF_N %b TRIM_S %b TRIM_SAT %b",
-                     SEL, SELCAL, WLCEN, WLEN, STB, HALF_N, TRIM_S, TRIM_SAT));
+    outputs = {SEL, SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, MARGIN_A_N, MARGIN_B, TRIM_S, READY, TRIM_SAT};
+    if ($isunknown(outputs))
+      miss($sformatf("an output unknown when READY rose: SEL %h SELCAL %b WLCEN %b WLEN %b STB %b HALF_N %b MARGIN_A_N %b MARGIN_B %b TRIM_S %b TRIM_SAT %b",
+                     SEL, SELCAL, WLCEN, WLEN, STB, HALF_N, MARGIN_A_N, MARGIN_B, TRIM_S, TRIM_SAT));
     want = nearest_code(ios);
     if (on_edge(ios)) miss($sformatf("offset %0.4f uA sits on a code's edge: no expected code", ios));
     got  = $signed(TRIM_S);
@@ -294,6 +350,84 @@ module kv_ctrl_tb;
     repeat (n) next_low();
     if (DOUT !== d) miss($sformatf("DOUT changed in standby, %b to %b", d, DOUT));
   endtask
+
+  // A read of a cell_ua cell on column c at the level that MODE held at the
+  // last falling edge (mode_now); MODE then moves to a value of another level
+  // for the CLK-low half and to next_mode 5 ns after the rising edge, for the
+  // read after this one. DOUT is checked against the trip of the level.
+  real  level_cells[4] = '{1.0, 4.0, 6.0, 10.0};
+  logic level_answer[3][4];
+  initial foreach (level_answer[i, j]) level_answer[i][j] = 1'bx;
+
+  function automatic int cell_index(input real cell_ua);
+    foreach (level_cells[i]) if (level_cells[i] == cell_ua) return i;
+    return -1;
+  endfunction
+
+  function automatic logic [1:0] other_mode(input logic [1:0] m);
+    return mode_level(m) == L_ERASE_VERIFY ? 2'b01 : 2'b10;
+  endfunction
+
+  task automatic level_read(input int c, input real cell_ua, input logic [1:0] mode_now,
+                            input logic [1:0] next_mode);
+    logic   want;
+    level_t level;
+    level    = mode_level(mode_now);
+    A        = c[4:0];
+    RD       = 1'b1;
+    icell_ua = cell_ua;
+    MODE     = other_mode(mode_now);
+    @(posedge CLK);
+    #5;
+    MODE = next_mode;
+    #14;
+    n_level++;
+    if (read_level != level)
+      miss($sformatf("scoreboard level %s for a read after MODE %b", read_level.name(), mode_now));
+    want = cell_ua > trip_ua(level);
+    if (cell_index(cell_ua) >= 0) level_answer[level][cell_index(cell_ua)] = DOUT;
+    if (DOUT !== want)
+      miss($sformatf("DOUT %b reading a %0.1f uA cell on column %0d at the %s level (MODE %b), expected %b",
+                     DOUT, cell_ua, c, level.name(), mode_now, want));
+    next_low();
+  endtask
+
+  // verify reads: cells of 1.0, 4.0, 6.0 and 10 uA, MODE changing before
+  // every read through every pair of values, standby now and then
+  task automatic level_reads(input int n);
+    logic [1:0] mode_now, next_mode;
+    mode_now = MODE;
+    for (int k = 0; k < n; k++) begin
+      next_mode = 2'((mode_now + 1 + (k + k / 3) % 3) % 4);
+      level_read((k * 5) % 32, level_cells[(k + k / 16) % 4], mode_now, next_mode);
+      mode_now = next_mode;
+      if (k % 12 == 11) begin
+        next_mode = 2'((mode_now + 2) % 4);
+        RD   = 1'b0;
+        MODE = next_mode;
+        next_low();
+        next_low();
+        mode_now = next_mode;
+      end
+    end
+  endtask
+
+  // program-verify of 1.0 and 4.0 uA cells and erase-verify of 10 and 6.0 uA
+  // cells, each beside a read of the same cell
+  task automatic verify_cases(input int c);
+    level_read(c, 1.0, 2'b00, 2'b01);
+    level_read(c, 1.0, 2'b01, 2'b11);
+    level_read(c, 4.0, 2'b11, 2'b01);
+    level_read(c, 4.0, 2'b01, 2'b00);
+    level_read(c, 10.0, 2'b00, 2'b10);
+    level_read(c, 10.0, 2'b10, 2'b00);
+    level_read(c, 6.0, 2'b00, 2'b10);
+    level_read(c, 6.0, 2'b10, 2'b00);
+  endtask
+
+  function automatic string answer(input level_t level, input real cell_ua);
+    return $sformatf("%b", level_answer[level][cell_index(cell_ua)]);
+  endfunction
 
   // TRIM_LD in run mode for one cycle, with a read beside it
   task automatic load(input logic [4:0] v);
@@ -409,6 +543,22 @@ module kv_ctrl_tb;
     for (int c = 0; c < 32; c++) read((c * 7) % 32, c % 3 == 0, 1'b1);
     standby(3);
 
+    // verify reads, after calibrations at an end and the middle
+    calibrate(-3.6);
+    verify_cases(5);
+    level_reads(96);
+    MODE = 2'b00;
+    standby(1);
+    calibrate(0.35);
+    verify_cases(30);
+    level_reads(96);
+    MODE = 2'b00;
+    standby(1);
+    $display("verify: program-verify 1.0 uA reads %s, 4.0 uA reads %s; erase-verify 10 uA reads %s, 6.0 uA reads %s; read 1.0, 4.0, 6.0, 10 uA read %s %s %s %s",
+             answer(L_PROGRAM_VERIFY, 1.0), answer(L_PROGRAM_VERIFY, 4.0), answer(L_ERASE_VERIFY, 10.0),
+             answer(L_ERASE_VERIFY, 6.0), answer(L_READ, 1.0), answer(L_READ, 4.0), answer(L_READ, 6.0),
+             answer(L_READ, 10.0));
+
     // the test load, in run mode, then in calibration
     ios_ua = 0.1;
     for (int v = 0; v < 32; v++) load(v[4:0]);
@@ -423,6 +573,8 @@ module kv_ctrl_tb;
     calibrate(-2.2);
     reset_inside(7, 30.0);
     calibrate(2.6);
+    MODE = 2'b10;
+    standby(1);
     reset_inside(0, 8.0);
     calibrate(-0.4);
 
@@ -449,8 +601,8 @@ module kv_ctrl_tb;
     #5;
 
     // the run ends with the dump: Icarus's $dumpoff would write every signal as x
-    $display("checked: %0d calibrations, %0d reads through the model, %0d output samples in %0d cycles",
-             n_cal, n_read, n_sample, ncyc);
+    $display("checked: %0d calibrations, %0d reads and %0d reads at a level through the model, %0d output samples in %0d cycles",
+             n_cal, n_read, n_level, n_sample, ncyc);
     if (failures > MAX_LINES) $display("misses not printed: %0d after the first %0d", failures - MAX_LINES, MAX_LINES);
     $display("failures = %0d", failures);
     $finish;

@@ -35,6 +35,6 @@ figure() {
 
 sim kv_ctrl_tb benches/logic/kv_ctrl_tb.sv rtl/kv_ctrl.sv model/kavrel_model.sv || exit 1
 sim kv_ctrl_reset benches/logic/kv_ctrl_reset.sv rtl/kv_ctrl.sv || exit 1
-grep -hE '^(miss|misses not printed|checked|trim_sat|unknown|power-up):' "$out/kv_ctrl_tb.log" "$out/kv_ctrl_reset.log"
+grep -hE '^(miss|misses not printed|checked|trim_sat|verify|unknown|power-up):' "$out/kv_ctrl_tb.log" "$out/kv_ctrl_reset.log"
 figure "$out/kv_ctrl_tb.log" failures || exit 1
 figure "$out/kv_ctrl_reset.log" unknown_outputs || exit 1

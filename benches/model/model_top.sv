@@ -34,17 +34,19 @@ module model_top;
   logic [4:0]  A = 5'd0;
   logic        TRIM_LD = TRIM_LOAD[0];
   logic [4:0]  TRIM_IN = TRIM_CODE[4:0];
+  logic [1:0]  MODE = 2'b00;           // read level, as the transistor deck ties it
   logic        DOUT;
   logic [31:0] SEL, BL_ON_DL, BL_ON_DLH;
-  logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, READY;
+  logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, MARGIN_A_N, MARGIN_B, READY;
   logic [4:0]  TRIM_S;
   real         icell_ua = 0.0;
   real         di_ua, dv_v, t_acc_ns;
 
   kv_ctrl u_ctrl (
-      .CLK(CLK), .RST_N(RST_N), .RD(RD), .A(A), .TRIM_LD(TRIM_LD), .TRIM_IN(TRIM_IN),
+      .CLK(CLK), .RST_N(RST_N), .RD(RD), .A(A), .TRIM_LD(TRIM_LD), .TRIM_IN(TRIM_IN), .MODE(MODE),
       .DOUT(DOUT), .SEL(SEL), .SELCAL(SELCAL), .SELREF_N(SELREF_N), .WLREN_N(WLREN_N),
-      .WLCEN(WLCEN), .WLEN(WLEN), .STB(STB), .HALF_N(HALF_N), .TRIM_S(TRIM_S), .READY(READY)
+      .WLCEN(WLCEN), .WLEN(WLEN), .STB(STB), .HALF_N(HALF_N), .MARGIN_A_N(MARGIN_A_N),
+      .MARGIN_B(MARGIN_B), .TRIM_S(TRIM_S), .READY(READY)
   );
 
   kavrel_model #(
@@ -53,8 +55,9 @@ module model_top;
       .TAU_NS(TAU_NS), .STEP_UA(STEP_UA), .HALF_UA(HALF_UA), .V1_V(V1_V)
   ) u_model (
       .STB(STB), .WLEN(WLEN), .WLCEN(WLCEN), .SEL(SEL), .SELCAL(SELCAL),
-      .SELREF_N(SELREF_N), .WLREN_N(WLREN_N), .HALF_N(HALF_N), .TRIM_S(TRIM_S),
-      .icell_ua(icell_ua), .ical_ua(ICAL_UA), .iref_ua(IREF_UA), .ios_ua(IOS_UA),
+      .SELREF_N(SELREF_N), .WLREN_N(WLREN_N), .HALF_N(HALF_N), .MARGIN_A_N(MARGIN_A_N),
+      .MARGIN_B(MARGIN_B), .TRIM_S(TRIM_S), .icell_ua(icell_ua), .ical_ua(ICAL_UA), .iref_ua(IREF_UA),
+      .ios_ua(IOS_UA),
       .DOUT(DOUT), .BL_ON_DL(BL_ON_DL), .BL_ON_DLH(BL_ON_DLH),
       .di_ua(di_ua), .dv_v(dv_v), .t_acc_ns(t_acc_ns)
   );
