@@ -18,11 +18,11 @@ xstrobe_buffer stb strobe_buffer_in vddl 0 sg13g2_buf_2
 xrow_enable_buffer wlen strobe_buffer_in vddl 0 sg13g2_buf_2
 xselect_buffer seld strobe_buffer_in vddl 0 sg13g2_buf_2
 
-* sense core, code 16
+* sense core, code 16, margin at the read level
 xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xclamp vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref eqhb kv_ref
-xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
+xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh vddh 0 0 vddh kv_dac
 xtim vddl 0 ibtim vref06 stb eq saen kv_timer
 xleq eq eqh eqhb vddl vddh 0 kv_ls
 

@@ -10,10 +10,10 @@ vdl vddl 0 {vddl}
 xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xtimer_diode ibtim ibtim 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* sense core, equaliser off
+* sense core, equaliser off, margin at the read level
 xclamp vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref vddh kv_ref
-xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
+xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh vddh 0 0 vddh kv_dac
 * sense amplifier, latch in reset
 xsa vddh vddl 0 ibsa sain saref 0 dout kv_sa
 cload_dout dout 0 22f  $ a flip-flop D and 20 fF of wire

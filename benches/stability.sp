@@ -13,10 +13,10 @@ xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xsa_diode ibsa ibsa 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 xtimer_diode ibtim ibtim 0 0 sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 
-* sense core, dac at mid-scale
+* sense core, dac at mid-scale, margin at the read level
 xclamp vddh 0 ibcl vref06 vclo vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref vddh kv_ref
-xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh kv_dac
+xdac vddh 0 ibdac sain saref vddh 0 0 0 0 0 vddh vddh vddh vddh 0 vddh vddh 0 0 vddh kv_dac
 
 * wire estimates, as in kavrel_core
 cwire_sain sain 0 4.4f

@@ -822,8 +822,8 @@ The mirror's copy error at 11-15 uA, SAIN held at SAREF's voltage, is
 0.00018 % at most (tb_ref, row mirror_copy, at most 1 %); its mismatch is
 the offset bench's to show.
 
-kv_dac: trim DAC
-~~~~~~~~~~~~~~~~
+kv_dac: trim DAC and verify margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Unit sinks of 0.125 uA (hv NMOS 0.5/16 um), mirrored from an 8-unit diode
 on IBDAC (1 uA), in groups of 1, 2, 4, 8 and 16, one instance each so that
@@ -837,25 +837,153 @@ The HALF unit adds 0.125 uA to SAREF while HF is high and goes into VDDH
 while HFB is high. The code acts on the sense nodes only, not on the data
 lines or the clamp. The units stay saturated down to about 0.4 V at their
 drains; the switch on the conducting side follows its sense node from
-0.75 V, an erased read's lowest SAIN. HF's switching kicks the shared gate
-by about 0.3 mV, which recovers with a time constant of about 130 ns
-(doc/notes/kv_dac.md).
+0.75 V, an erased read's lowest SAIN.
+
+The verify margin is 20 more units of the same device on the same diode, in
+two groups of 10 (A and B, one instance each), each steered by a switch pair
+sized as the trim groups' switches. MA high puts group A on SAIN and MAB
+high puts it on SAREF. MB and MBB steer group B the same way. The four
+pins are complementary VDDH levels from kv_ls, and they change in the idle
+half of the cycle, as the code does. In a read, group A sits on SAIN and
+group B on SAREF, so the margin adds nothing to the difference. A group
+moved across the pair changes the difference by twice its 1.25 uA, so
+program-verify and erase-verify move the trip by 2.5 uA. No margin unit
+turns off, the pair's common-mode current stays within 1.25 uA of the
+read's, and the mirror stays 1:1.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (sense nodes at 1.8 V)
+   * - Read
+     - MA
+     - MAB
+     - MB
+     - MBB
+     - Group A
+     - Group B
+     - Trip (cell current)
+   * - Read
+     - 1
+     - 0
+     - 0
+     - 1
+     - SAIN
+     - SAREF
+     - I_ref (5 uA)
+   * - Program-verify
+     - 1
+     - 0
+     - 1
+     - 0
+     - SAIN
+     - SAIN
+     - I_ref - 2.5 uA
+   * - Erase-verify
+     - 0
+     - 1
+     - 0
+     - 1
+     - SAREF
+     - SAREF
+     - I_ref + 2.5 uA
+
+A programmed cell passes program-verify when it reads 0 (below 2.5 uA), and
+an erased cell passes erase-verify when it reads 1 (above 7.5 uA). The
+margin is absolute. It is 20 times IBDAC/8, so it follows kv_bias's current
+(an rppd ratio) over the corners, as the DAC's step does. A verify trip is
+the read trip (the offset bench) plus the margin. The margin's own mismatch
+leaves a small imbalance in the read state, which the calibration trims
+away with the rest of the read's offset.
+
+The 20 margin units fill the two centre columns of the common-centroid
+array (10 rows of 6 units in a ring of dummies), point-symmetric about the
+array's centre as every trim group is, and their switches extend the
+switch row. In a read, group A's drain and wiring load SAIN and group B's
+load SAREF. The drawn cell is 4798 um2.
+
+The margin's DC deck, ``benches/blocks/tb_margin.sp``, holds SAIN and SAREF
+at SAREF's read level (VDDH - 1.25 V) by voltage sources, feeds IBDAC from
+kv_bias, sets code 16 with HALF off and alters the mode pins through the
+three states. It prints the change of I(SAIN) - I(SAREF) from read to
+program-verify (margin_pv_ua) and from erase-verify to read (margin_ev_ua),
+both as positive moves of the trip away from the read's, and the read
+state's imbalance I_A - I_B. The rows margin_pv and margin_ev (five
+corners) and margin_pv_mismatch and margin_ev_mismatch (30 fixed-seed
+samples at tt) hold each margin within 2.1-2.9 uA. The figures below are
+from ``signoff sim signoff/kavrel.toml tb_margin`` on 2026-12-21 (kv_dac
+extracted, kv_bias as a schematic), with a second run at ss_cold and ff_hot
+over 30 samples (``--samples 30``) that no row requires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Program-verify and erase-verify margin (uA)
+     - 2.526
+     - 2.313
+     - 2.774
+     - 2.558
+     - 2.489
+   * - IBDAC (uA)
+     - 1.002
+     - 0.919
+     - 1.099
+     - 1.013
+     - 0.989
+   * - Program-verify margin over 30 samples (uA)
+     - 2.475-2.569
+     - 2.266-2.355
+     - 2.718-2.820
+     - not run
+     - not run
+   * - Erase-verify margin over 30 samples (uA)
+     - 2.474-2.570
+     - 2.264-2.351
+     - 2.718-2.830
+     - not run
+     - not run
+   * - Read-state imbalance over 30 samples (uA)
+     - -0.022 to +0.023
+     - -0.022 to +0.023
+     - -0.022 to +0.023
+     - not run
+     - not run
+
+At tt the margin is within 0.07 uA of 2.5 uA over the samples, which leaves
+0.33 uA of a ±0.4 uA verify trip for the read trip, whose worst over its
+30 samples is 0.234 uA (offset bench). At ff_hot the nominal margin is
+0.27 uA high and the worst sample 0.33 uA high, which leaves 0.13 uA
+(0.07 uA) for the read trip. The verify trips are therefore shown within
+±0.4 uA at tt only (doc/notes/kv_dac_margin_bias.md).
+
+HF's switching kicks the shared gate, which carries 60 unit gates, by
+0.9 mV at tt and 1.6 mV at ff_hot, and the gate recovers with a time
+constant of about 280 ns (a transient of the extracted cell with 1 uA on IB,
+run for the margin's change and not kept as a bench). The kick scales every unit alike,
+so it moves the total, not the difference at mid-scale
+(doc/notes/kv_dac.md). tb_dac reads the HALF unit from the total 300 ns
+after HF rises, which is why it reads low of the 0.124 uA at DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (sense nodes at 1.8 V, margin at the read level)
      - Value
    * - Step
-     - 0.2516-0.2519 uA; at 0.75 V 0.2491-0.2498 uA
+     - 0.2516-0.2519 uA; at 0.75 V 0.2491-0.2497 uA
    * - Span, code 0 to 31
      - -3.90 to +3.90 uA
    * - Worst step against the mean
      - 0.0027 LSB; monotonic at every corner
-   * - HALF unit
-     - 0.120-0.125 uA
-   * - Total of the 32 units
-     - 4.02-4.03 uA
+   * - HALF unit, 300 ns after HF rises
+     - 0.105-0.122 uA
+   * - Total of the 52 units on the sense nodes (HALF on SAREF)
+     - 6.53-6.54 uA
    * - Span lost from 1.8 V down to 0.75 V
      - 1.0 % at most
 

@@ -20,10 +20,10 @@ vref vref06 0 0.6
 ibcl vddh ibcl 2u
 ibdac vddh ibdac 1u
 
-* sense core at code
+* sense core at code, margin at the read level
 xcl vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref eqhb kv_ref
-xdac vddh 0 ibdac sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b 0 vddh kv_dac
+xdac vddh 0 ibdac sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b 0 vddh vddh 0 0 vddh kv_dac
 vt4 t4 0 {vdd*b4}
 vt3 t3 0 {vdd*b3}
 vt2 t2 0 {vdd*b2}

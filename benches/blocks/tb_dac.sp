@@ -37,7 +37,13 @@ RT4B t4bs t4b 1k
 RHF hfs hf 1k
 RHFB hfbs hfb 1k
 
-XDUT vddh 0 ib sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb kv_dac
+* verify margin at the read level
+VMA ma 0 {vdd}
+VMAB mab 0 0
+VMB mb 0 0
+VMBB mbb 0 {vdd}
+
+XDUT vddh 0 ib sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb ma mab mb mbb kv_dac
 
 .tran 0.5n 940n
 

@@ -30,7 +30,14 @@ vt1b t1b 0 {vdd}
 vt0b t0b 0 {vdd}
 vhf hf 0 0
 vhfb hfb 0 {vdd}
-xdac vddh 0 ibdac sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb kv_dac
+
+* margin at the read level
+vma ma 0 {vdd}
+vmab mab 0 0
+vmb mb 0 0
+vmbb mbb 0 {vdd}
+
+xdac vddh 0 ibdac sain saref t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b hf hfb ma mab mb mbb kv_dac
 
 .control
 let vh = @VDD@

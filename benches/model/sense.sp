@@ -18,7 +18,7 @@ vbench_vddl bench_vddl 0 {vddl}
 vwren wren 0 0
 vlow lo 0 0
 
-* sense core, code 16
+* sense core, code 16, margin at the read level
 xbias vddh 0 vref06 ibcl ibdac ibsa ibtim kv_bias
 xclamp vddh 0 ibcl vref06 vclamp vclamp dl dlref dlh sain saref kv_clamp
 xref vddh 0 sain saref eqhb kv_ref
@@ -26,7 +26,7 @@ vt4 t4 0 {vdd}
 vt4b t4b 0 0
 vtrim_low trim_low 0 0
 vtrim_high trim_high 0 {vdd}
-xdac vddh 0 ibdac sain saref t4 trim_low trim_low trim_low trim_low t4b trim_high trim_high trim_high trim_high trim_low trim_high kv_dac
+xdac vddh 0 ibdac sain saref t4 trim_low trim_low trim_low trim_low t4b trim_high trim_high trim_high trim_high trim_low trim_high trim_high trim_low trim_low trim_high kv_dac
 xsa vddh vddl 0 ibsa sain saref saen dout kv_sa
 cload_dout dout 0 20f
 

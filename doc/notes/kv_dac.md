@@ -21,3 +21,10 @@ decays within a few read cycles.
 ## Open
 A larger IB or a decoupling capacitor on IB would shorten or shrink the
 kick, at the cost of current or area; neither is applied.
+
+With the verify margin the shared gate carries 60 units instead of 40. A
+transient of the extracted cell with 1 uA on IB gave a kick of 0.8 mV and a
+time constant of about 170 ns at tt before the margin units, and 0.9 mV and
+about 280 ns after, so tb_dac's HALF reading 300 ns after HF rises fell from
+0.120-0.125 uA to 0.105-0.122 uA. The kick is common mode and was left as
+it is.

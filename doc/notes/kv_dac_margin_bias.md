@@ -1,0 +1,28 @@
+# kv_dac: the verify margin follows the bias current
+
+## Failure
+tb_margin (kv_dac extracted, kv_bias as a schematic) measures the verify
+margin at 2.313 uA at ss_cold and 2.774 uA at ff_hot, 2.718-2.830 uA over
+30 samples at ff_hot. The margin rows (2.1-2.9 uA) are met, but at ff_hot
+the margin leaves 0.13 uA (0.07 uA over the samples) of the ±0.4 uA that a
+verify trip may be off, and the read trip alone is off by up to 0.234 uA
+over the offset bench's 30 samples at tt. At tt the sum fits (0.07 uA of
+margin error and 0.234 uA of read trip).
+
+## Cause
+The margin is 20 units of IBDAC/8, so it is 2.5 uA times IBDAC in uA.
+IBDAC is a copy of kv_bias's current, a ratio of VBE and VT to rppd
+resistors, and spans 0.919-1.099 uA over the corners. The reference cell's
+5 uA does not follow it. The units' own mismatch adds about 0.025 uA
+(sigma), most of it from IBDAC's mismatch in kv_bias.
+
+## Fix
+None in kv_dac. The units are the DAC's own, as planned, and the rows hold
+the margin alone.
+
+## Open
+Holding the verify trips within ±0.4 uA at every corner needs a margin that
+does not follow the rppd corner (for example a current set against the
+reference cell, or IBDAC trimmed at test), or a read trip shown better than
+0.13 uA at ff_hot. Neither was tried. The offset bench runs at tt only, so
+the read trip over mismatch at ff_hot is not known.
