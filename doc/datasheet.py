@@ -169,6 +169,17 @@ def table(run, values, label):
     lo, ty, hi = span(values, "startup_bias")
     add("VDDH current after start-up, in reset", "1 us and 100 us ramps, " + corners, lo, ty, hi, "uA",
         f"startup, {CORE}")
+    if "verify_trip" in values:
+        levels = verify_levels(run)
+        for name, text, nominal in (("verify_pv_trip_ua", "Program-verify trip (MODE 01)", 2.5),
+                                    ("verify_ev_trip_ua", "Erase-verify trip (MODE 10)", 7.5)):
+            found = levels[name]
+            add(text, "read trip less or plus the margin, " + corners, min(found.values()), found["tt"],
+                max(found.values()), "uA", f"verify, {CORE}")
+        _, _, hi = span(values, "margin_error_mismatch")
+        add("Verify margin's distance from 2.5 uA", samples, None, None, hi, "uA", f"tb_margin, {CORE}")
+        _, ty, hi = span(values, "verify_access")
+        add("Access time, verify reads", "CLK rise to DOUT, " + corners, None, ty, hi, "ns", f"read, {CORE}")
     lo, ty, _ = span(values, "stability")
     add("Phase margin, clamp loop", corners, lo, ty, None, "deg", f"stability, {CORE}")
     analog = supply_by_corner(run)
@@ -213,6 +224,16 @@ def table(run, values, label):
         out.append("   * - " + line[0])
         out.extend("     - " + cell for cell in line[1:])
     return "\n".join(out)
+
+
+def verify_levels(run):
+    """{figure: {corner: uA}} of the verify bench's trips at each corner (its log)."""
+    found = {"verify_pv_trip_ua": {}, "verify_ev_trip_ua": {}}
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "verify", corner, "command.log")
+        for name in found:
+            found[name][corner] = printed(path, name)
+    return found
 
 
 def supply_by_corner(run):

@@ -19,6 +19,8 @@ line, and reads one cell a cycle at 25 MHz.
   burst on another column, and a read near the trip point does not wait for
   its line to settle. The trim so holds over temperature and supply.
 - TRIM_SAT reports a search that ended at either end of the trim's range.
+- Program-verify and erase-verify reads (MODE) move the trip 2.5 uA below
+  and above the reference cell's current for the array's write loop.
 - Supplies VDDH 3.0-3.6 V (sg13_hv devices) and VDDL 1.08-1.32 V (logic,
   latch, timer); -40 to 85 C.
 
@@ -39,11 +41,13 @@ Block diagram
    bleed 6 uA -----------------------------+  (kv_clamp)      +- EQ (hv PMOS) ----------------+
    BLREF -[kv_colsw: read switch, always on]- DLREF - Mcr ----+-------------------------------+
    bleed 6 uA               VCLAMP <- OTA <- replica: read-switch copy + Mrep <- VREF06 <- kv_bias
-   kv_dac: C units into SAIN, 31 - C into SAREF: (C - 15.5) x 0.25 uA on the cell side
+   kv_dac: C units into SAIN, 31 - C into SAREF: (C - 15.5) x 0.25 uA on the cell side;
+           verify margin: 20 units, 10 a side in a read, all 20 on one side in a verify read
                                             |
         SAIN, SAREF -> kv_sa: preamp (VDDH) -> StrongARM (VDDL) -> SR latch -> DOUT
-        CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] -> kv_ctrl (SystemVerilog)
+        CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] MODE[1:0] -> kv_ctrl (SystemVerilog)
              -> SEL[31:0] SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY TRIM_SAT
+                MARGIN_A_N MARGIN_B
         STB -> kv_timer (VREF06 / R into MIM ramps) -> EQ release, SAEN
         1.2 V -> 3.3 V: kv_ls;   WLREF, WLCAL (and the array's row): kv_wldrv
 
@@ -194,6 +198,45 @@ Standby
    RD low at CLK's rise: no strobe, no select, every bit line on DLH; the
    bias and the clamp stay on, so the next read (of any column) is an
    ordinary read.
+
+Verify reads
+   MODE[1:0] sets the level of the next read. It is sampled at the CLK
+   fall ahead of the read, so the trip moves in the idle half, as the trim
+   does, and is settled at the read's rise. The margin is a current of
+   2.5 uA on the sense nodes, 20 units of the trim DAC's 0.125 uA unit,
+   half on each node in a read and all on one side in a verify read; the
+   mirror stays 1:1. Calibration runs at the read level whatever MODE
+   holds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - MODE
+        - Read
+        - Trip
+        - A cell passes when DOUT is
+      * - 00, 11
+        - read
+        - the reference cell's current (5 uA)
+        - (1 erased, 0 programmed)
+      * - 01
+        - program-verify
+        - 2.5 uA below it
+        - 0
+      * - 10
+        - erase-verify
+        - 2.5 uA above it
+        - 1
+
+   A write controller applies a program pulse to the cell through the
+   array's own write path, then reads the cell with MODE 01 at the next
+   cycle and repeats both until DOUT is 0; an erase loop reads with MODE 10
+   until DOUT is 1. MODE returns to 00 for the array's normal reads. A
+   verify read is an ordinary read in every other respect: any column, in
+   a burst or after standby, with the same access time. The verify trips
+   follow the margin's current, which is set by kv_bias's rppd resistor and
+   so moves with its corner (verify trips and margin in the table below,
+   the margin over the whole range in the kv_dac section).
 
 Timing
 ------
@@ -588,7 +631,9 @@ Model
 ``model/kavrel_model.sv`` is a real-number SystemVerilog model of the
 channel's analog part, driven by the logic:
 
-- dI = Icell - Iref - Ios + STEP (TRIM_S + 1/2) - HALF IHALF
+- dI = Icell - Iref - Ios + STEP (TRIM_S + 1/2) - HALF IHALF + (STEP / 2) (2 n - 20),
+  with n the margin units on SAIN (10 in a read, 20 in program-verify, 0 in
+  erase-verify)
 - dV = A_PRE dI R (1 - exp(-(t_sa - t_eq) / (R C)))
 - t_latch = t_0 + tau ln(V_1 / \|dV\|); access = t_stb + t_sa + t_latch
 - a read is wrong where the sign of dV is; a decision that comes after the
@@ -597,9 +642,10 @@ channel's analog part, driven by the logic:
 The model bench (``benches/model/``) fits its parameters at each corner
 from block benches (the timer, the sense node, the preamplifier, the latch,
 the DAC) and compares its access times with a short transistor read of the
-extracted core at the same corner, with the trim loaded through TRIM_LD.
-The row model_access in the table above is the largest magnitude of their
-difference.
+extracted core at the same corner, with the trim loaded through TRIM_LD:
+four reads, then program-verify of 4.0 uA, erase-verify of 6.0 and 10 uA
+and program-verify of 1.0 uA. The row model_access in the table above is
+the largest magnitude of their difference.
 
 Design
 ------
@@ -701,8 +747,9 @@ inverter makes INB; two hv NMOS pull-downs, gated at VDDL levels only, flip
 a weak cross-coupled hv PMOS pair, with no static path in either state.
 The sizes are set at sf_cold, slow NMOS at VDDL = 1.08 V against fast PMOS at
 VDDH = 3.6 V: there the 3 um pull-down sinks about 130 uA against the
-0.3/0.5 pull-up's 70 uA (doc/notes/kv_ls.md). The channel holds 41 of them:
-33 column slices, the reference select, the five code bits, HALF and EQ.
+0.3/0.5 pull-up's 70 uA (doc/notes/kv_ls.md). The channel holds 43 of them:
+33 column slices, the reference select, the five code bits, HALF, EQ and
+the verify margin's two groups.
 
 .. list-table::
    :header-rows: 1
@@ -809,7 +856,8 @@ kv_ref: reference branch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 Mpd, a diode on SAREF, takes the reference side's current (reference cell
-5 uA, bleed 6 uA and the DAC's leg, 11-15 uA) and Mpm copies it 1:1 into
+5 uA, bleed 6 uA, the DAC's leg and half of the verify margin in a read,
+12-16 uA, up to 17.5 uA in erase-verify) and Mpm copies it 1:1 into
 SAIN, where the cell side's current is taken away; the difference charges
 SAIN once EQ opens:
 
@@ -829,9 +877,10 @@ shorts SAIN to SAREF. It has no NMOS half: at 3.0 V an NMOS there is near
 its threshold, so its share of the release charge came and went with VDDH
 and moved the trip by 0.22 uA a volt (doc/notes/trim_drift.md).
 
-The mirror's copy error at 11-15 uA, SAIN held at SAREF's voltage, is
-0.00018 % at most (tb_ref, row mirror_copy, at most 1 %); its mismatch is
-the offset bench's to show.
+The mirror's copy error at 11-18 uA, SAIN held at SAREF's voltage, is
+0.00018 % at most (tb_ref, row mirror_copy, at most 1 %; kv_ref's own
+sign-off run of 2026-12-21 at the five corners); its mismatch is the offset
+bench's to show.
 
 kv_dac: trim DAC and verify margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -967,10 +1016,16 @@ over 30 samples (``--samples 30``) that no row requires.
 
 At tt the margin is within 0.07 uA of 2.5 uA over the samples, which leaves
 0.33 uA of a ±0.4 uA verify trip for the read trip, whose worst over its
-30 samples is 0.234 uA (offset bench). At ff_hot the nominal margin is
-0.27 uA high and the worst sample 0.33 uA high, which leaves 0.13 uA
-(0.07 uA) for the read trip. The verify trips are therefore shown within
-±0.4 uA at tt only (doc/notes/kv_dac_margin_bias.md).
+30 samples is 0.234 uA (offset bench); the goal verify_trip_error_mismatch
+holds their sum. At the five corners the verify bench (``benches/verify/``)
+takes the read trip after calibration and this margin on the same netlist
+(row verify_trip; trips in the electrical characteristics). At ff_hot the
+nominal margin is 0.27 uA high, which leaves the read trip 0.13 uA there
+(doc/notes/kv_dac_margin_bias.md). Over the 27 conditions of the crossing
+runs (doc/crossings.rst: every process at -40 and 85 C and the supplies at
+their ends; tb_margin alone, DC, 2026-12-21) the nominal margin spans
+2.27 uA (ss, wcs, 85 C, 3.0 V) to 2.84 uA (ff, bcs, -40 C, 3.6 V): beyond
+the five corners the verify trips can leave ±0.4 uA.
 
 HF's switching kicks the shared gate, which carries 60 unit gates, by
 0.9 mV at tt and 1.6 mV at ff_hot, and the gate recovers with a time

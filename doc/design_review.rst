@@ -483,12 +483,39 @@ otherwise, with the sense core extracted from its layout.
        label off paint; decks open with their circuit, their figures in
        doc/testbenches.rst; whole-word names for new nets
      - LVS of every drawn leaf (their own sign-off runs)
-   * - U9-U12
-     - verify reads: a mirror ratio trips off its target by up to 0.94 uA
-       (U9), a mode change inside the read leaves charge on SAREF (U10),
-       the reference column on DLH with WLREF on pulls DLH down (U11), the
-       new rows as first planned cost 52-85 core-minutes (U12)
+   * - U9
+     - verify by a mirror ratio k: the mirror copies everything on SAREF,
+       so at code 16 the trip moves by about 0.94 uA from its target
      - blocks the verify rows
-     - not built yet. U11 concerns the reference column moving with each
-       read, which the fix of U1 did not take
-     - the verify reads are the next part of the plan
+     - the margin is 20 units of the trim DAC's unit in kv_dac's
+       common-centroid array, 10 on each sense node in a read and all 20
+       on one side in a verify read; the mirror stays 1:1
+     - verify bench at the five corners (row verify_trip, at most 0.4 uA);
+       tb_margin at the five corners and over 30 samples at tt with the
+       goal verify_trip_error_mismatch; the planted fault
+       fault_margin_crossed
+   * - U10
+     - a mode change inside the read: switched mirror gates leave 35-55 mV
+       on SAREF at EQ's release, a false erase-verify pass
+     - a wrong verify read
+     - MODE is sampled at CLK's fall, so the margin's steering changes in
+       the idle half, as TRIM does; calibration runs at the read level
+     - logic bench: a level scoreboard over 208 reads with MODE changed
+       before each and set wrong in the low half before it, MODE moved
+       during 80 calibrations; read bench: verify reads with the mode
+       changing between them and one right after standby (rows
+       verify_function and verify_access at the five corners)
+   * - U11
+     - the reference column on DLH between reads with WLREF on: its 5 uA
+       flows from DLH
+     - pulls DLH 24-37 mV low
+     - does not arise: U1's fix keeps the reference column on DLREF and
+       WLREF on, and moves DLH to the trip level instead
+     - tb_clamp: DLH less DL by design (-35 to -46 mV at codes 0 and 31)
+   * - U12
+     - the verify rows as first planned cost 52-85 core-minutes
+     - blocks landing on a two-core machine
+     - verify reads inside the read bench's runs, the margin on a DC deck,
+       the verify trips at the corners from one calibration and search a
+       corner
+     - doc/cpu.rst: the whole CI's CPU and each bench's share

@@ -59,10 +59,12 @@ set erase = $&difference
 let margin_pv_ua = ($program - $read)*1e6
 let margin_ev_ua = ($read - $erase)*1e6
 let margin_imbalance_ua = (margin_ev_ua - margin_pv_ua)/2
+let margin_error_ua = max(abs(margin_pv_ua - 2.5), abs(margin_ev_ua - 2.5))
 let ibdac_ua = $ibdac*1e6
 echo "margin_pv_ua = $&margin_pv_ua"
 echo "margin_ev_ua = $&margin_ev_ua"
 echo "margin_imbalance_ua = $&margin_imbalance_ua"
+echo "margin_error_ua = $&margin_error_ua"
 echo "ibdac_ua = $&ibdac_ua"
 .endc
 

@@ -23,7 +23,7 @@ set num_threads=1
 op
 let saref_v = v(saref)
 set s_saref = $&saref_v
-dc iref 11u 15u 2u
+dc iref 11u 18u 1u
 let err = abs(i(vpi) / i(vpr) - 1) * 100
 let err_pct = vecmax(err)
 let saref_v = $s_saref

@@ -58,8 +58,12 @@ IREF_UA = 5.0
 TRIM_CODE = 16       # loaded through TRIM_LD by the model bench (mid-scale, HALF off)
 CAL_CYCLES = 7       # calibration, from the first edge (RD low)
 
-# the model bench: a first read sets DOUT; then E, P, E, P (each moves DOUT)
-BENCH_CELLS = [1.0, 10.0, 1.0, 10.0, 1.0]
+# the model bench: a first read sets DOUT; then E, P, E, P, and the verify
+# reads program-verify 4.0, erase-verify 6.0 and 10, program-verify 1.0
+# (each moves DOUT); (cell uA, mode) a read, mode as MODE[1:0]
+BENCH_READS = [(1.0, 0), (10.0, 0), (1.0, 0), (10.0, 0), (1.0, 0), (4.0, 1), (6.0, 2), (10.0, 2), (1.0, 1)]
+TRIP_UA = {0: 5.0, 1: 2.5, 2: 7.5, 3: 5.0}   # the read's trip at each MODE
+MODE_AHEAD_NS = 30   # MODE is set this long before its read's CLK rise, ahead of the fall before it
 
 # sense deck: the cell 5 uA +- SENSE_DI_UA; sa deck: the inputs SAREF - SAIN
 SENSE_DI_UA = 0.5
@@ -80,8 +84,13 @@ def edge_ns(k):
 
 
 def bench_plan():
-    """[(rd, icell_ua, compared)] a cycle: the model bench's read plan."""
-    return [(1, i, k > 0) for k, i in enumerate(BENCH_CELLS)]
+    """[(rd, icell_ua, compared, mode)] a cycle: the model bench's read plan."""
+    return [(1, i, k > 0, mode) for k, (i, mode) in enumerate(BENCH_READS)]
+
+
+def step_of(step):
+    """(rd, icell_ua, compared, mode) of a plan's cycle; a sweep's cycles carry no mode (read)."""
+    return (*step, 0)[:4]
 
 
 def sweep_plan(points, calibrate):
@@ -441,11 +450,13 @@ def compare(plan, model, tran):
     out, lines, errors = {}, [], []
     worst = {("model", 1): [], ("model", 0): [], ("tran", 1): [], ("tran", 0): []}
     sides = [("tran", "the transistors'")] if model is None else [("model", "the model's"), ("tran", "the transistors'")]
-    for k, ((_, icell, compared), t) in enumerate(zip(plan, tran)):
+    for k, (step, t) in enumerate(zip(plan, tran)):
+        _, icell, compared, mode = step_of(step)
         if not compared:
             continue
-        want = int(icell > IREF_UA)
-        kind = f"read {k} ({'E' if want else 'P'}, {icell:g} uA, CLK at {edge_ns(k):g} ns)"
+        want = int(icell > TRIP_UA[mode])
+        level = {1: "program-verify", 2: "erase-verify"}.get(mode, "read")
+        kind = f"{level} {k} ({'E' if want else 'P'}, {icell:g} uA, CLK at {edge_ns(k):g} ns)"
         access = {}
         if model is None:
             errors.append(100.0)
@@ -492,7 +503,8 @@ MODEL_PARAMETERS = [("t_stb_ns", "T_STB_NS"), ("t_eq_ns", "T_EQ_NS"), ("t_sa_ns"
 
 def run_model(run, fit, plan, trim_load, name):
     """Runs model_top on the plan; its printout."""
-    (run.dir / "model_plan.txt").write_text("".join(f"{rd} {icell:g}\n" for rd, icell, _ in plan))
+    (run.dir / "model_plan.txt").write_text("".join("{} {:g} {}\n".format(*step_of(step)[:2], step_of(step)[3])
+                                                   for step in plan))
     options = [f"-Pmodel_top.{key}={fit[figure]:.9g}" for figure, key in MODEL_PARAMETERS]
     options += [f"-Pmodel_top.TRIM_LOAD={int(trim_load)}", f"-Pmodel_top.TRIM_CODE={TRIM_CODE}",
                 f"-Pmodel_top.IREF_UA={IREF_UA:g}", f"-Pmodel_top.ICAL_UA={IREF_UA:g}",
@@ -524,12 +536,16 @@ def pwl(points):
 
 
 def read_fields(plan, trim_load, vddl):
-    rd = pwl([(0, plan[0][0] * vddl)] + [(edge_ns(k) - 15, r * vddl) for k, (r, _, _) in enumerate(plan)])
-    icell = pwl([(0, plan[0][1])] + [(edge_ns(k) - 5, i) for k, (_, i, _) in enumerate(plan)])
+    steps = [step_of(step) for step in plan]
+    rd = pwl([(0, steps[0][0] * vddl)] + [(edge_ns(k) - 15, r * vddl) for k, (r, _, _, _) in enumerate(steps)])
+    icell = pwl([(0, steps[0][1])] + [(edge_ns(k) - 5, i) for k, (_, i, _, _) in enumerate(steps)])
+    modes = {bit: pwl([(0, (steps[0][3] >> bit & 1) * vddl)]
+                      + [(edge_ns(k) - MODE_AHEAD_NS, (m >> bit & 1) * vddl) for k, (_, _, _, m) in enumerate(steps)])
+             for bit in (0, 1)}
     code = [TRIM_CODE >> bit & 1 for bit in (4, 3, 2, 1, 0)]
     pins = " ".join(["hi" if trim_load else "lo"] + [("hi" if b else "lo") if trim_load else "lo" for b in code])
-    cells = ", ".join(f"{'RD ' if r else ''}{i:g}" for r, i, _ in plan)
-    return {"RD": rd, "ICELL": icell, "TRIM_PINS": pins, "TSTOP": f"{edge_ns(len(plan) - 1) + WINDOW_NS + 1:g}n",
+    cells = ", ".join(f"{'RD ' if r else ''}{i:g}{' mode ' + str(m) if m else ''}" for r, i, _, m in steps)
+    return {"RD": rd, "ICELL": icell, "MODE0": modes[0], "MODE1": modes[1], "TRIM_PINS": pins, "TSTOP": f"{edge_ns(len(plan) - 1) + WINDOW_NS + 1:g}n",
             "PLAN": f"cycles (RD high, cell uA): {cells}",
             "TRIMS": f"code {TRIM_CODE} loaded" if trim_load else "low (the channel calibrates)"}
 

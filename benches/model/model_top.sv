@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // model_top: the logic around the channel's model on model_plan.txt (a line a cycle: RD, cell uA,
-// set 5 ns before CLK's rise); RST_N falls from unknown at 1 ps, as the bridges deliver it, and
-// rises at 5 ns; prints "clk T", "dout T V" and at the end "trim C" for model_bench.py
+// set 5 ns before CLK's rise, and MODE, set after the rise before, ahead of the fall that takes it);
+// RST_N falls from unknown at 1 ps, as the bridges deliver it, and rises at 5 ns; prints "clk T",
+// "dout T V" and at the end "trim C" for model_bench.py
 
 module model_top;
 
@@ -34,7 +35,7 @@ module model_top;
   logic [4:0]  A = 5'd0;
   logic        TRIM_LD = TRIM_LOAD[0];
   logic [4:0]  TRIM_IN = TRIM_CODE[4:0];
-  logic [1:0]  MODE = 2'b00;           // read level, as the transistor deck ties it
+  logic [1:0]  MODE = 2'b00;
   logic        DOUT;
   logic [31:0] SEL, BL_ON_DL, BL_ON_DLH;
   logic        SELCAL, SELREF_N, WLREN_N, WLCEN, WLEN, STB, HALF_N, MARGIN_A_N, MARGIN_B, READY;
@@ -65,8 +66,11 @@ module model_top;
   always @(posedge CLK) $display("clk %0.4f", $realtime);
   always @(DOUT) $display("dout %0.4f %0d", $realtime, DOUT);
 
-  int   plan, rd_k, n;
+  int   plan, rd_k, mode_k, n, count;
   real  i_k;
+  int   rd_of [MAX_CYCLES];
+  int   mode_of [MAX_CYCLES];
+  real  i_of [MAX_CYCLES];
 
   initial begin
     plan = $fopen("model_plan.txt", "r");
@@ -76,17 +80,24 @@ module model_top;
       #5.0 RST_N = 1'b1;
     join_none
     #(T_FIRST_NS - 5.0);
-    n = 0;
-    while ($fscanf(plan, "%d %f", rd_k, i_k) == 2) begin
-      if (n >= MAX_CYCLES) $fatal(1, "model_plan.txt has over %0d cycles", MAX_CYCLES);
-      RD = rd_k[0];
-      icell_ua = i_k;
+    count = 0;
+    while ($fscanf(plan, "%d %f %d", rd_k, i_k, mode_k) == 3) begin
+      if (count >= MAX_CYCLES) $fatal(1, "model_plan.txt has over %0d cycles", MAX_CYCLES);
+      rd_of[count] = rd_k;
+      i_of[count] = i_k;
+      mode_of[count] = mode_k;
+      count++;
+    end
+    if (count == 0 || !$feof(plan)) $fatal(1, "model_plan.txt: a line is not 'RD current MODE'");
+    MODE = mode_of[0][1:0];
+    for (n = 0; n < count; n++) begin
+      RD = rd_of[n][0];
+      icell_ua = i_of[n];
       #5.0 CLK = 1'b1;
+      if (n + 1 < count) MODE = mode_of[n + 1][1:0];
       #(DUTY * TPER_NS) CLK = 1'b0;
       #((1.0 - DUTY) * TPER_NS - 5.0);
-      n++;
     end
-    if (n == 0 || !$feof(plan)) $fatal(1, "model_plan.txt: a line is not 'RD current'");
     $display("trim %0d", TRIM_S ^ 5'b10000);
     $finish;
   end

@@ -30,12 +30,18 @@ xread_buffer rd read_buffer_in bench_vddl 0 sg13g2_buf_2
 vlow low_source 0 0
 rlow low_source low_buffer_in 100
 xlow_buffer lo low_buffer_in bench_vddl 0 sg13g2_buf_2
+vmode0 mode0_source 0 pwl(@MODE0@)
+rmode0 mode0_source mode0_buffer_in 100
+xmode0_buffer mode0 mode0_buffer_in bench_vddl 0 sg13g2_buf_2
+vmode1 mode1_source 0 pwl(@MODE1@)
+rmode1 mode1_source mode1_buffer_in 100
+xmode1_buffer mode1 mode1_buffer_in bench_vddl 0 sg13g2_buf_2
 vhigh high_source 0 {vddl}
 rhigh high_source high_buffer_in 100
 xhigh_buffer hi high_buffer_in bench_vddl 0 sg13g2_buf_2
 
 * channel, columns 1-31 lumped
-xcore vddh vddl 0 clk rst_n rd lo lo lo lo lo @TRIM_PINS@ lo lo
+xcore vddh vddl 0 clk rst_n rd lo lo lo lo lo @TRIM_PINS@ mode1 mode0
 + dout ready trim_sat trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
 + seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12

@@ -36,11 +36,13 @@ gone.
  bleed 6 uA ─────────────────────────────┘  (kv_clamp)      ├─ EQ (hv PMOS) ────────────────┤
  BLREF ─[kv_colsw: read switch, always on]─ DLREF ─ Mcr ────┼───────────────────────────────┘
  bleed 6 uA               VCLAMP ◄ OTA ◄ replica: read-switch copy + Mrep ◄ VREF06 ◄ kv_bias
- kv_dac: C units into SAIN, 31 - C into SAREF: (C - 15.5) x 0.25 uA on the cell side
+ kv_dac: C units into SAIN, 31 - C into SAREF: (C - 15.5) x 0.25 uA on the cell side;
+         verify margin: 20 units, 10 a side in a read, all 20 on one side in a verify read
                                           ▼
       SAIN, SAREF ► kv_sa: preamp (VDDH) ► StrongARM (VDDL) ► SR latch ► DOUT
-      CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] ► kv_ctrl (SystemVerilog)
+      CLK RST_N RD A[4:0] TRIM_LD TRIM_IN[4:0] MODE[1:0] ► kv_ctrl (SystemVerilog)
            ► SEL[31:0] SELCAL SELREF_N WLREN_N WLCEN WLEN STB HALF_N TRIM_S READY TRIM_SAT
+             MARGIN_A_N MARGIN_B
       STB ► kv_timer (t = R·C: VREF06/R_rppd into MIM) ► EQ release, SAEN
       1.2 V → 3.3 V: kv_ls;   WLREF, WLCAL (and the benches' array row): kv_wldrv
 ```
@@ -202,6 +204,7 @@ registry when Python has none.
 | RST_N | in | VDDL | low: reset; its release, sampled on CLK's rise, starts calibration |
 | RD, A[4:0] | in | VDDL | read request and column, set up before CLK's rise |
 | TRIM_LD, TRIM_IN[4:0] | in | VDDL | test port: load a trim code instead of searching |
+| MODE[1:0] | in | VDDL | level of the next read, sampled at CLK's fall: 00 and 11 read, 01 program-verify (trip 2.5 uA), 10 erase-verify (7.5 uA) |
 | DOUT | out | VDDL | read data, 1 = erased (more current than the reference) |
 | READY, TRIM[4:0] | out | VDDL | calibration done; the trim code |
 | TRIM_SAT | out | VDDL | the search ended at code 0 or 31 pointing outward: the offset may lie beyond the trim's reach |

@@ -21,8 +21,14 @@ None in kv_dac. The units are the DAC's own, as planned, and the rows hold
 the margin alone.
 
 ## Open
-Holding the verify trips within ±0.4 uA at every corner needs a margin that
-does not follow the rppd corner (for example a current set against the
-reference cell, or IBDAC trimmed at test), or a read trip shown better than
-0.13 uA at ff_hot. Neither was tried. The offset bench runs at tt only, so
-the read trip over mismatch at ff_hot is not known.
+The verify bench (benches/verify/) takes the read trip after calibration and
+the margin on the same netlist at each corner. Its first runs (2026-12-21,
+tt, ss_cold and ff_hot, typical devices) gave verify errors of 0.135,
+0.203 and 0.383 uA: at ff_hot the read trip sat 0.109 uA low and the
+margin 0.274 uA high, so program-verify tripped at 2.117 uA, inside
+±0.4 uA by 0.017 uA. A part whose read trip sits further from 5 uA there
+(over mismatch it can be 0.234 uA off at tt) would leave ±0.4 uA. Over the
+27 crossing conditions the margin spans 2.27-2.84 uA. Holding the verify
+trips within ±0.4 uA everywhere needs a margin that does not follow the
+rppd corner (for example a current set against the reference cell, or
+IBDAC trimmed at test). Neither was tried.
