@@ -35,10 +35,13 @@ Whole-channel benches
 read
 ~~~~
 
-The channel calibrates, reads a burst, stands by, reads again and changes
-column, with CLK at 45 % duty. ``benches/figures.py`` holds the plan below
-as ``READ_PLAN`` and takes the figures from ``read.dat``. The weak_erased
-row runs it again with ``ierased_ua=6``.
+The channel calibrates, reads a burst, stands by, reads again, changes
+column and verifies, with CLK at 45 % duty. ``benches/figures.py`` holds
+the plan below as ``READ_PLAN`` and ``VERIFY_PLAN`` and takes the figures
+from ``read.dat``. The weak_erased row runs it again with
+``ierased_ua=6``; the verify cells of column 3 keep their currents then.
+MODE changes 15-35 ns before the CLK fall ahead of each read that needs a
+new level.
 
 .. list-table:: read: strobes (CLK rise)
    :header-rows: 1
@@ -71,6 +74,26 @@ row runs it again with ``ierased_ua=6``.
      - high
      - 2, row 0
      - erased, the same
+   * - 730, 770 ns
+     - high
+     - 3, rows 0 and 1
+     - program-verify (MODE 01) of 1.0 and 4.0 uA cells
+   * - 810 ns
+     - high
+     - 3, row 0
+     - read (MODE 00) of the 1.0 uA cell, between the verify reads
+   * - 850 ns
+     - high
+     - 3, row 2
+     - erase-verify (MODE 10) of a 10 uA cell
+   * - 890 ns
+     - low
+     - -
+     - standby
+   * - 930 ns
+     - high
+     - 3, row 3
+     - erase-verify of a 6.0 uA cell, the first read after standby
 
 .. list-table:: read: figures
    :header-rows: 1
@@ -78,7 +101,10 @@ row runs it again with ``ierased_ua=6``.
    * - figure
      - meaning
    * - errors
-     - wrong reads of the nine, DOUT taken 38 ns after each strobe
+     - wrong reads of the ten reads (MODE 00), DOUT taken 38 ns after each
+       strobe
+   * - verify_errors, access_verify_ns
+     - wrong verify reads of the four, and their worst access
    * - access_erased_ns
      - CLK rise (50 %) to DOUT (50 %), worst erased read
    * - access_programmed_ns
@@ -264,6 +290,24 @@ gains.
      - its loop gain at 1 Hz
    * - gain_margin_db
      - -20 log10 of the bias loop's largest loop gain
+
+Verify trips and margin
+-----------------------
+
+``benches/verify/verify_bench.py`` (a command bench, one run a corner)
+calibrates the channel and searches the read's trip as the offset bench
+does (``benches/drift/drift.sp`` with ``benches/offset_search.inc``), then
+runs ``benches/blocks/tb_margin.sp`` on the same netlist. It prints
+read_trip_ua, margin_pv_ua, margin_ev_ua, verify_pv_trip_ua (the read trip
+less the margin), verify_ev_trip_ua (plus the margin) and verify_error_ua,
+the larger distance of the two from 2.5 and 7.5 uA.
+
+``benches/blocks/tb_margin.sp`` holds SAIN and SAREF at VDDH - 1.25 V, sets
+code 16 with HALF off, and takes three operating points of kv_dac: the read
+level, program-verify and erase-verify. It prints margin_pv_ua and
+margin_ev_ua (the trip's moves from the read's, both positive),
+margin_imbalance_ua, margin_error_ua (the larger distance of the two from
+2.5 uA) and ibdac_ua.
 
 Model bench decks
 -----------------
