@@ -155,8 +155,9 @@ xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .control
-* Steps are held to 0.2 ns because longer ones stopped runs as the timer's comparator switched.
-tran 0.5n 1580n 0 0.2n
+* Steps of at most 0.1 ns: a longer step across the latch's decision can leave Newton
+* without a solution (doc/notes/metastable_timestep.md).
+tran 0.5n 1580n 0 0.1n
 set wr_vecnames
 set wr_singlescale
 wrdata pattern.dat v(dout) i(vdh) i(vdl)

@@ -116,8 +116,9 @@ xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .control
-* Steps are held to 0.2 ns because longer ones stopped runs as the timer's comparator switched.
-tran 0.5n 970n 0 0.2n
+* Steps of at most 0.1 ns: a longer step across the latch's decision can leave Newton
+* without a solution (doc/notes/metastable_timestep.md).
+tran 0.5n 970n 0 0.1n
 set wr_vecnames
 set wr_singlescale
 wrdata read.dat v(clk) v(dout) v(wlaf) v(xcore.saen) v(xbl0.s8) v(xbl2.s8) v(xbl3.s8) v(ready) v(trim_sat) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)

@@ -64,8 +64,9 @@ xblc blcal gcal 0 eeprom_column1 ion0={ical_ua*1u} ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .control
-* Steps are held to 0.2 ns because longer ones stopped runs as the timer's comparator switched.
-tran 0.5n $&p_tend 0 0.2n
+* Steps of at most 0.1 ns: a longer step across the latch's decision can leave Newton
+* without a solution (doc/notes/metastable_timestep.md).
+tran 0.5n $&p_tend 0 0.1n
 let half = v(vddl)[0] / 2
 meas tran t_start when v(clk) = $&half rise=1
 meas tran t_ready when v(ready) = $&half rise=1

@@ -192,9 +192,11 @@ Faults found while building (F1-F9)
      - the kit's pnpMPA base-resistance model (IRB) stalls Newton; kv_bias now
        uses diode-connected npn13G2 units (doc/notes/kv_bias_pnp_model.md).
        One stop remained, at the timer's comparator after 0.5 ns steps; the
-       whole-channel benches stepped at most 0.1 ns (+40 % CPU; now 0.2 ns
-       with ngspice's default gmin, F14). Not proven
-       gone: listed (pending: sim_robustness;
+       whole-channel benches stepped at most 0.1 ns (+40 % CPU), later
+       0.2 ns with ngspice's default gmin (F14). The cause, found later: a
+       Newton step across the latch's decision that runs off to NaN, from
+       which ngspice restarts the kit's OSDI devices; now 0.1 ns steps with
+       the KLU solver. Not proven gone: listed (pending: sim_robustness;
        doc/notes/metastable_timestep.md)
      - all whole-channel benches
    * - F9

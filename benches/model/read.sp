@@ -78,7 +78,7 @@ xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 .control
 * steps as the read bench
-tran 0.5n @TSTOP@ 0 0.2n
+tran 0.5n @TSTOP@ 0 0.1n
 set wr_vecnames
 set wr_singlescale
 wrdata read.dat v(clk) v(dout) v(xcore.saen) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)

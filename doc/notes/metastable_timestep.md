@@ -1,4 +1,4 @@
-# Whole-channel runs step at most 0.2 ns with ngspice's default gmin, so a timer event does not stop them
+# Whole-channel runs step at most 0.1 ns with the KLU solver, so that no step spans the sense latch's decision
 
 ## Failure
 Whole-channel runs stopped with "Timestep too small" at random, a few of
@@ -83,7 +83,74 @@ kit's buf_4 driving DOUT, and of its output devices across zero drain
 voltage, gave no NaN. After the timer's change the same 30 offset samples
 and the 20 startup runs all ran to the end.
 
-Not proven gone (pending: sim_robustness). One clean run does not prove it:
-every deck is deterministic, so a run of the same decks repeats the same
-result, and only new decks (other mismatch seeds, other corners) are new
-evidence.
+## The cause (2026-12-21, evening)
+The clean-clone CI run at commit 07947b2 stopped three runs: the model
+bench's transistor read at fs_hot at 302.30 ns, and the startup bench at
+sf_cold twice (100 us ramps at 72.56 us, VDDL 0.78 V; VDDH 10 us first at
+10.70 us). The model bench's deck stopped at the same instant when run
+again with the installed ngspice-45 and with a build of the same version
+whose only change prints, for each Newton iteration of a chosen time
+window, the largest node value and the largest update, and names the first
+device instance whose load is not a finite number. That build is a
+diagnostic run here, not part of the project. What it showed:
+
+- The accepted point at 302.30 ns is clean. SAEN rises at 302.2 ns; the
+  next step, 0.176 ns long, spans the timer's last gates, SAEN and the
+  sense latch's decision. Newton's iterates run away: 0.5 V on the timer's
+  gate node, then 1.1, 2.2 V, the latch's node PA at -3.2 V (iteration 5),
+  XB at 10.8 kV (6), the VDDL source's current at 2.5e37 A (7), NaN (8).
+- The kit's PSP103 MOSFETs are OSDI devices with no voltage limiting (the
+  Verilog-A source calls no $limit), so nothing holds an iterate near the
+  last solution, as SPICE's own MOSFET models do.
+- After the failed step ngspice cuts the step by 8 and iterates again from
+  the last iterate, not from the last accepted point; the OSDI devices and
+  the behavioural sources read that iterate, so from the first NaN every
+  retry begins in NaN, down to a step of 2.5e-22 s. This is why each stop
+  repeats at its instant and no device is named ("trouble with" names the
+  last instance of a list, not the cause).
+
+So a stop needs a Newton step long against the latch's regeneration time
+(tens of picoseconds) at the instant of a decision, and bad luck in the
+iterates. Counting the steps whose iterates passed 50 V (near misses, each
+of which recovered) on the read bench's decks of that CI run, with the
+diagnostic build:
+
+| steps at most | solver | runs | near misses | CPU a run |
+|---|---|---|---|---|
+| 0.2 ns | Sparse | 5 (tt, fs_hot, ff_hot, ss_cold, sf_cold at 6 uA) | 3 | 269-307 s |
+| 0.15 ns | Sparse | 3 (tt, fs_hot, ff_hot) | 3 | 287-296 s |
+| 0.1 ns | Sparse | 3 (the same) | 0 | 318-334 s |
+| 0.2 ns | KLU | 2 (tt, ff_hot) | 3 | 180-181 s |
+| 0.1 ns | KLU | 2 (tt, ff_hot) | 0 | 203-221 s |
+
+Each near miss was at a step of 0.14-0.19 ns across the latch, the SR latch,
+DOUT's buffer or the bench's DOUT flip-flop. The transient tolerance set by
+`xtrtol` (3 or 7 instead of the 1 that ngspice sets for decks with XSPICE
+devices) was tried at 0.1 ns steps: 7 took 25 % less CPU and 3 the same,
+and both left near misses (2 and 3 in three runs each); it was not taken. KLU gave the same read figures as Sparse at tt to
+the last printed digit (access 12.5005 ns, VBL 0.573801-0.59979 V) and
+within 0.06 % at ff_hot.
+
+## Fix (2026-12-21, evening)
+The whole-channel benches (read, pattern, offset search, saturation, the
+drift and verify benches' decks, the model bench's transistor read) step at
+most 0.1 ns, and every deck of the configuration uses the KLU solver
+(signoff/kavrel.toml): about 20 % less CPU than 0.2 ns steps with Sparse,
+and no near miss in the runs above.
+
+## Open
+The startup bench is not cured by the steps of 0.1 ns alone. Its near
+misses come while VDDL rises and the channel's latches (level shifters, the
+sense latch, the SR latch) resolve at a low supply, at steps of 0.8-40 ns.
+Over the 20 startup decks of the same CI run (diagnostic build): 54 near
+misses with Sparse, 51 with KLU, 12 with KLU and a step guard, a zero-volt
+pulse source whose corners are breakpoints while VDDL passes 40-85 % of its
+final value, one period 10 ns (1 us ramps) or 50 ns (100 us ramps), so that
+steps there stay under a tenth of a period; 13 of the 51 were in the
+100 us ramp at sf_cold, where the guard left 2. The guard cost up to 10 s more a
+1 us deck and 100-130 s more a 100 us deck; steps of at most 5 ns over the
+whole of that deck instead cost 220 s more and left 1. The bench now has the
+guard over 30-90 % of the VDDL ramp (benches/startup.sp). Every deck is
+deterministic, so a clean run repeats; a change of circuit or options
+re-deals the iterates, and a stop can come back, most likely in a startup
+deck. Not proven gone (pending: sim_robustness).
