@@ -76,5 +76,6 @@ xbl1 bl1 g1 icell 0 eeprom_column_trip ileak={ileak_na*1n}
 xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
+.include cells/step_guard.spice
 .include offset_search.inc
 .end

@@ -35,8 +35,9 @@ let os_moved_hi = 0
 let os_k = 0
 let os_t_stop = p_tfirst + 30n
 stop when time = $&os_t_stop
-* steps of at most 0.1 ns (doc/notes/metastable_timestep.md)
-tran 0.5n $&os_t_end 0 0.1n
+* steps of at most 0.2 ns, under 0.1 ns while the latch decides (the deck
+* includes benches/cells/step_guard.spice)
+tran 0.5n $&os_t_end 0 0.2n
 * the calibrated code, on the TRIM pins before the first search read
 let os_t_code = p_tfirst - 5n
 meas tran os_c4 find v(trim4) at=$&os_t_code

@@ -154,10 +154,17 @@ xbl3 bl3 g30 g31 g32 g33 g34 g35 g36 g37 0 eeprom_column
 xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
+.include cells/step_guard.spice
+
 .control
-* Steps of at most 0.1 ns: a longer step across the latch's decision can leave Newton
-* without a solution (doc/notes/metastable_timestep.md).
-tran 0.5n 1580n 0 0.1n
+* SPICE's own truncation-error tolerance, trtol 7 (ngspice takes 1 in a deck
+* with XSPICE devices unless xtrtol is set): 60 % less CPU; the read figures
+* move by at most 0.09 ns and 0.3 mV against trtol 1. The offset, drift and
+* verify searches, which resolve 16 nA, keep trtol 1
+* (doc/notes/metastable_timestep.md).
+set xtrtol=7
+* steps of at most 0.2 ns, under 0.1 ns while the latch decides (cells/step_guard.spice)
+tran 0.5n 1580n 0 0.2n
 set wr_vecnames
 set wr_singlescale
 wrdata pattern.dat v(dout) i(vdh) i(vdl)

@@ -63,10 +63,11 @@ xbl0 bl0 0 0 eeprom_column1 ileak={ileak_na*1n}
 xblc blcal gcal 0 eeprom_column1 ion0={ical_ua*1u} ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
+.include cells/step_guard.spice
+
 .control
-* Steps of at most 0.1 ns: a longer step across the latch's decision can leave Newton
-* without a solution (doc/notes/metastable_timestep.md).
-tran 0.5n $&p_tend 0 0.1n
+* steps of at most 0.2 ns, under 0.1 ns while the latch decides (cells/step_guard.spice)
+tran 0.5n $&p_tend 0 0.2n
 let half = v(vddl)[0] / 2
 meas tran t_start when v(clk) = $&half rise=1
 meas tran t_ready when v(ready) = $&half rise=1

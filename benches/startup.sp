@@ -50,14 +50,17 @@ xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
 * step guard: a zero-volt source whose corners are breakpoints while VDDL
-* passes 30-90 % of its final value, where the level shifters and the sense
-* and SR latches resolve; after each corner ngspice steps a tenth of the
-* distance to the next, so no step there is longer than about a tenth of a
-* period (1 ns on 1 us ramps, 5 ns on 100 us ramps), against 50 ns elsewhere
-* (doc/notes/metastable_timestep.md)
+* passes the levels where the level shifters and the sense and SR latches
+* resolve (20-90 % of its final value on 1 us ramps; 45-85 % on 100 us
+* ramps, where every near miss seen came at 51-76 %, to spare CPU); after each
+* corner ngspice steps a tenth of the distance to the next, so no step there
+* is longer than about a tenth of a period (1 ns on 1 us ramps, 5 ns on
+* 100 us ramps), against 50 ns elsewhere (doc/notes/metastable_timestep.md)
 .param guard_period={max(10n, ramp_us*0.5n)}
-.param guard_start={(vddl_start_us + 0.3*ramp_us)*1u}
-.param guard_count={floor(0.6*ramp_us*1u/guard_period)}
+.param guard_from={ramp_us > 10 ? 0.45 : 0.2}
+.param guard_span={ramp_us > 10 ? 0.4 : 0.7}
+.param guard_start={(vddl_start_us + guard_from*ramp_us)*1u}
+.param guard_count={floor(guard_span*ramp_us*1u/guard_period)}
 vstep_guard step_guard 0 pulse(0 0 {guard_start} {guard_period/4} {guard_period/4} {guard_period/4} {guard_period} {guard_count})
 
 .control

@@ -195,8 +195,8 @@ Faults found while building (F1-F9)
        whole-channel benches stepped at most 0.1 ns (+40 % CPU), later
        0.2 ns with ngspice's default gmin (F14). The cause, found later: a
        Newton step across the latch's decision that runs off to NaN, from
-       which ngspice restarts the kit's OSDI devices; now 0.1 ns steps with
-       the KLU solver. Not proven gone: listed (pending: sim_robustness;
+       which ngspice restarts the kit's OSDI devices; now steps under about
+       0.1 ns while the latch decides (a step guard). Not proven gone: listed (pending: sim_robustness;
        doc/notes/metastable_timestep.md)
      - all whole-channel benches
    * - F9

@@ -19,9 +19,13 @@ drives a kit flip-flop and 20 fF, and the other outputs 10 fF each. The array is
 cell draws 10 uA (``ierased_ua``), a programmed cell 1 uA, and the reference
 and calibration cells 5 uA, and every bit line leaks 10 nA (``ileak_na``).
 Reset is released at 5 ns and calibration starts at the CLK edge at 10 ns.
-Steps are held to 0.1 ns at most, so that no step spans the sense latch's
-decision: a longer one could leave Newton without a solution and stop the run
-(``doc/notes/metastable_timestep.md``).
+Steps are held to 0.2 ns at most, and under about 0.1 ns from 9.8 to 14.4 ns
+after each CLK rise, where SAEN rises and the latches decide: the decks include
+``benches/cells/step_guard.spice``, a zero-volt source whose corners are
+breakpoints every 0.2 ns in that window. A step that spans the latch's decision
+can leave Newton without a solution and stop the run
+(``doc/notes/metastable_timestep.md``). The startup bench has a guard of its
+own while VDDL passes 30-90 % of its final value.
 
 The decks that build the sense core from its leaves (clamp, noise, stability,
 tb_clamp and the model bench's sense and timer decks) carry the same wire

@@ -4,8 +4,8 @@ let cal_half = p_vddl / 2
 let cal_t_code = p_tfirst - 5n
 let cal_t_ready = p_tfirst + 5n
 let cal_t_end = p_tfirst + 10n
-* steps of at most 0.1 ns, as the read bench
-tran 0.5n $&cal_t_end 0 0.1n
+* steps as the read bench (drift.sp includes benches/cells/step_guard.spice)
+tran 0.5n $&cal_t_end 0 0.2n
 meas tran cal_c4 find v(trim4) at=$&cal_t_code
 meas tran cal_c3 find v(trim3) at=$&cal_t_code
 meas tran cal_c2 find v(trim2) at=$&cal_t_code

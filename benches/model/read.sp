@@ -76,9 +76,11 @@ xbl0 bl0 g0 icell 0 eeprom_column_trip ileak={ileak_na*1n}
 xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
+.include @ROOT@/benches/cells/step_guard.spice
+
 .control
 * steps as the read bench
-tran 0.5n @TSTOP@ 0 0.1n
+tran 0.5n @TSTOP@ 0 0.2n
 set wr_vecnames
 set wr_singlescale
 wrdata read.dat v(clk) v(dout) v(xcore.saen) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdh)

@@ -1,4 +1,4 @@
-# Whole-channel runs step at most 0.1 ns with the KLU solver, so that no step spans the sense latch's decision
+# Whole-channel runs step finely while the sense latch decides, so that no Newton step spans its decision
 
 ## Failure
 Whole-channel runs stopped with "Timestep too small" at random, a few of
@@ -68,7 +68,7 @@ Third part: the gmin of 1e-10 S, added among the first attempts, had not
 cured the pnp's stops either; the benches now use ngspice's default gmin and
 steps of at most 0.2 ns.
 
-## Open
+## Later stops (2026-12-21)
 Two more stops on 2026-12-21, in a whole run of the configuration before the
 timer's change (commit 1cb8593): offset sample 26 at 422.19 ns, "cause
 unrecorded", as comparator B switched (ob at 0.38 V, b at 0.54 V, SAEN
@@ -113,7 +113,7 @@ So a stop needs a Newton step long against the latch's regeneration time
 (tens of picoseconds) at the instant of a decision, and bad luck in the
 iterates. Counting the steps whose iterates passed 50 V (near misses, each
 of which recovered) on the read bench's decks of that CI run, with the
-diagnostic build:
+diagnostic build (its CPU, on a machine that ran other simulations beside):
 
 | steps at most | solver | runs | near misses | CPU a run |
 |---|---|---|---|---|
@@ -127,30 +127,58 @@ Each near miss was at a step of 0.14-0.19 ns across the latch, the SR latch,
 DOUT's buffer or the bench's DOUT flip-flop. The transient tolerance set by
 `xtrtol` (3 or 7 instead of the 1 that ngspice sets for decks with XSPICE
 devices) was tried at 0.1 ns steps: 7 took 25 % less CPU and 3 the same,
-and both left near misses (2 and 3 in three runs each); it was not taken. KLU gave the same read figures as Sparse at tt to
-the last printed digit (access 12.5005 ns, VBL 0.573801-0.59979 V) and
-within 0.06 % at ff_hot.
+and both left near misses (2 and 3 in three runs each); it was not taken.
+KLU gave the same read figures as Sparse at tt to the last printed digit
+(access 12.5005 ns, VBL 0.573801-0.59979 V) and within 0.06 % at ff_hot.
 
 ## Fix (2026-12-21, evening)
-The whole-channel benches (read, pattern, offset search, saturation, the
-drift and verify benches' decks, the model bench's transistor read) step at
-most 0.1 ns, and every deck of the configuration uses the KLU solver
-(signoff/kavrel.toml): about 20 % less CPU than 0.2 ns steps with Sparse,
-and no near miss in the runs above.
+First, the whole-channel benches stepped at most 0.1 ns with the KLU
+solver. The clean-clone CI run of that configuration (commit 8935d61) had no
+"timestep too small" anywhere, but KLU stopped two decks of its own: the
+noise bench (ngspice has no .noise with KLU) and the model bench's latch
+deck at ff_hot ("singular matrix"); and the installed ngspice's KLU did not
+pay for the finer steps as the diagnostic build's had (the read bench
+327-354 s a run against 245 s before; the whole CI 224 core-minutes).
+
+Then, in place of it, Sparse again and a step guard
+(benches/cells/step_guard.spice): a zero-volt source whose corners are
+breakpoints every 0.2 ns from 9.8 to 14.4 ns after each CLK rise, the
+window in which SAEN rises at every corner and crossing and the latches
+decide. After each breakpoint ngspice steps a tenth of the distance to the
+next and then at most doubles, so steps there stay under about 0.1 ns, and
+0.2 ns elsewhere. On the read bench's decks of the CI run at 07947b2
+(diagnostic build): no near miss in 4 runs (tt, fs_hot, ff_hot, ss_cold; 3
+near misses in those without it), 282-287 s a run against 269-289 s, and
+figures within 0.1 % (access 12.515 against 12.501 ns at tt, VBL within
+0.01 mV). The read, pattern, offset, saturation, drift and verify benches
+and the model bench's transistor read include it.
+
+With the guard holding the decision to fine steps, the read and pattern
+benches take SPICE's own truncation-error tolerance (`set xtrtol=7` in the
+deck; ngspice otherwise takes trtol 1 in a deck with XSPICE devices): 108-112
+s a read run instead of 282-287 s, no near miss in the same 4 runs, and
+read figures within 0.09 ns (0.7 %) and 0.3 mV of trtol 1. The searches
+that resolve 16 nA keep trtol 1: on offset sample 4 trtol 7 moved the trip
+from 4.891 to 4.953 uA (trtol 1 gave 4.891 both at 0.1 ns steps and with
+the guard), so the offset, drift, verify and saturation benches and the
+model bench do not take it.
 
 ## Open
-The startup bench is not cured by the steps of 0.1 ns alone. Its near
-misses come while VDDL rises and the channel's latches (level shifters, the
-sense latch, the SR latch) resolve at a low supply, at steps of 0.8-40 ns.
-Over the 20 startup decks of the same CI run (diagnostic build): 54 near
-misses with Sparse, 51 with KLU, 12 with KLU and a step guard, a zero-volt
-pulse source whose corners are breakpoints while VDDL passes 40-85 % of its
-final value, one period 10 ns (1 us ramps) or 50 ns (100 us ramps), so that
-steps there stay under a tenth of a period; 13 of the 51 were in the
-100 us ramp at sf_cold, where the guard left 2. The guard cost up to 10 s more a
-1 us deck and 100-130 s more a 100 us deck; steps of at most 5 ns over the
-whole of that deck instead cost 220 s more and left 1. The bench now has the
-guard over 30-90 % of the VDDL ramp (benches/startup.sp). Every deck is
-deterministic, so a clean run repeats; a change of circuit or options
-re-deals the iterates, and a stop can come back, most likely in a startup
-deck. Not proven gone (pending: sim_robustness).
+The startup bench needs a guard of its own. Its near misses come while VDDL
+rises and the channel's latches (level shifters, the sense latch, the SR
+latch) resolve at a low supply, at steps of 0.8-40 ns. Over the 20 startup
+decks of the same CI run (diagnostic build): 54 near misses with Sparse, 51
+with KLU, 12 with KLU and a step guard, a zero-volt pulse source whose
+corners are breakpoints while VDDL passes 40-85 % of its final value, one
+period 10 ns (1 us ramps) or 50 ns (100 us ramps), so that steps there stay
+under a tenth of a period; 13 of the 51 were in the 100 us ramp at sf_cold,
+where the guard left 2. Steps of at most 5 ns over the whole of that deck
+instead left 1 at five times the CPU. Every near miss on a 100 us ramp came
+at 51-76 % of VDDL's ramp, on a 1 us ramp at 25-79 %, and one (VDDH first)
+before VDDL's ramp. The CI run
+at 8935d61, with the guard over 30-90 %, ran all 20 decks to the end, but
+the 100 us decks took 220-262 s each. The bench now has the guard over
+20-90 % on 1 us ramps and 45-85 % on 100 us ramps (benches/startup.sp).
+Every deck is deterministic, so a clean run repeats; a change of circuit or
+options re-deals the iterates, and a stop can come back, most likely in a
+startup deck. Not proven gone (pending: sim_robustness).
