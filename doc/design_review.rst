@@ -410,8 +410,10 @@ otherwise, with the sense core extracted from its layout.
        reference column switched with each read, spent 1.6 uA of trim on
        the mirror's lag and left -0.25 uA of drift.
      - drift bench, row trim_drift (at most 0.3 uA, goal 0.15 uA): 0.141 uA
-       with typical devices; make drift, five mismatch samples:
-       0.016-0.234 uA (doc/trim_drift.rst)
+       with typical devices (CI run at 14b42b9), 0.203 uA with kv_dac's
+       margin units on the sense nodes (CI runs at 07947b2 and bf83dfe; the
+       goal missed, pending); make drift, five mismatch samples:
+       0.016-0.234 uA at b8249fe (doc/trim_drift.rst)
    * - U2
      - a calibration cell at 1 uA pins the search at code 31 and READY
        still rises; the host cannot tell

@@ -99,10 +99,13 @@ def run_key(name):
 
 
 def rst_table(header, rows):
+    """A list-table; a cell's "|" is escaped, as reST reads |word| as a substitution."""
+    def cell_text(cell):
+        return str(cell).replace("|", "\\|")
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
-        lines.append("   * - " + str(row[0]))
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines.append("   * - " + cell_text(row[0]))
+        lines += [f"     - {cell_text(cell)}" for cell in row[1:]]
     return lines
 
 
@@ -152,7 +155,9 @@ def main():
     rows = []
     with open(table_path) as handle:
         for line in handle:
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            # a cell's own "|" is written "\|" in the Markdown table
+            cells = [cell.strip().replace("\\|", "|")
+                     for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
             if not line.startswith("|") or set("".join(cells)) <= set("-: "):
                 continue
             if header is None:

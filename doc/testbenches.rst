@@ -24,8 +24,13 @@ after each CLK rise, where SAEN rises and the latches decide: the decks include
 ``benches/cells/step_guard.spice``, a zero-volt source whose corners are
 breakpoints every 0.2 ns in that window. A step that spans the latch's decision
 can leave Newton without a solution and stop the run
-(``doc/notes/metastable_timestep.md``). The startup bench has a guard of its
-own while VDDL passes 30-90 % of its final value.
+(``doc/notes/metastable_timestep.md``). The read and pattern benches take
+SPICE's own truncation-error tolerance (``set xtrtol=7``; ngspice takes 1 in a
+deck with XSPICE devices), which moved the read figures by at most 0.09 ns and
+0.3 mV; the searches that resolve 16 nA (offset, drift, verify, saturation)
+and the model bench keep 1. The startup bench has a guard of its own while
+VDDL rises (20-90 % of its final value on 1 us ramps, 45-85 % on 100 us
+ramps).
 
 The decks that build the sense core from its leaves (clamp, noise, stability,
 tb_clamp and the model bench's sense and timer decks) carry the same wire

@@ -66,6 +66,20 @@ class Results(unittest.TestCase):
             self.assertIn("     - 3.5\n", read)
             self.assertIn("     - 6.5\n", read)
 
+    def test_escaped_pipe_in_a_row(self):
+        # the sign-off writes a row's own "|" as "\|" in its Markdown table
+        with open(os.path.join(ROOT, "signoff", "kavrel.toml"), "rb") as handle:
+            text = next(row["about"] for row in tomllib.load(handle)["spec"] if row["name"] == "verify_trip")
+        self.assertIn("|", text)
+        row = f"| {text.replace('|', chr(92) + '|')} | at most 0.4 | 0.383 | uA | ff_hot | 0.1 | 0.383 | met on the schematic |"
+        with tempfile.TemporaryDirectory() as folder:
+            self.make_run(folder, table_rows=[row])
+            code, out, err = self.run_script(folder)
+            self.assertEqual(code, 0, err)
+            self.assertIn("   * - verify_trip\n", out)
+            self.assertIn("     - larger of \\|program-verify trip", out)
+            self.assertIn("     - 0.383\n", out)
+
     def test_commit_named(self):
         with tempfile.TemporaryDirectory() as folder:
             self.make_run(folder)

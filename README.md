@@ -67,8 +67,8 @@ logic (`rtl/kv_ctrl.sv`), which runs in ngspice through one d_cosim
 
 ## Results
 
-From the whole sign-off run in the clean-clone CI run of 2026-12-21 16:50
-UTC at commit 14b42b9 (`make check`, that is `signoff run` on each
+From the whole sign-off run in the clean-clone CI run of 2026-12-21 20:57
+UTC at commit bf83dfe (`make check`, that is `signoff run` on each
 configuration in `signoff/`: the four drawn leaves SIGNOFF PASS, kavrel
 SIGNOFF OPEN with the one row above pending), at the five corners of the
 specification (tt; ss_cold: ss, wcs, 3.0 V, 1.08 V, -40 C; ff_hot: ff, bcs,
@@ -84,50 +84,58 @@ writes it from the last run's report).
 
 | row | limit | figure (worst) | where | source |
 |---|---|---|---|---|
-| access_erased | ≤ 30 ns | 14.63 ns | ss_cold | read bench, extracted core |
-| access_programmed | ≤ 30 ns | 14.73 ns | ss_cold | read bench, extracted core |
+| access_erased | ≤ 30 ns | 14.71 ns | ss_cold | read bench, extracted core |
+| access_programmed | ≤ 30 ns | 14.79 ns | ss_cold | read bench, extracted core |
 | clamp_low | ≥ 0.54 V | 0.570 V | fs_hot | read bench, extracted core |
 | clamp_high | ≤ 0.66 V | 0.602 V | sf_cold | read bench, extracted core |
 | calibration_cycles | ≤ 8 | 7 | all | read bench, extracted core |
 | function_typical, function | 0 errors | 0 | all | read bench (burst, first read after standby, two column changes), extracted core |
 | checkerboard | 0 errors | 0 | all | pattern bench (column change every read), extracted core |
-| supply_current | ≤ 200 uA | 94.2 uA | tt | pattern bench, extracted core |
-| offset_trimmed | ≤ 0.6 uA | 0.234 uA | tt, sample 4 of 30 | offset bench, extracted core |
+| supply_current | ≤ 200 uA | 96.8 uA | tt | pattern bench, extracted core |
+| offset_trimmed | ≤ 0.6 uA | 0.234 uA | tt, sample 10 of 30 | offset bench, extracted core |
 | startup | ≤ 10 us | 3.91 us | fs_hot, 1 us ramp | startup bench, extracted core |
 | stability | ≥ 60° | 66.6° | ff_hot | stability bench (clamp loop), extracted clamp, reference branch and DAC |
-| model_access | ≤ 10 % | 0.56 % | ss_cold | model bench: the model against a transistor read of the extracted core |
+| model_access | ≤ 10 % | 0.47 % | ss_cold | model bench: the model against a transistor read of the extracted core |
 | logic_bench | 0 failures | 0 | - | logic bench (register level, Icarus) |
 | logic_reset | 0 unknown | 0 | - | reset test (Icarus) |
-| slack_slow, slack_fast | ≥ 0 ns | 0.261 ns, 0.109 ns | slow, fast Liberty | flow, routed logic |
+| slack_slow, slack_fast | ≥ 0 ns | 0.254 ns, 0.106 ns | slow, fast Liberty | flow, routed logic |
 | routed | 0 violations | 0 | - | flow, routed logic |
-| access_*_20ns (stretch) | ≤ 20 ns | 14.73 ns | ss_cold | read bench, extracted core |
+| access_*_20ns (stretch) | ≤ 20 ns | 14.79 ns | ss_cold | read bench, extracted core |
 | weak_erased (stretch) | 0 errors at 6 uA | 0 | all | read bench, extracted core |
-| offset_untrimmed (stretch) | ≤ 3.875 uA | 0.89 uA | tt, sample 9 of 30 | offset bench, extracted core |
+| offset_untrimmed (stretch) | ≤ 3.875 uA | 1.36 uA | tt, sample 17 of 30 | offset bench, extracted core |
 
-The project's own rows (signoff/kavrel.toml), same run: the trim taken at
-one end of the temperature and supply range and used at the other 0.141 uA
-(drift bench, typical devices; at most 0.3, goal 0.15; `make drift` over
-five mismatch samples 0.016-0.234 uA, doc/trim_drift.rst); TRIM_SAT high
-with the calibration cell at 1.0 uA, low at 5 uA at every corner; start-up
-within 3.92 us with either supply 10 us first, VREF06 0.599-0.601 V after
-it; the logic's slack at 45 and 55 % CLK duty no worse than at 50 %, the
-DOUT-to-TRIM path 0.765 ns at 45 % (slow Liberty); the logic's current
-19.7 uA at typical with the logic bench's read burst (flow, routed logic;
-at most 100), and the channel's and the logic's together 115.2 uA (a goal
-of at most 200); the sense path's input-referred noise 20.3-22.6 nA rms
-over the sense window (an estimate from .noise, extracted core; at most 57,
-7 sigma of the weakest read); the clamp window over 30 mismatch samples at
-ss_cold and ff_hot 0.567-0.620 V (clamp bench, extracted clamp path); the
-bias loop's gain margin 7.3 dB (at least 6 dB); the sense amplifier's
-decisions 0 wrong at the five corners and at ff, 85 C, 3.0 V, 1.08 V
-(tb_sa, extracted); SAEN 10.0-13.6 ns after STB at the corners and at the
-two crossings where it came earliest and latest (tb_timer, schematic); the
-bias at each whole-channel bench's operating point 71-83 uA. The four
-planted faults are caught (fault_timer_cap, fault_sar_polarity in kavrel;
+The project's own rows (signoff/kavrel.toml), same run: program-verify and
+erase-verify reads 0 wrong at the five corners, verify access at most
+14.78 ns (read bench, extracted core); the verify trips within 0.383 uA of
+2.5 and 7.5 uA at the five corners (worst ff_hot; the read trip from the
+verify bench's calibration and search, plus the margin from kv_dac's DC
+deck; at most 0.4) and the margin within 0.070 uA of 2.5 uA over the 30
+mismatch samples, 0.304 uA with the offset run's worst residual added (a
+goal of at most 0.4); the margin 2.31-2.77 uA at the five corners; the trim
+taken at one end of the temperature and supply range and used at the other
+0.203 uA (drift bench, typical devices; at most 0.3; its goal of 0.15
+missed; `make drift` over five mismatch samples 0.016-0.234 uA in an
+earlier run, doc/trim_drift.rst); TRIM_SAT high with the calibration cell
+at 1.0 uA, low at 5 uA at every corner; start-up within 3.92 us with either
+supply 10 us first, VREF06 0.599-0.601 V after it; the logic's slack at 45
+and 55 % CLK duty no worse than at 50 %, the DOUT-to-TRIM path 0.874 ns at
+45 % (slow Liberty); the logic's current 21.2 uA at typical with the logic
+bench's read burst (flow, routed logic; at most 100), and the channel's and
+the logic's together 118.1 uA (a goal of at most 200); the sense path's
+input-referred noise 22.0-24.6 nA rms over the sense window (an estimate
+from .noise, extracted core; at most 57, 7 sigma of the weakest read); the
+clamp window over 30 mismatch samples at ss_cold and ff_hot 0.567-0.621 V
+(clamp bench, extracted clamp path); the bias loop's gain margin 7.3 dB (at
+least 6 dB); the sense amplifier's decisions 0 wrong at the five corners
+and at ff, 85 C, 3.0 V, 1.08 V (tb_sa, extracted); SAEN 10.0-13.6 ns after
+STB at the corners and at the two crossings where it came earliest and
+latest (tb_timer, schematic); the bias at each whole-channel bench's
+operating point 73-86 uA. The five planted faults are caught
+(fault_timer_cap, fault_sar_polarity and fault_margin_crossed in kavrel;
 fault_ota_swap, fault_dac_lvs in their leaves). The drawn leaves (their
 configurations, extracted): kv_clamp erased line 0.576 V, kv_dac DNL under
 0.001 uA, kv_ref mirror copy error under 0.001 %, kv_sa preamp gain 7.2;
-areas 4377, 3463, 568 and 699 um2. The whole CI used 166 core-minutes
+areas 4377, 4798, 568 and 699 um2. The whole CI used 115 core-minutes
 (doc/cpu.rst).
 
 ## Use

@@ -75,3 +75,9 @@ The drift bench (benches/drift/) measures the row trim_drift. What is
 left at a loaded code is temperature, about +0.1 uA from -40 to 85 C on the
 extracted core; the trim's own residual (up to half a step) adds to it at
 the far end of the range.
+
+With kv_dac's 20 verify-margin units on the sense nodes (10 on each side in
+a read), the drift bench's figure rose from 0.141 uA (CI run at 14b42b9) to
+0.203 uA (CI runs at 07947b2 and bf83dfe, tt, extracted core): inside the
+row's 0.3 uA, above its goal of 0.15 uA (pending: trim_drift_goal). The
+cause of the 0.06 uA (four steps of the search) was not looked for.
