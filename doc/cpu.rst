@@ -22,7 +22,10 @@ simulations at once), timed by GNU ``time`` around ``.ci/run`` (user and
 system time of every process of the run): 19.5 minutes of wall time,
 114.9 core-minutes (6,824 s user, 69 s system). That is inside the ceiling
 of 200 core-minutes and the goal of 180. On two cores the same work takes
-about 58 minutes of CI's 120.
+about 58 minutes of CI's 120. The next clean-clone CI run, at commit
+a314cd8 (21:18 UTC; the same decks, with the records of this run), gave the
+same figures in 21.1 minutes and 124.7 core-minutes (7,408 s user, 76 s
+system).
 
 Earlier runs, for scale: the clean-clone CI run at commit 14b42b9 (16:50
 UTC, before the verify reads) used 166.3 core-minutes; the one at 8935d61

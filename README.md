@@ -135,8 +135,8 @@ operating point 73-86 uA. The five planted faults are caught
 fault_ota_swap, fault_dac_lvs in their leaves). The drawn leaves (their
 configurations, extracted): kv_clamp erased line 0.576 V, kv_dac DNL under
 0.001 uA, kv_ref mirror copy error under 0.001 %, kv_sa preamp gain 7.2;
-areas 4377, 4798, 568 and 699 um2. The whole CI used 115 core-minutes
-(doc/cpu.rst).
+areas 4377, 4798, 568 and 699 um2. The whole CI used 115 core-minutes,
+and 125 in the next clean-clone run at a314cd8 (doc/cpu.rst).
 
 ## Use
 

@@ -89,16 +89,17 @@ bench's transistor read at fs_hot at 302.30 ns, and the startup bench at
 sf_cold twice (100 us ramps at 72.56 us, VDDL 0.78 V; VDDH 10 us first at
 10.70 us). The model bench's deck stopped at the same instant when run
 again with the installed ngspice-45 and with a build of the same version
-whose only change prints, for each Newton iteration of a chosen time
+whose only changes print, for each Newton iteration of a chosen time
 window, the largest node value and the largest update, and names the first
 device instance whose load is not a finite number. That build is a
 diagnostic run here, not part of the project. What it showed:
 
 - The accepted point at 302.30 ns is clean. SAEN rises at 302.2 ns; the
   next step, 0.176 ns long, spans the timer's last gates, SAEN and the
-  sense latch's decision. Newton's iterates run away: 0.5 V on the timer's
-  gate node, then 1.1, 2.2 V, the latch's node PA at -3.2 V (iteration 5),
-  XB at 10.8 kV (6), the VDDL source's current at 2.5e37 A (7), NaN (8).
+  sense latch's decision. Newton's iterates run away: updates of 0.5 V on
+  the timer's node gd, then 1.1 and 2.2 V on the SAEN gate's and the
+  sample switch's nodes, the latch's node PA at -3.2 V (iteration 5), XB at
+  10.8 kV (6), the VDDL source's current at 2.5e37 A (7), NaN (8).
 - The kit's PSP103 MOSFETs are OSDI devices with no voltage limiting (the
   Verilog-A source calls no $limit), so nothing holds an iterate near the
   last solution, as SPICE's own MOSFET models do.
@@ -106,8 +107,8 @@ diagnostic run here, not part of the project. What it showed:
   the last iterate, not from the last accepted point; the OSDI devices and
   the behavioural sources read that iterate, so from the first NaN every
   retry begins in NaN, down to a step of 2.5e-22 s. This is why each stop
-  repeats at its instant and no device is named ("trouble with" names the
-  last instance of a list, not the cause).
+  repeats at its instant and the device that ngspice names ("trouble
+  with ...") is one that read the NaN, not its cause.
 
 So a stop needs a Newton step long against the latch's regeneration time
 (tens of picoseconds) at the instant of a decision, and bad luck in the
