@@ -10,8 +10,11 @@
 * that node's voltage.
 * Each step stops the run 30 ns after its strobe (the row is off by then),
 * reads DOUT at 18 ns, halves the bracket, sets the next current and resumes:
-* one run, every read a read within a burst. 6 steps over 5 +- 1 uA at the
-* calibrated code C find the trip T to +-0.016 uA.
+* one run, every read a read within a burst. 6 steps over M +- 1 uA at the
+* calibrated code C find the trip T to +-0.016 uA, where M is vicell's own
+* value in the deck: 5 uA for a read's trip (offset, drift), 2.5 and 7.5 uA
+* for the verify reads' (verify bench). trip_in_bracket is 1 when both ends
+* of the bracket moved, 0 when the trip lies outside it.
 *   offset_trimmed_ua   = |T - 5|
 *   offset_untrimmed_ua = |T + (C - 16) x 0.25 + 0.125 - 5|: the trip at
 *     code 16, reached by the DAC's nominal step (each code adds 0.25 uA to
@@ -27,9 +30,9 @@
 let os_half = p_vddl / 2
 let os_per = 40n
 let os_t_end = p_tfirst + 5 * os_per + 35n
-let os_lo = 4
-let os_hi = 6
-let os_mid = 5
+let os_mid = @vicell[dc]
+let os_lo = os_mid - 1
+let os_hi = os_mid + 1
 let os_moved_lo = 0
 let os_moved_hi = 0
 let os_k = 0
@@ -82,4 +85,6 @@ echo "trip_trimmed_ua = $&os_trip_t"
 echo "trip_untrimmed_ua = $&os_trip_u"
 echo "offset_trimmed_ua = $&os_off_t"
 echo "offset_untrimmed_ua = $&os_off_u"
+let os_in = os_moved_lo * os_moved_hi
+echo "trip_in_bracket = $&os_in"
 .endc

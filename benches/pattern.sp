@@ -157,13 +157,9 @@ xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 .include cells/step_guard.spice
 
 .control
-* SPICE's own truncation-error tolerance, trtol 7 (ngspice takes 1 in a deck
-* with XSPICE devices unless xtrtol is set): 60 % less CPU; the read figures
-* move by at most 0.09 ns and 0.3 mV against trtol 1. The offset, drift and
-* verify searches, which resolve 16 nA, keep trtol 1
-* (doc/notes/metastable_timestep.md).
+* trtol 7, not xspice's 1: 60 % less cpu, figures within 0.09 ns
 set xtrtol=7
-* steps of at most 0.2 ns, under 0.1 ns while the latch decides (cells/step_guard.spice)
+* steps
 tran 0.5n 1580n 0 0.2n
 set wr_vecnames
 set wr_singlescale

@@ -49,15 +49,9 @@ xbl0 bl0 0 0 eeprom_column1 ileak={ileak_na*1n}
 xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 xblr blref gref 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}
 
-* step guard: a zero-volt source whose corners are breakpoints while VDDL
-* passes the levels where the level shifters and the sense and SR latches
-* resolve (20-90 % of its final value on 1 us ramps; 45-85 % on 100 us
-* ramps, where every near miss seen came at 51-76 %, to spare CPU); after each
-* corner ngspice steps a tenth of the distance to the next, so no step there
-* is longer than about a tenth of a period (1 ns on 1 us ramps, 5 ns on
-* 100 us ramps), against 50 ns elsewhere (doc/notes/metastable_timestep.md)
-.param guard_period={max(10n, ramp_us*0.5n)}
-.param guard_from={ramp_us > 10 ? 0.45 : 0.2}
+* step guard while vddl rises, where the latches resolve
+.param guard_period={max(10n, ramp_us*0.5n)}  $ steps under a tenth of it: 1 ns on 1 us ramps, 5 ns on 100 us
+.param guard_from={ramp_us > 10 ? 0.45 : 0.2}  $ every near miss seen: 51-76 % of vddl on 100 us ramps, 25-79 % on 1 us
 .param guard_span={ramp_us > 10 ? 0.4 : 0.7}
 .param guard_start={(vddl_start_us + guard_from*ramp_us)*1u}
 .param guard_count={floor(guard_span*ramp_us*1u/guard_period)}

@@ -174,7 +174,7 @@ def table(run, values, label):
         for name, text, nominal in (("verify_pv_trip_ua", "Program-verify trip (MODE 01)", 2.5),
                                     ("verify_ev_trip_ua", "Erase-verify trip (MODE 10)", 7.5)):
             found = levels[name]
-            add(text, "read trip less or plus the margin, " + corners, min(found.values()), found["tt"],
+            add(text, "trip searched after calibration, MODE held, " + corners, min(found.values()), found["tt"],
                 max(found.values()), "uA", f"verify, {CORE}")
         _, _, hi = span(values, "margin_error_mismatch")
         add("Verify margin's distance from 2.5 uA", samples, None, None, hi, "uA", f"tb_margin, {CORE}")

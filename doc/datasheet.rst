@@ -393,14 +393,14 @@ From the clean-clone CI run of 2026-12-21 20:57 UTC (commit bf83dfe). Min and ma
      - uA
      - startup, extracted core
    * - Program-verify trip (MODE 01)
-     - read trip less or plus the margin, tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - trip searched after calibration, MODE held, tt, ss_cold, ff_hot, sf_cold, fs_hot
      - 2.12
      - 2.58
      - 2.7
      - uA
      - verify, extracted core
    * - Erase-verify trip (MODE 10)
-     - read trip less or plus the margin, tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - trip searched after calibration, MODE held, tt, ss_cold, ff_hot, sf_cold, fs_hot
      - 7.33
      - 7.64
      - 7.66
@@ -979,7 +979,10 @@ A programmed cell passes program-verify when it reads 0 (below 2.5 uA), and
 an erased cell passes erase-verify when it reads 1 (above 7.5 uA). The
 margin is absolute. It is 20 times IBDAC/8, so it follows kv_bias's current
 (an rppd ratio) over the corners, as the DAC's step does. A verify trip is
-the read trip (the offset bench) plus the margin. The margin's own mismatch
+the read trip moved by the margin: on transistors at tt (verify bench) the
+program-verify trip lies 2.59 uA below the read's and the erase-verify trip
+2.44 uA above it, against 2.53 uA from the DC deck
+(doc/notes/verify_trip_direct.md). The margin's own mismatch
 leaves a small imbalance in the read state, which the calibration trims
 away with the rest of the read's offset.
 

@@ -305,12 +305,15 @@ Verify trips and margin
 -----------------------
 
 ``benches/verify/verify_bench.py`` (a command bench, one run a corner)
-calibrates the channel and searches the read's trip as the offset bench
-does (``benches/drift/drift.sp`` with ``benches/offset_search.inc``), then
-runs ``benches/blocks/tb_margin.sp`` on the same netlist. It prints
-read_trip_ua, margin_pv_ua, margin_ev_ua, verify_pv_trip_ua (the read trip
-less the margin), verify_ev_trip_ua (plus the margin) and verify_error_ua,
-the larger distance of the two from 2.5 and 7.5 uA.
+runs three decks (``benches/drift/drift.sp`` with
+``benches/offset_search.inc``, as the offset bench): each calibrates the
+channel and searches the trip over 5, 2.5 or 7.5 uA +- 1 uA with MODE 00,
+01 or 10 held from the start (calibration runs at the read level whatever
+MODE holds). It then runs ``benches/blocks/tb_margin.sp`` on the same
+netlist. It prints read_trip_ua, verify_pv_trip_ua, verify_ev_trip_ua,
+verify_error_ua (the larger distance of the two verify trips from 2.5 and
+7.5 uA), margin_pv_ua and margin_ev_ua, and fails when a trip lies outside
+its search's bracket.
 
 ``benches/blocks/tb_margin.sp`` holds SAIN and SAREF at VDDH - 1.25 V, sets
 code 16 with HALF off, and takes three operating points of kv_dac: the read

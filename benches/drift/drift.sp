@@ -40,7 +40,7 @@ rhi high_source high_buffer_in 100
 xbhi hi high_buffer_in vddla 0 sg13g2_buf_2
 
 * channel: core, columns 0 and 1, the other 30 lumped
-xcore vddh vddl 0 clk rst_n rd lo lo lo lo a0 @TRIM_PINS@ lo lo
+xcore vddh vddl 0 clk rst_n rd lo lo lo lo a0 @TRIM_PINS@ @MODE_PINS@
 + dout ready trim_sat trim4 trim3 trim2 trim1 trim0 wlen blcal blref wlref wlcal wren dl dlref dlh
 + seld31 seld30 seld29 seld28 seld27 seld26 seld25 seld24 seld23 seld22
 + seld21 seld20 seld19 seld18 seld17 seld16 seld15 seld14 seld13 seld12
@@ -75,7 +75,7 @@ xg0 wlaf d0 g0 0 eeprom_row
 xg1 wlaf d1 g1 0 eeprom_row
 xgc wlcf one gcal 0 eeprom_row
 xgr wlrf one gref 0 eeprom_row
-vicell icell 0 dc 5
+vicell icell 0 dc @ICELL@  $ the search's bracket centre
 xbl0 bl0 g0 icell 0 eeprom_column_trip ileak={ileak_na*1n}
 xbl1 bl1 g1 icell 0 eeprom_column_trip ileak={ileak_na*1n}
 xblc blcal gcal 0 eeprom_column1 ion0=5u ileak={ileak_na*1n}

@@ -86,7 +86,8 @@ def deck(run, name, end, code, header):
         control, first, names = ROOT / "benches" / "offset_search.inc", SEARCH_FIRST_NS, \
             ["trim_code", "trip_trimmed_ua", "offset_trimmed_ua", "ibias_ua"]
     run.render("drift.sp", {"HEADER": f"header_{label}.spice", "TFIRST": f"{first}n",
-                            "TRIM_PINS": trim_pins(code), "CONTROL": f".include {control}"})
+                            "TRIM_PINS": trim_pins(code), "MODE_PINS": "lo lo", "ICELL": "5",
+                            "CONTROL": f".include {control}"})
     (run.dir / "drift.sp").rename(run.dir / f"{name}.sp")
     run.spice(f"{name}.sp", [])
     return printed(run.dir / f"{name}.sp.log", names)
