@@ -979,9 +979,11 @@ A programmed cell passes program-verify when it reads 0 (below 2.5 uA), and
 an erased cell passes erase-verify when it reads 1 (above 7.5 uA). The
 margin is absolute. It is 20 times IBDAC/8, so it follows kv_bias's current
 (an rppd ratio) over the corners, as the DAC's step does. A verify trip is
-the read trip moved by the margin: on transistors at tt (verify bench) the
-program-verify trip lies 2.59 uA below the read's and the erase-verify trip
-2.44 uA above it, against 2.53 uA from the DC deck
+the read trip moved by the margin: on transistors (verify bench) the
+program-verify trip lies 2.28-2.91 uA below the read's and the erase-verify
+trip 2.25-2.66 uA above it over the five corners, against 2.31-2.77 uA from
+the DC deck. At ff_hot the program-verify trip, 1.98 uA, lies 0.52 uA from
+its 2.5 uA, beyond the 0.4 uA that the verify rows allow; that row is open
 (doc/notes/verify_trip_direct.md). The margin's own mismatch
 leaves a small imbalance in the read state, which the calibration trims
 away with the rest of the read's offset.

@@ -30,6 +30,29 @@ the deck and prints trip_in_bracket; the offset and drift benches keep
 (margin_pv, margin_ev and their mismatch runs) stay. The bench now costs
 three decks a corner instead of one (about 150 s more a corner).
 
+## Result: the row is missed at ff_hot
+The clean-clone CI run at commit b42d41f, the first with the direct
+searches (verify bench, extracted core):
+
+| corner | read trip | program-verify | erase-verify | moved down, up | DC margin | verify_trip |
+|---|---|---|---|---|---|---|
+| tt | 5.109 | 2.516 | 7.547 | 2.59, 2.44 | 2.53 | 0.047 |
+| ss_cold | 5.016 | 2.734 | 7.266 | 2.28, 2.25 | 2.31 | 0.234 |
+| ff_hot | 4.891 | 1.984 | 7.547 | 2.91, 2.66 | 2.77 | 0.516 |
+| sf_cold | 5.047 | 2.516 | 7.516 | 2.53, 2.47 | 2.56 | 0.016 |
+| fs_hot | 5.109 | 2.453 | 7.609 | 2.66, 2.50 | 2.49 | 0.109 |
+
+(uA; the searches resolve 0.016 uA.) At ff_hot the program-verify trip is
+0.516 uA below 2.5 uA, against the row's 0.4: 0.109 uA of read offset, 0.27
+uA of margin above 2.5 uA (the DAC's unit follows kv_bias's current, high at
+ff_hot), and 0.13 uA more of the down move than of the up move. The sum of
+the read trip and the DC margin had given 0.383 uA there. The row stays
+pending (kavrel:spec:verify_trip). No fix has been tried yet: a margin of
+absolute DAC units spreads with the bias current (2.31-2.77 uA over the
+corners), which with the read's offset and the asymmetry leaves no room in
+0.4 uA; a margin taken from the reference column's current (half of it)
+would track the reference cell instead.
+
 Open: the goal verify_trip_error_mismatch is still the offset run's worst
 read trip plus the DC margin's worst error over the mismatch run, an
 estimate, since a direct search at 30 samples would cost about 75 core-
