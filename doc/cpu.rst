@@ -16,26 +16,25 @@ doc/notes/ngspice_threads.md).
 Measured
 --------
 
-The clean-clone CI run of 2026-12-21 started 20:57 UTC at commit bf83dfe,
+The clean-clone CI run of 2026-12-21 started 22:12 UTC at commit d87d644,
 on eight cores and an otherwise idle machine (sign-off running eight
 simulations at once), timed by GNU ``time`` around ``.ci/run`` (user and
-system time of every process of the run): 19.5 minutes of wall time,
-114.9 core-minutes (6,824 s user, 69 s system). That is inside the ceiling
+system time of every process of the run): 24.6 minutes of wall time,
+156.1 core-minutes (9,275 s user, 91 s system). That is inside the ceiling
 of 200 core-minutes and the goal of 180. On two cores the same work takes
-about 58 minutes of CI's 120. The next clean-clone CI run, at commit
-a314cd8 (21:18 UTC; the same decks, with the records of this run), gave the
-same figures in 21.1 minutes and 124.7 core-minutes (7,408 s user, 76 s
-system).
+about 78 minutes of CI's 120.
 
-Earlier runs, for scale: the clean-clone CI run at commit 14b42b9 (16:50
-UTC, before the verify reads) used 166.3 core-minutes; the one at 8935d61
-(20:11 UTC, steps of at most 0.1 ns everywhere in the whole-channel benches
-with the KLU solver; two of its decks failed under KLU) 224.5
-core-minutes, with other simulations beside it. The CPU a run depends on
-what else the machine does: in a run beside other simulations the same
-benches took 20-50 % more CPU a run.
+The same decks (only signoff/pending differed) took 135.8 core-minutes in
+21.3 minutes in the clean-clone CI run at b42d41f (21:50 UTC): the CPU a
+run varies by 15-25 % from one run to the next on this machine. Earlier
+runs, for scale: at 14b42b9 (16:50 UTC, before the verify reads) 166.3
+core-minutes; at bf83dfe (20:57 UTC, the verify trips still derived from
+one search a corner) 114.9 and, with its records, at a314cd8 124.7; at
+8935d61 (20:11 UTC, steps of at most 0.1 ns everywhere in the
+whole-channel benches with the KLU solver; two of its decks failed under
+KLU) 224.5, with other simulations beside it.
 
-Bench by bench, in the CI run of 20:57, from each run folder's command file
+Bench by bench, in the CI run of 22:12, from each run folder's command file
 to its last file (one single-thread process on a core of its own, so wall
 time is CPU time), the whole-channel benches with the sense core extracted:
 
@@ -50,75 +49,75 @@ time is CPU time), the whole-channel benches with the sense core extracted:
    * - offset
      - 30: tt, mismatch samples 1-30
      - 525 ns, 13.1 cycles
-     - 70-84
-     - 38.0
+     - 86-113
+     - 48.5
+   * - verify
+     - 5: five corners, three decks each (a calibration and a trip search
+       over 5, 2.5 and 7.5 uA with MODE 00, 01, 10) and kv_dac's DC deck
+     - 525 ns three times
+     - 289-315
+     - 24.8
    * - read
      - 10: five corners at 10 uA and at 6 uA (weak_erased)
      - 970 ns, 24.25 cycles (the verify reads included)
-     - 97-116
-     - 17.9
+     - 103-150
+     - 20.5
    * - pattern
      - 5: five corners
      - 1580 ns, 39.5 cycles
-     - 173-188
-     - 15.1
+     - 183-222
+     - 16.8
    * - startup
-     - 20: five corners, ramps of 1 us and 100 us, and VDDH or VDDL
-       10 us first
+     - 20: five corners, ramps of 1 us and 100 us, and VDDH or VDDL 10 us
+       first
      - 21-31 us and 120 us, quiet
-     - 13-94
-     - 11.5
-   * - verify
-     - 5: five corners (a calibration and a trip search in one deck, as
-       the offset bench, and kv_dac's DC deck for the margin)
-     - 525 ns, 13.1 cycles
-     - 73-79
-     - 6.4
+     - 17-132
+     - 15.1
    * - model
      - 5: five corners (block decks, the model in Icarus, a transistor
        read of 351 ns, 8.5 cycles)
      - -
-     - 70-71
-     - 5.9
+     - 87-102
+     - 8.0
+   * - drift
+     - 1: tt, four decks (calibration at each end of the range, the
+       search at the other)
+     - 300 ns twice, 365 ns twice
+     - 262
+     - 4.4
    * - clamp
      - 60: ss_cold and ff_hot, 30 mismatch samples each
      - operating point and 18 ns
      - 3-5
-     - 3.4
-   * - drift
-     - 1: tt, four decks (calibration at each end of the range, the search
-       at the other)
-     - 300 ns twice, 365 ns twice
-     - 194
-     - 3.2
+     - 3.5
    * - saturation
      - 2: tt, the calibration cell at 1.5 and at 1.0 uA
      - 340 ns
-     - 39
-     - 1.3
+     - 54-58
+     - 1.9
    * - tb_timer, tb_sa, noise, stability, tb_margin
      - 59
      - -
-     - 0.5-9
-     - 3.7
+     - 0.6-11
+     - 4.0
    * - flow
      - 1: ORFS to route, timing at two corners and three duty cycles, the
        gate-level read burst and power
      - -
-     - 53
-     - 0.9
+     - 63
+     - 1.0
    * - logic
      - 1: the logic bench and reset test in Icarus
      - -
      - 1
      - 0.0
    * - all benches
-     - 219
+     - 199
      -
      -
-     - 107.2
+     - 148.4
 
-Besides: the planted faults (215 s of wall time: fault_timer_cap reruns
+Besides: the planted faults (218 s of wall time: fault_timer_cap reruns
 the model bench at the five corners, fault_sar_polarity the logic bench,
 fault_margin_crossed tb_margin), the four drawn leaves' configurations
 (15-40 s each), the layouts and the project's tests.
@@ -147,10 +146,15 @@ Where the time goes
   calibration (5 +- 1 uA to 0.03 uA).
 - The read bench runs twice at each corner: the locked stretch row
   weak_erased reads again with a 6 uA erased cell.
+- The verify bench searches three trips a corner (read, program-verify,
+  erase-verify), each after its own calibration: 15 decks of 525 ns, where
+  one a corner gave the read trip and the verify trips were derived from
+  the DC margin (doc/notes/verify_trip_direct.md).
 - The startup bench steps at most 50 ns, and finely while VDDL passes the
   levels where the channel's latches resolve (a guard of its own: 20-90 %
-  of VDDL on 1 us ramps, 45-85 % on 100 us ramps); its 100 us ramps take
-  87-94 s a run with the guard.
+  of VDDL on 1 us ramps, 45-85 % on 100 us ramps); its 100 us ramps took
+  87-94 s a run with the guard in the run at bf83dfe, 118-132 s in the run
+  at d87d644.
 - Levers tried on the read bench at tt earlier (both of its runs, 464 s of
   CPU, 2026-12-21): reltol 2e-3 411 s (-11.5 %), no maximum step 440 s
   (-5 %), the KLU solver 468 s (+1 %), the 1526 one-femtofarad capacitors

@@ -494,7 +494,9 @@ otherwise, with the sense core extracted from its layout.
      - the margin is 20 units of the trim DAC's unit in kv_dac's
        common-centroid array, 10 on each sense node in a read and all 20
        on one side in a verify read; the mirror stays 1:1
-     - verify bench at the five corners (row verify_trip, at most 0.4 uA);
+     - verify bench at the five corners (row verify_trip, at most 0.4 uA;
+       searched on transistors, 0.516 uA at ff_hot: pending,
+       doc/notes/verify_trip_direct.md);
        tb_margin at the five corners and over 30 samples at tt with the
        goal verify_trip_error_mismatch; the planted fault
        fault_margin_crossed

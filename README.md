@@ -20,12 +20,13 @@ schematics with estimated wire loads. A real-number model of the channel
 transistors; the logic has a self-checking bench around the model and goes
 through the kit's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 Every row of the specification is met; the drawn leaves' configurations end
-SIGNOFF PASS and the channel's SIGNOFF OPEN, with one row of its own in
-`signoff/pending`: a transistor case of the calibration status whose
-calibration cell (1.5 uA) lies inside the trim's reach, so the status stays
-low as it should. `signoff/pending` also lists two open items: start-up
-counted from VDDH alone with VDDH first, and a simulator trap not proven
-gone.
+SIGNOFF PASS and the channel's SIGNOFF OPEN, with two rows of its own in
+`signoff/pending`: the verify trips at ff_hot (program-verify 0.52 uA from
+its 2.5 uA, against 0.4), and a transistor case of the calibration status
+whose calibration cell (1.5 uA) lies inside the trim's reach, so the status
+stays low as it should. `signoff/pending` also lists three open items:
+start-up counted from VDDH alone with VDDH first, a simulator trap not
+proven gone, and the trim drift's goal.
 
 ## Block diagram
 
@@ -67,10 +68,10 @@ logic (`rtl/kv_ctrl.sv`), which runs in ngspice through one d_cosim
 
 ## Results
 
-From the whole sign-off run in the clean-clone CI run of 2026-12-21 20:57
-UTC at commit bf83dfe (`make check`, that is `signoff run` on each
+From the whole sign-off run in the clean-clone CI run of 2026-12-21 22:12
+UTC at commit d87d644 (`make check`, that is `signoff run` on each
 configuration in `signoff/`: the four drawn leaves SIGNOFF PASS, kavrel
-SIGNOFF OPEN with the one row above pending), at the five corners of the
+SIGNOFF OPEN with the two rows above pending), at the five corners of the
 specification (tt; ss_cold: ss, wcs, 3.0 V, 1.08 V, -40 C; ff_hot: ff, bcs,
 3.6 V, 1.32 V, 85 C; sf_cold: 3.6 V, 1.08 V, -40 C; fs_hot: 3.0 V, 1.32 V,
 85 C). "Extracted core" means the whole channel with kv_clamp, kv_ref,
@@ -106,12 +107,13 @@ writes it from the last run's report).
 
 The project's own rows (signoff/kavrel.toml), same run: program-verify and
 erase-verify reads 0 wrong at the five corners, verify access at most
-14.78 ns (read bench, extracted core); the verify trips within 0.383 uA of
-2.5 and 7.5 uA at the five corners (worst ff_hot; the read trip from the
-verify bench's calibration and search, plus the margin from kv_dac's DC
-deck; at most 0.4) and the margin within 0.070 uA of 2.5 uA over the 30
-mismatch samples, 0.304 uA with the offset run's worst residual added (a
-goal of at most 0.4); the margin 2.31-2.77 uA at the five corners; the trim
+14.78 ns (read bench, extracted core); the verify trips, each searched
+after calibration with MODE held (verify bench, extracted core), within
+0.016-0.234 uA of 2.5 and 7.5 uA at four corners and 0.516 uA at ff_hot,
+where program-verify trips at 1.98 uA (at most 0.4: pending, the margin is
+absolute and spreads with the bias current); the DC margin within 0.070 uA
+of 2.5 uA over the 30 mismatch samples, 0.304 uA with the offset run's
+worst residual added (an estimate against a goal of at most 0.4); the DC margin 2.31-2.77 uA at the five corners; the trim
 taken at one end of the temperature and supply range and used at the other
 0.203 uA (drift bench, typical devices; at most 0.3; its goal of 0.15
 missed; `make drift` over five mismatch samples 0.016-0.234 uA in an
@@ -135,8 +137,8 @@ operating point 73-86 uA. The five planted faults are caught
 fault_ota_swap, fault_dac_lvs in their leaves). The drawn leaves (their
 configurations, extracted): kv_clamp erased line 0.576 V, kv_dac DNL under
 0.001 uA, kv_ref mirror copy error under 0.001 %, kv_sa preamp gain 7.2;
-areas 4377, 4798, 568 and 699 um2. The whole CI used 115 core-minutes,
-and 125 in the next clean-clone run at a314cd8 (doc/cpu.rst).
+areas 4377, 4798, 568 and 699 um2. The whole CI used 156 core-minutes
+(doc/cpu.rst).
 
 ## Use
 
