@@ -158,11 +158,11 @@ def table(run, values, label):
     for ramp in (1, 100):
         _, ty, hi = span(values, "startup", where=lambda k: conditions_of(k)[1] == {"ramp_us": ramp})
         add(f"Start-up, {ramp} us ramps", settled + corners, None, ty, hi, "us", f"startup, {CORE}")
-    for delay, first in ((10, "VDDH"), (-10, "VDDL")):
-        _, ty, hi = span(values, "startup_sequenced",
-                         where=lambda k: conditions_of(k)[1] == {"ramp_us": 1, "vddl_delay_us": delay})
-        add(f"Start-up, {first} 10 us first", settled + "1 us ramps, " + corners, None, ty, hi, "us",
-            f"startup, {CORE}")
+    # VDDH ahead of VDDL overstresses kv_timer, so only VDDL first is offered
+    _, ty, hi = span(values, "startup_sequenced",
+                     where=lambda k: conditions_of(k)[1] == {"ramp_us": 1, "vddl_delay_us": -10})
+    add("Start-up, VDDL 10 us first", settled + "1 us ramps, " + corners, None, ty, hi, "us",
+        f"startup, {CORE}")
     lo, ty, hi = span(values, "startup_vref06")
     add("VREF06 after start-up", "1 us and 100 us ramps, " + corners, lo, ty, hi, "V", f"startup, {CORE}",
         digits=4)

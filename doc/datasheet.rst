@@ -138,9 +138,10 @@ Power-up and reset
    kv_bias starts from zero through its start-up branch; VREF06 and VCLAMP
    settle within the start-up time below, counted from the later of VDDH
    reaching 3.0 V and VDDL reaching 1.08 V. Hold RST_N low until then.
-   Either supply may come first. While VDDH is up and VDDL is not, the
-   level shifters' outputs are undefined and the calibration row may be on;
-   the reset state returns within 0.2 us of VDDL reaching its range. In
+   Ramp VDDL together with VDDH or ahead of it, and never hold VDDH up
+   while VDDL is below its range, at power-down too. While VDDH is up and
+   VDDL is not, IBTIM charges kv_timer's ramp and dump nodes to VDDH,
+   beyond the 1.6 V rating of the low-voltage devices on them. In
    reset TRIM = 10000, every read switch is open and every hold switch
    closed (every bit line on DLH), EQ is on, SAEN low, READY low, and the
    reference row is on, so the reference side is settled before
@@ -362,13 +363,6 @@ From the clean-clone CI run of 2026-12-21 22:12 UTC (commit d87d644). Min and ma
      - -
      - 0
      - 1.83
-     - us
-     - startup, extracted core
-   * - Start-up, VDDH 10 us first
-     - both supplies in range to the bias settled within 1 %, 1 us ramps, tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - -
-     - 0.48
-     - 0.563
      - us
      - startup, extracted core
    * - Start-up, VDDL 10 us first
@@ -1375,7 +1369,6 @@ At this revision, ``signoff/pending``:
 
 - ``kavrel:spec:trim_sat_pinned``: the calibration cell at 1.5 uA asks for 3.5 uA of trim, inside the DAC's reach of 3.875 uA, so the search ends at code 29 and TRIM_SAT stays low, as the output's definition requires (saturation bench, tt, extracted core, 2026-12-21); the case pinned only while the channel's own offset added 0.4 uA (code 17 for a 5 uA cell), which the trim-drift fix removed; the row trim_sat_beyond_reach (1.0 uA, code 31, TRIM_SAT high, READY in cycle 7) shows the output on transistors
 - ``kavrel:spec:verify_trip``: 0.516 uA at ff_hot (at most 0.4): searched on transistors with MODE held, the program-verify trip is 1.98 uA and the erase-verify trip 7.55 uA about a read trip of 4.89 uA (verify bench, extracted core, CI run at b42d41f); the other corners 0.016-0.234 uA. The margin is 20 units of the trim DAC, whose unit follows kv_bias's current, so it is absolute and spreads with the bias over the corners (2.31-2.77 uA in kv_dac's DC deck) and moves the trip 0.03-0.25 uA more down than up in a read (2.28-2.91 uA down, 2.25-2.66 uA up); the earlier figure, 0.383 uA, was the read trip plus the DC margin and hid the miss (doc/notes/verify_trip_direct.md). No attempt at a fix is recorded yet; a margin taken from the reference column's current would track the reference cell
-- ``startup_vddh_only``: start-up timed from VDDH at 3.0 V alone misses 10 us with VDDH 10 us ahead of VDDL (10.13 us at tt): without VDDL the level shifters' outputs sit between 0.6 and 1.3 V and WLCAL is high, so the VDDH current settles only when VDDL comes; the startup rows time it from both supplies in range (doc/notes/startup_figure.md); a defined VDDH-only state of kv_ls is not built
 - ``sim_robustness``: runs can stop with "timestep too small" when a Newton step spans a latch's decision: the kit's PSP103 devices (OSDI) have no voltage limiting, an iterate can run off to NaN, and ngspice retries smaller steps from that iterate, not from the last accepted point, so the run cannot recover (three stops in the clean-clone CI run at commit 07947b2: the model bench's read at fs_hot, two startup decks at sf_cold); the whole-channel benches now step under about 0.1 ns from 9.8 to 14.4 ns after each CLK rise, where the latches decide (benches/cells/step_guard.spice: no near miss, an iterate past 50 V that recovered, in 4 read decks that had 3 without it), and the startup bench steps finely while VDDL rises (near misses cut from 51 to 12 over its 20 decks in a trial); not proven gone, since each change of circuit or options re-deals the iterates (doc/notes/metastable_timestep.md)
 - ``trim_drift_goal``: the trim taken at one end of the range and used at the other drifts 0.203 uA (drift bench, tt, extracted core, CI run at bf83dfe), inside the row trim_drift's 0.3 uA but above its goal of 0.15 uA; it was 0.141 uA before kv_dac's verify-margin units went onto the sense nodes, and the cause of the change is not analysed yet (doc/notes/trim_drift.md)
 

@@ -13,7 +13,7 @@ R1-R10 are the findings of the plan's design review (architecture revision
 failing case, and what the circuit does about each. F1-F9 are the faults that
 building the first circuit found. S1-S7 and T1-T4 are the second round
 (the first circuit's review and the review of revision 3), F10-F16 what
-building revision 3 and drawing the sense core found, and U1-U12 the third
+building revision 3 and drawing the sense core found, and U1-U13 the third
 round, after every row of the specification was met on the extracted core.
 
 Where the figures come from: a failing case's figures are the review's own
@@ -25,7 +25,7 @@ of that day, the block benches (tb_*) of the design runs, tb_bias, tb_sa,
 tb_clamp and tb_dac rerun at tt and tb_timer at the five corners on
 2026-12-21 where an entry says so (tb_timer's t_sa in R3 and F9). In S1-S7,
 T1-T4 and F10-F16 they are from the runs of 2026-12-21 before the third
-round, with the sense core extracted where the entry says so. In U1-U12
+round, with the sense core extracted where the entry says so. In U1-U13
 each entry names its run. The rows' present figures, from the whole
 sign-off run that it names with its commit, are in ``doc/results.rst``;
 "read", "pattern", "offset", "startup" and "stability" are the whole-channel
@@ -375,7 +375,7 @@ Faults found while building revision 3 and drawing the sense core (F10-F16)
      - C2 11.8 fF (doc/notes/kv_timer.md)
      - tb_timer: 9.8-13.8 ns over the corners and crossings
 
-Third round (U1-U12)
+Third round (U1-U13)
 --------------------
 
 With every row of the specification met on the extracted core, a review of
@@ -384,7 +384,10 @@ timing constraints and records, ran the read and offset benches beyond the
 five corners, and read the plan's revision for verify reads (U9-U12). The
 fixes below are built; the runs that cover them are named in each entry,
 all on 2026-12-21, at tt with typical devices unless the entry says
-otherwise, with the sense core extracted from its layout.
+otherwise, with the sense core extracted from its layout. U13 came later,
+from a whole-channel transient with VDDH ramped 10 us ahead of VDDL (tt,
+sense core extracted) and a DC run of kv_bias and kv_timer with VDDL at
+0 V; no bench of the project records it.
 
 .. list-table::
    :header-rows: 1
@@ -434,9 +437,8 @@ otherwise, with the sense core extracted from its layout.
        with VDDH and with VDDL 10 us first; start-up counted from both
        supplies in range (doc/notes/startup_figure.md)
      - startup bench at the five corners; tests/test_figures.py (a flat
-       waveform and a zero state fail). Counted from VDDH at 3.0 V alone,
-       VDDH first misses 10 us, because without VDDL the shifters' outputs
-       are undefined (signoff/pending)
+       waveform and a zero state fail). VDDH first is not an allowed
+       sequence (U13)
    * - U4
      - SAIN, SAREF, EQ and SAEN had no wiring between the drawn leaves;
        tb_sa drove SAIN from a voltage; Mch stood outside the followers'
@@ -525,3 +527,9 @@ otherwise, with the sense core extracted from its layout.
        the verify trips at the corners from one calibration and search a
        corner
      - doc/cpu.rst: the whole CI's CPU and each bench's share
+   * - U13
+     - VDDH up, VDDL below range: IBTIM charges kv_timer's ramp and dump
+       nodes to VDDH, past the low-voltage devices' 1.6 V
+     - overstress
+     - datasheet: VDDL with VDDH or ahead, at power-down too
+     - no bench records it

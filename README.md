@@ -24,9 +24,9 @@ SIGNOFF PASS and the channel's SIGNOFF OPEN, with two rows of its own in
 `signoff/pending`: the verify trips at ff_hot (program-verify 0.52 uA from
 its 2.5 uA, against 0.4), and a transistor case of the calibration status
 whose calibration cell (1.5 uA) lies inside the trim's reach, so the status
-stays low as it should. `signoff/pending` also lists three open items:
-start-up counted from VDDH alone with VDDH first, a simulator trap not
-proven gone, and the trim drift's goal.
+stays low as it should. `signoff/pending` also lists two open items: a
+simulator trap not proven gone, and the trim drift's goal. VDDL must come
+up with VDDH or ahead of it (datasheet, Power-up and reset).
 
 ## Block diagram
 

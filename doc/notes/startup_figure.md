@@ -63,10 +63,10 @@ after VDDH's). The bench prints both crossings (`vddh_low_us`,
 `vddl_low_us`).
 
 ### Open
-The undefined shifter outputs and WLCAL high while VDDL is absent are left
-as they are: nothing is overstressed and the reset state returns as soon as
-VDDL is in range. A channel on an array whose row driver must stay off
-without VDDL would need kv_ls to hold a defined state from VDDH alone.
+None: VDDH first is not an allowed sequence. While VDDH is up and VDDL is
+not, IBTIM charges kv_timer's ramp and dump nodes to VDDH, beyond the 1.6 V
+rating of its low-voltage devices, so the datasheet asks for VDDL together
+with VDDH or ahead of it, at power-down too.
 
 ## A minus sign after '?' in a .param kept VDDH at 0 V
 
