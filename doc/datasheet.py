@@ -158,7 +158,7 @@ def table(run, values, label):
     for ramp in (1, 100):
         _, ty, hi = span(values, "startup", where=lambda k: conditions_of(k)[1] == {"ramp_us": ramp})
         add(f"Start-up, {ramp} us ramps", settled + corners, None, ty, hi, "us", f"startup, {CORE}")
-    # VDDH ahead of VDDL overstresses kv_timer, so only VDDL first is offered
+    # vddl first only: vddh first overstresses kv_timer
     _, ty, hi = span(values, "startup_sequenced",
                      where=lambda k: conditions_of(k)[1] == {"ramp_us": 1, "vddl_delay_us": -10})
     add("Start-up, VDDL 10 us first", settled + "1 us ramps, " + corners, None, ty, hi, "us",

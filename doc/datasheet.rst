@@ -141,7 +141,8 @@ Power-up and reset
    Ramp VDDL together with VDDH or ahead of it, and never hold VDDH up
    while VDDL is below its range, at power-down too. While VDDH is up and
    VDDL is not, IBTIM charges kv_timer's ramp and dump nodes to VDDH,
-   beyond the 1.6 V rating of the low-voltage devices on them. In
+   beyond the 1.6 V rating of the low-voltage devices on them (VDS_MAX and
+   VGS_MAX of the kit's sg13_lv models). In
    reset TRIM = 10000, every read switch is open and every hold switch
    closed (every bit line on DLH), EQ is on, SAEN low, READY low, and the
    reference row is on, so the reference side is settled before

@@ -383,11 +383,8 @@ what had been built read the netlists, benches, layout scripts, logic,
 timing constraints and records, ran the read and offset benches beyond the
 five corners, and read the plan's revision for verify reads (U9-U12). The
 fixes below are built; the runs that cover them are named in each entry,
-all on 2026-12-21, at tt with typical devices unless the entry says
-otherwise, with the sense core extracted from its layout. U13 came later,
-from a whole-channel transient with VDDH ramped 10 us ahead of VDDL (tt,
-sense core extracted) and a DC run of kv_bias and kv_timer with VDDL at
-0 V; no bench of the project records it.
+U1-U12's all on 2026-12-21, at tt with typical devices unless the entry says
+otherwise, with the sense core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -529,7 +526,7 @@ sense core extracted) and a DC run of kv_bias and kv_timer with VDDL at
      - doc/cpu.rst: the whole CI's CPU and each bench's share
    * - U13
      - VDDH up, VDDL below range: IBTIM charges kv_timer's ramp and dump
-       nodes to VDDH, past the low-voltage devices' 1.6 V
+       nodes to VDDH, past the sg13_lv models' 1.6 V VDS_MAX
      - overstress
      - datasheet: VDDL with VDDH or ahead, at power-down too
-     - no bench records it
+     - no bench; found with VDDH 10 us first (tt, extracted core)

@@ -36,7 +36,7 @@ class Table(unittest.TestCase):
         # 100 us runs (0 at tt, 4.41 at fs_hot) are their own line
         self.assertEqual(got["Start-up, 1 us ramps"][1:5], ["-", "3.3", "3.96", "us"])
         self.assertEqual(got["Start-up, 100 us ramps"][1:5], ["-", "0", "4.41", "us"])
-        # VDDH first is not an allowed sequence and has no line
+        # no vddh-first line
         self.assertNotIn("Start-up, VDDH 10 us first", got)
         self.assertEqual(got["Start-up, VDDL 10 us first"][1:4], ["-", "3.35", "4.02"])
 

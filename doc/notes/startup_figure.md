@@ -63,10 +63,8 @@ after VDDH's). The bench prints both crossings (`vddh_low_us`,
 `vddl_low_us`).
 
 ### Open
-None: VDDH first is not an allowed sequence. While VDDH is up and VDDL is
-not, IBTIM charges kv_timer's ramp and dump nodes to VDDH, beyond the 1.6 V
-rating of its low-voltage devices, so the datasheet asks for VDDL together
-with VDDH or ahead of it, at power-down too.
+None: VDDH first overstresses kv_timer's low-voltage devices and is not an
+allowed sequence (datasheet, Power-up and reset).
 
 ## A minus sign after '?' in a .param kept VDDH at 0 V
 
